@@ -65,7 +65,7 @@ Vaux_drain  aux_dev  aux_d  0
 .control
 set num_threads=1
 save v(src_main) v(src_aux) v(out_main) v(out_aux) v(main_d) v(aux_d) v(vdd_pa)
-+ v(main_g) v(aux_g) v(xmain.mid) v(xaux.mid) i(vmain_drain) i(vaux_drain)
++ v(main_g) v(aux_g) v(xmain.mid) v(xaux.mid) i(vmain_drain) i(vaux_drain) i(vpa)
 tran 2p 192n 0 5p
 
 let main_m  = v(xmain.mid)
@@ -73,9 +73,10 @@ let aux_m   = v(xaux.mid)
 let main_id = i(vmain_drain)
 let aux_id  = i(vaux_drain)
 let vpa     = v(vdd_pa)
+let ipa     = -i(vpa)
 set wr_singlescale
 set wr_vecnames
 wrdata path.dat src_main out_main main_d main_id main_g main_m
-+ src_aux out_aux aux_d aux_id aux_g aux_m vpa
++ src_aux out_aux aux_d aux_id aux_g aux_m vpa ipa
 .endc
 .end

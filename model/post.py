@@ -186,6 +186,11 @@ def measure_sweep(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
     de_peak = float(efficiency[peak_index(efficiency)])
     de_bo = at_backoff(pout, efficiency)
 
+    top = peak_index(pout)
+    pin_peak = 10 ** (series("pin_dbm")[top] / 10)
+    pout_peak = 10 ** (pout[top] / 10)
+    phase = np.degrees(np.unwrap(np.radians(series("phase_deg"))))
+
     vmax_main = thin_oxide_vmax(table.real("main_g"), table.real("main_d"))
     vmax_aux = thin_oxide_vmax(table.real("aux_g"), table.real("aux_d"))
 
@@ -199,6 +204,9 @@ def measure_sweep(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
         "iaux_bo_ma":  at_backoff(pout, series("iaux_ma")),
         "gain_bo_db":  at_backoff(pout, series("gain_db")),
         "gain_ss_db":  float(series("gain_db")[np.argmin(series("pin_dbm"))]),
+        "gain_peak_db": float(series("gain_db")[top]),
+        "pae_peak_pct": float(100 * (pout_peak - pin_peak) / series("pdc_mw")[top]),
+        "ampm_deg":    float(np.max(phase) - np.min(phase)),
         "vmax_thin_v": max(vmax_main, vmax_aux),
     }
     return figures, rows

@@ -498,6 +498,9 @@ SWEEP_EXPECTED = {
     "iaux_bo_ma":  (0.5, 0.002),
     "gain_bo_db":  (12.0, 0.01),
     "gain_ss_db":  (10.0, 0.01),
+    "gain_peak_db": (5.0, 0.01),
+    "pae_peak_pct": (55.0 * (1 - 10 ** -0.5), 0.1),
+    "ampm_deg":    (20.0, 0.2),
     "vmax_thin_v": (2.2, 0.005),
 }
 
