@@ -84,7 +84,7 @@ Each block has one view of each kind, under the same name.
 | wake_sequencer | rtl/wake_sequencer.sv | | rtl/wake_sequencer_tb.sv (`make rtl-test`) |
 | top level | spice/unbalanced_pa.spice | | benches/sweep.sp, smallsignal.sp, sleep.sp, burst.sp |
 
-`make layout` writes `build/layout/main_pa.gds` and `aux_pa.gds` from the Magic scripts, and `make extracted` writes the extracted netlists that every whole-core bench simulates, with the parallel fingers that Magic extracts one by one summed by `layout/merge_fingers.py`. `make layout-plots` draws `doc/main_pa_layout.png` and `doc/aux_pa_layout.png` from the GDS. Each core has its own configuration, `signoff/main_pa.toml` and `signoff/aux_pa.toml`, with one row on its quiescent current at the replica ratio.
+`make layout` writes `build/layout/main_pa.gds` and `aux_pa.gds` from the Magic scripts, and `make extracted` writes the extracted netlists that every whole-core bench simulates, with the parallel fingers that Magic extracts one by one summed by `layout/merge_fingers.py`. `make layout-plots` draws `doc/main_pa_layout.png` and `doc/aux_pa_layout.png` from the GDS. `make plots` draws them too, then runs the sweep, small-signal, burst and model benches afresh at the four corners into `build/plots/runs` (on two cores, without mismatch samples) and draws `doc/sweep_corners.png`, `doc/backoff_model.png`, `doc/sparameters.png` and `doc/wake.png` with `model/plots.py`. Each picture names its generator and its runs in a PNG text chunk. `python3 -m model.plots --runs build/plots/runs sweep_corners` redraws some of them from runs already made, and checks each run against what `signoff sim` printed, kept as `sim.log` in that folder. Each core has its own configuration, `signoff/main_pa.toml` and `signoff/aux_pa.toml`, with one row on its quiescent current at the replica ratio.
 
 The RF figures are computed by `model/post.py` from the files that the benches write, with the measurements of `model/measure.py`. The review of the plan is in [doc/design_review.rst](doc/design_review.rst), and the design failures, attempts, crossings and layout notes are in [doc/design_notes.rst](doc/design_notes.rst).
 
