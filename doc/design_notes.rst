@@ -762,3 +762,126 @@ The planted layout fault leaves out the via stack that joins the main feed
 resistor to the replica line, so the resistor's ibias end floats. LVS refuses
 it ("port ibias lacks 1 res_high_po end"), and ``signoff run
 signoff/main_pa.toml`` counts it as caught.
+
+8. Behavioural model
+====================
+
+8.1 Structure and agreement
+---------------------------
+
+``model/unbalanced_model.py`` holds the coupler equations of "Unbalanced Power
+Amplifier: An Architecture for Broadband Back-Off Efficiency Enhancement",
+section II, and a model that replaces the ideal hybrids and sub-PAs of that
+section with simulated ones. The ``model`` bench (``python3 -m model.bench``)
+runs three decks at each corner through the corner's header and cell netlist,
+with the sub-PAs extracted: ``benches/model_hybrids.sp`` gives both hybrids'
+waves at 2.4 GHz for 1 V incident waves, ``benches/path.sp`` drives each
+sub-PA path with the share of the drive that the simulated input hybrid gives
+it, and ``benches/sweep.sp`` is the whole-macro drive sweep. The path deck
+gives each sub-PA's complex gain (AM-AM and AM-PM) and drain current against
+its own available input power, and the bias current drawn from ``vdd_pa``
+beside both drains. The model then sums the sub-PA output waves through the
+output hybrid's simulated transfers to the output and to the isolated port.
+
+The isolated-port resistor's AC current cannot be probed inside the kit's
+resistor, so its resistance is read at the operating point (46.4 ohm at tt)
+and the isolated-port voltage is referred to 50 ohm through it.
+
+The table below gives the model bench at the four corners from ``make
+records`` (the bench's own runs, sub-PAs extracted, other blocks schematic).
+The transistor figures come from the sweep deck of the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Main share
+     - Psat model / transistors (dBm)
+     - DE at back-off model / transistors (%)
+     - de_bo_error_pp
+     - Small-signal gain model (dB)
+   * - tt, 3.3 V
+     - 0.240
+     - 17.62 / 17.71
+     - 27.2 / 27.3
+     - 0.09
+     - 11.04
+   * - ss_cold, 3.0 V
+     - 0.259
+     - 17.25 / 17.53
+     - 25.6 / 26.6
+     - 1.01
+     - 8.98
+   * - ss_hot, 3.0 V
+     - 0.259
+     - 15.46 / 15.70
+     - 23.1 / 24.2
+     - 1.06
+     - 9.59
+   * - ff_hot, 3.6 V
+     - 0.219
+     - 17.43 / 17.30
+     - 24.5 / 23.7
+     - 0.84
+     - 12.26
+
+The model was right at the first attempt. It is low by up to 0.3 dB of peak
+power at the slow corners, where the aux drives the output hybrid's coupled
+port with a reflection that the path deck, terminated in 50 ohm, does not
+see.
+
+8.2 EVM (stretch row evm, at most 5 %)
+--------------------------------------
+
+The test signal is an OFDM signal with 256-QAM on 52 bins of a 64-point
+transform, four times oversampled, 64 symbols from seed 256, clipped and
+filtered in band 32 times to 7.2 dB PAPR (7.20 dB measured). EVM is taken on
+the demodulated bins against the model's input, after one least-squares
+complex gain. It is missed at every corner, from 8.5 % (ss_cold) to 15.3 %
+(ff_hot), at a mean output 7.2 dB below the model's peak, where the mean
+drain efficiency is 19.3 to 24.3 %.
+
+The cause is the gain curve of the unbalanced PA itself. From small signal to
+peak the gain of the transistor sweep falls by 3.4 dB at ss_cold and by
+6.8 dB at ff_hot (``doc/sweep_corners.png``), because the main compresses from
+the back-off drive on and the class-C aux only partly makes up for it, and
+the phase moves by 5 to 14 degrees. The EVM follows the same order of
+corners. The
+signal's peaks cross that whole range. The long record below (``make
+records``, 1,024 symbols from seed 2400) shows that 5 % is reached only at
+about 12 dB of mean back-off, where the mean drain efficiency is 8 to 16 %.
+A predistortion table fitted from this model is named by the specification
+as later work, and the row is a stretch row, so no attempt was made to trade
+back-off efficiency for linearity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mean back-off (dB)
+     - EVM tt / ss_cold / ss_hot / ff_hot (%)
+     - ACLR at 20 MHz, worst (dBc)
+     - Mean DE tt / ss_cold / ss_hot / ff_hot (%)
+   * - 7.2
+     - 12.9 / 8.5 / 14.2 / 15.3
+     - -24.1
+     - 23.7 / 24.3 / 19.3 / 19.5
+   * - 9.0
+     - 11.6 / 8.8 / 10.8 / 10.4
+     - -26.6
+     - 20.0 / 21.8 / 15.9 / 14.4
+   * - 12.0
+     - 5.0 / 4.5 / 4.1 / 3.9
+     - -33.8
+     - 12.7 / 16.1 / 9.8 / 7.9
+
+8.3 Fault that moves the model
+------------------------------
+
+The planted fault ``tests/faults/output_coupling_caps.patch`` gives the output
+hybrid's coupling capacitors the shunt capacitors' size. With it applied to a
+copy, ``signoff sim`` of the hybrid and model benches at tt gave an output
+coupling of 0.12 in place of 0.25 and an isolation of 16.4 dB in place of
+40.6 dB, and the model's peak power fell from 17.62 to 16.82 dBm while its
+back-off efficiency rose from 27.2 to 28.8 %. The model followed the circuit
+(0.09 to 2.87 pp from the transistors). The fault's row is
+``hybrid_isolation``, on the short hybrid bench.

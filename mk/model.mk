@@ -16,3 +16,13 @@ records:
 	    -j $(RECORDS_CORES) --samples 0 --out $(RECORDS_RUNS) > $(RECORDS_BUILD)/sim.log 2>&1; \
 	    status=$$?; cat $(RECORDS_BUILD)/sim.log; test $$status -le 1
 	python3 -m model.records --runs $(RECORDS_RUNS) | tee $(RECORDS_BUILD)/model_records.txt
+
+# -----------------------------------------------------------------------------
+# Datasheet tables
+# -----------------------------------------------------------------------------
+
+.PHONY: datasheet
+
+# Reads the run folders that the last signoff run of the macro left behind.
+datasheet:
+	python3 -m model.datasheet --runs $(BUILD)/signoff/unbalanced_pa/spec --datasheet doc/datasheet.rst

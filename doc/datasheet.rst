@@ -1,0 +1,685 @@
+==========================================================
+Unbalanced PA: 2.4 GHz power amplifier macro on SKY130
+==========================================================
+
+1. Description
+==============
+
+The macro is a 2.4 GHz power amplifier for a low-power OFDM transceiver,
+built to hold its drain efficiency at 6 dB below peak output power. An input
+quadrature hybrid sends 0.24 of the drive to a main sub-PA in deep class AB
+and 0.67 to a larger auxiliary sub-PA in class C. An output hybrid with a
+coupling of -6 dB adds both in phase at ``rf_out``. A matched hybrid gives no
+load modulation, so at back-off, where only the main conducts, the drain
+efficiency is the main's own times the output hybrid's through share (0.68).
+A beta-multiplier reference and a threshold-tracking replica bias set both
+gates, and a wake-up sequencer steps the bias enables and raises ``ready``.
+
+Features:
+
+* 15.7 dBm saturated output power at 3.0 V, worst corner
+* 23.7 % drain efficiency at 6 dB back-off, worst corner
+* 7.4 mA quiescent current and 1.2 uA in sleep
+* ``ready`` 1.32 us after ``wake``, gate biases settled 0.6 us before it
+* Python behavioural model within 1.1 percentage points of the transistors
+
+The block diagram below shows the signal path and the bias.
+
+.. code-block:: text
+
+                 input hybrid (-6 dB)                     output hybrid (-6 dB)
+    rf_in --+--> coupled --> main_match --> main_pa (class AB) --> through --+--> rf_out
+            |                                                                |
+            +--> through --> aux_match  --> aux_pa  (class C)  --> coupled --+
+            |                                                                |
+           50 ohm (isolated)                                   50 ohm (isolated)
+
+    beta_reference --> tracking_bias --> ibias_main, ithr_aux, ishift_aux, vcas, vcas_aux
+    wake_sequencer --> en_ref, en_main, en_aux, ready
+
+Both sub-PAs are an ``nfet_01v8`` common-source device under an
+``nfet_g5v0d10v5`` cascode. The main is 450 um wide under a 1.3 mm cascode,
+the aux 1.62 mm under a 4.8 mm cascode. The main gate is held at a fixed
+current density by a 1/30 replica, so the quiescent current tracks threshold.
+The aux gate is held a set distance below threshold by a replica less a shift
+that follows ``vdd_pa``, so the aux turns on where the main saturates. The
+hybrids are lumped coupled-inductor couplers with ``cap_mim_m3_1``, and their
+inductors are Q-10 models outside the drawn core.
+
+2. Pin description
+==================
+
+The macro's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 16 62
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - rf_in
+     - input
+     - RF
+     - 50 ohm input, DC blocked
+   * - rf_out
+     - output
+     - RF
+     - 50 ohm output, DC blocked
+   * - vdd_pa
+     - supply
+     - 3.0 to 3.6 V
+     - drain supply of both sub-PAs, and the supply term of the aux shift
+   * - vdd_bias
+     - supply
+     - 1.62 to 1.98 V
+     - bias, cascode gates and sequencer
+   * - vss
+     - ground
+     -
+     - one substrate ground
+   * - clk
+     - input
+     - vdd_bias
+     - 32 MHz reference clock, running in sleep
+   * - rst_n
+     - input
+     - vdd_bias
+     - asynchronous reset, active low
+   * - wake
+     - input
+     - vdd_bias
+     - burst request, synchronised inside
+   * - ready
+     - output
+     - vdd_bias
+     - high once both gate biases have settled
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below. The four sign-off corners
+are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C) and ff_hot
+(3.6 V, 105 C), with the bias supply at 1.8, 1.62, 1.62 and 1.98 V, and the
+kit's resistor and MIM corners moving with the process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Drain supply vdd_pa
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Bias supply vdd_bias
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Carrier frequency
+     - 2.3
+     - 2.4
+     - 2.5
+     - GHz
+   * - Available input power
+     - -20
+     -
+     - +12
+     - dBm
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - Clock frequency
+     -
+     - 32
+     -
+     - MHz
+
+4. Electrical characteristics
+=============================
+
+Every figure in this section comes from one ``signoff run
+signoff/unbalanced_pa.toml`` (the run that CI makes), at the four corners
+unless the condition says otherwise. Min and Max are the least and greatest
+over the corners, and Typ is the tt corner. The last column names the bench
+and the source: "extracted" means the whole macro on transistors with main_pa
+and aux_pa as their extracted layouts (capacitance only) and every other
+block as its schematic with estimated wire loads, "schematic" means the
+bench's blocks are all schematics, and "model" means the behavioural model of
+section 8. Power-down is specified at ff_hot alone, and its figure is given
+as a maximum. RF figures are at 2.4 GHz into 50 ohm. Output back-off is
+counted from the peak output power of the same sweep.
+
+The tables are written by ``make datasheet`` from the run folders of that
+run, and must not be edited by hand.
+
+.. characteristics begin
+   Generated by python3 -m model.datasheet (make datasheet); edit model/datasheet.py, not this table.
+
+4.1 Large signal at 2.4 GHz
+---------------------------
+
+The drive sweep gives the large-signal figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 16
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench, source
+   * - Saturated output power
+     - vdd_pa = 3.0 V
+     - 15.70
+     - 17.17
+     - 17.53
+     - dBm
+     - sweep, extracted
+   * - Saturated output power
+     - corner supply
+     - 15.70
+     - 17.70
+     - 17.70
+     - dBm
+     - sweep, extracted
+   * - Peak drain efficiency
+     - corner supply
+     - 26.7
+     - 31.3
+     - 32.1
+     - %
+     - sweep, extracted
+   * - Drain efficiency at 6 dB back-off
+     - corner supply
+     - 23.7
+     - 27.3
+     - 27.3
+     - %
+     - sweep, extracted
+   * - Drain efficiency at 6 dB back-off
+     - 10 mismatch samples, tt
+     - 27.0
+     -
+     - 27.7
+     - %
+     - sweep, extracted
+   * - Back-off over peak drain efficiency
+     - corner supply
+     - 0.816
+     - 0.872
+     - 0.907
+     -
+     - sweep, extracted
+   * - Power gain at peak output
+     - corner supply
+     - 3.71
+     - 5.71
+     - 5.71
+     - dB
+     - sweep, extracted
+   * - Power-added efficiency at peak output
+     - corner supply
+     - 15.3
+     - 22.9
+     - 23.1
+     - %
+     - sweep, extracted
+   * - Power gain at back-off
+     - corner supply
+     - 7.09
+     - 8.31
+     - 10.61
+     - dB
+     - sweep, extracted
+   * - Input power at back-off
+     - corner supply
+     - 0.69
+     - 3.40
+     - 4.44
+     - dBm
+     - sweep, extracted
+   * - AM-PM, -20 to +12 dBm drive
+     - corner supply
+     - 5.0
+     - 9.5
+     - 13.6
+     - deg
+     - sweep, extracted
+   * - Aux DC current at back-off
+     - corner supply
+     - 0.17
+     - 1.39
+     - 3.99
+     - mA
+     - sweep, extracted
+   * - Largest thin-oxide terminal voltage
+     - drive sweep
+     - 1.705
+     - 1.705
+     - 1.848
+     - V
+     - sweep, extracted
+
+4.2 Small signal and passive networks
+-------------------------------------
+
+The small-signal, path and hybrid benches give the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 16
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench, source
+   * - Small-signal gain, least
+     - 2.3 to 2.5 GHz
+     - 8.42
+     - 10.48
+     - 11.92
+     - dB
+     - smallsignal, extracted
+   * - Small-signal gain, most
+     - 2.3 to 2.5 GHz
+     - 9.00
+     - 10.83
+     - 12.07
+     - dB
+     - smallsignal, extracted
+   * - Input return loss, least
+     - 2.3 to 2.5 GHz
+     - 8.86
+     - 9.13
+     - 9.38
+     - dB
+     - smallsignal, extracted
+   * - Stability factor mu, least
+     - 10 MHz to 20 GHz
+     - 1.0009
+     - 1.0011
+     - 1.0014
+     -
+     - smallsignal, extracted
+   * - Stability factor mu, least
+     - 0.3 to 10 GHz
+     - 1.103
+     - 1.165
+     - 1.276
+     -
+     - smallsignal, extracted
+   * - Main path small-signal gain
+     - path alone, -26 dBm
+     - 16.55
+     - 18.80
+     - 20.29
+     - dB
+     - path, extracted
+   * - Path insertion-phase spread
+     - back-off to peak
+     - 10.1
+     - 12.6
+     - 14.0
+     - deg
+     - path, extracted
+   * - Input hybrid loss, most
+     - 2.3 to 2.5 GHz
+     - 0.316
+     - 0.322
+     - 0.335
+     - dB
+     - hybrid, schematic
+   * - Input hybrid main share
+     - 2.3 to 2.5 GHz, least
+     - 0.206
+     - 0.226
+     - 0.245
+     -
+     - hybrid, schematic
+   * - Output hybrid loss, most
+     - 2.3 to 2.5 GHz
+     - 0.312
+     - 0.319
+     - 0.332
+     - dB
+     - hybrid, schematic
+   * - Output hybrid coupling Co^2, most
+     - 2.3 to 2.5 GHz
+     - 0.225
+     - 0.246
+     - 0.267
+     -
+     - hybrid, schematic
+   * - Output hybrid port isolation
+     - 2.3 to 2.5 GHz
+     - 22.8
+     - 40.6
+     - 40.6
+     - dB
+     - hybrid, schematic
+
+4.3 Bias, wake-up and power-down
+--------------------------------
+
+The wake, start-up, sleep and burst benches give the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 16
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench, source
+   * - Quiescent current
+     - enabled, no drive
+     - 4.18
+     - 7.41
+     - 12.48
+     - mA
+     - wake, extracted
+   * - Quiescent current
+     - 10 mismatch samples, tt
+     - 6.97
+     -
+     - 7.99
+     - mA
+     - wake, extracted
+   * - Gate-bias settling, later of both
+     - from one enable edge, 1 %
+     - 558
+     - 654
+     - 712
+     - ns
+     - wake, extracted
+   * - vcas_aux settling
+     - from one enable edge, 1 %
+     - 489
+     - 595
+     - 821
+     - ns
+     - wake, extracted
+   * - Reference start-up
+     - enable edge or supply ramp, 5 %
+     - 44
+     - 50
+     - 74
+     - ns
+     - startup, schematic
+   * - Power-down current
+     - every enable low, clock running
+     -
+     -
+     - 1.24
+     - uA
+     - sleep, extracted
+   * - Ready after wake
+     - 32 MHz clock
+     - 1,317
+     - 1,317
+     - 1,317
+     - ns
+     - burst, extracted
+   * - Ready after the later gate settles
+     - 32 MHz clock
+     - 631
+     - 690
+     - 786
+     - ns
+     - burst, extracted
+   * - Burst output power from sleep
+     - +12 dBm burst after ready
+     - 15.50
+     - 17.56
+     - 17.56
+     - dBm
+     - burst, extracted
+
+4.4 Behavioural model
+---------------------
+
+The model bench gives the figures below, beside the transistors of the same command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 16
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench, source
+   * - Back-off efficiency, model against transistors
+     - same corner
+     - 0.09
+     - 0.09
+     - 1.06
+     - pp
+     - model, model
+   * - Saturated output power
+     - corner supply
+     - 15.46
+     - 17.62
+     - 17.62
+     - dBm
+     - model, model
+   * - Drain efficiency at 6 dB back-off
+     - corner supply
+     - 23.1
+     - 27.2
+     - 27.2
+     - %
+     - model, model
+   * - Small-signal gain
+     - 2.4 GHz
+     - 8.98
+     - 11.04
+     - 12.26
+     - dB
+     - model, model
+   * - EVM, 256-QAM OFDM
+     - 7.2 dB below peak, no predistortion
+     - 8.5
+     - 12.8
+     - 15.3
+     - %
+     - model, model
+   * - Mean drain efficiency of that signal
+     - 7.2 dB below peak
+     - 19.3
+     - 23.7
+     - 24.3
+     - %
+     - model, model
+   * - PAPR of that signal
+     - measured
+     - 7.20
+     - 7.20
+     - 7.20
+     - dB
+     - model, model
+
+.. characteristics end
+
+5. Wake-up timing
+=================
+
+The sequencer counts ``clk`` cycles from the synchronised ``wake``. The
+events below follow one rising edge of ``wake``. A ``wake`` that falls
+during the sequence takes it back from its current state, and reset clears
+every output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Event
+     - Cycles after en_ref
+     - Time at 32 MHz
+   * - en_ref rises
+     - 0
+     - two to three cycles after wake
+   * - en_main rises
+     - 4
+     - 125 ns
+   * - en_aux rises
+     - 8
+     - 250 ns
+   * - ready rises
+     - 40
+     - 1,250 ns
+
+When ``wake`` falls, ``ready`` and ``en_aux`` drop at once, ``en_main`` one
+cycle later and ``en_ref`` one after that. ``doc/wake.png`` shows both gate
+biases and ``ready`` after ``wake`` at the four corners (burst bench, whole
+macro from sleep with the sequencer at transistor level). ``ready`` rises
+1,317 ns after ``wake`` at every corner, and the later gate settles within
+1 % at most 712 ns after its enable (ss_hot). The sequencer is routed by the
+kit's stock OpenROAD flow on sky130_fd_sc_hd, as section 9 gives.
+
+.. image:: wake.png
+
+6. Power-down
+=============
+
+With every enable low the bias lines rest at their rails: nfet gate lines at
+``vss``, pfet gate lines at ``vdd_bias``, ``vcas`` and ``vcas_aux`` at
+``vss``, and a series switch opens every DC path from a supply. The
+sequencer's counter clock is gated, and only the two ``wake`` synchroniser
+flops see ``clk``. The power-down current in section 4 is taken from both
+supplies at ff_hot with the 32 MHz clock running and the sequencer at
+transistor level, averaged over 32 cycles.
+
+7. Layout
+=========
+
+Both sub-PA cores are drawn by Magic Tcl scripts with the kit's device
+generators. The hybrids, matches and bias blocks are not drawn, and their
+inductors are models outside the core. Each core passes its own
+configuration with zero DRC errors and an LVS match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Cell
+     - Area
+     - Content
+   * - main_pa
+     - 14,733 um2
+     - 450 um common-source row with its 1/30 replica at a common centroid, 1.3 mm cascode, vcas switch and 4 pF bypass
+   * - aux_pa
+     - 89,213 um2
+     - 1.62 mm common-source row with its replica, 4.8 mm cascode, enable switches and 30 pF vcas_aux bypass
+
+.. image:: main_pa_layout.png
+
+.. image:: aux_pa_layout.png
+
+8. Behavioural model
+====================
+
+``model/unbalanced_model.py`` follows the coupler equations of "Unbalanced
+Power Amplifier: An Architecture for Broadband Back-Off Efficiency
+Enhancement", section II. At each corner the ``model`` bench simulates both
+hybrids at 2.4 GHz and each sub-PA path with its match and choke, driven by
+the share that the simulated input hybrid gives it, and builds the model from
+those tables: AM-AM, AM-PM and drain current of each sub-PA against its own
+input power, and both hybrids' transfers including the isolated ports. The
+same command runs the whole-macro sweep on transistors, and the model's
+back-off efficiency is compared with it. The model figures are in section 4.
+
+``doc/backoff_model.png`` shows drain efficiency against output back-off on
+transistors and on the model at the four corners.
+
+.. image:: backoff_model.png
+
+The EVM figure uses an OFDM signal with 256-QAM on 52 of 64 bins, 64 symbols
+from a fixed seed, clipped and filtered in band to a 7.2 dB PAPR, at a mean
+output 7.2 dB below the model's peak. EVM is taken on the demodulated bins
+after one least-squares complex gain, with no predistortion. The stretch limit
+of 5 % is missed at every corner, because the gain falls by 3.4 to 6.8 dB
+from small signal to peak. ``make records`` runs a 1,024-symbol record on the
+model at each corner, from which the table below is taken. A predistortion
+table fitted from the model is later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Mean back-off
+     - EVM, worst corner
+     - ACLR at 20 MHz, worst corner
+     - Mean drain efficiency, least
+   * - 7.2 dB
+     - 15.3 % (ff_hot)
+     - -24.1 dBc
+     - 19.3 %
+   * - 9.0 dB
+     - 11.6 % (tt)
+     - -26.6 dBc
+     - 14.4 %
+   * - 12.0 dB
+     - 5.0 % (tt)
+     - -33.8 dBc
+     - 7.9 %
+
+9. Curves
+=========
+
+Output power, gain and drain efficiency against available input power at the
+four corners, with tt and ff_hot also at 3.0 V (``make plots``, sweep bench,
+extracted sub-PAs):
+
+.. image:: sweep_corners.png
+
+S-parameters and the stability factor mu against frequency (``make plots``,
+smallsignal bench, extracted sub-PAs):
+
+.. image:: sparameters.png
+
+10. Verification status
+=======================
+
+Every row of the specification is judged by ``signoff run`` at the four
+corners. The sequencer passes its self-checking testbench and the reset test
+in Icarus, and its routed layout is timed at the slow and fast corners with
+a 5 % derate. Three faults are planted as patches on a copy and each is
+caught: a main feed resistor ten times too long (``bias_settle``), the main
+feed resistor's via stack left out of the layout (LVS), and the output
+hybrid's coupling capacitors at the shunt size (``hybrid_isolation``), which
+also moves the model's peak power by 0.8 dB.
+
+The following figures are not met and stand as written:
+
+* Aux DC current at back-off, a project row of 1.2 mA at most for the class-C
+  depth: 3.99 mA at ss_cold and 1.39 mA at tt. It is listed in
+  ``signoff/pending`` with its attempts in the design notes.
+* Input return loss, a stretch row of 10 dB: 8.9 dB at ff_hot.
+* EVM on the model, a stretch row of 5 %: 8.5 to 15.3 %.

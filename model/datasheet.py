@@ -1,0 +1,215 @@
+# =============================================================================
+# datasheet.py : characteristics tables from a sign-off run
+# =============================================================================
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from model.measure import MeasurementError
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BEGIN   = ".. characteristics begin"
+END     = ".. characteristics end"
+FIGURE  = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+LOGS    = ("post.log", "command.log", "run.log")
+
+EXTRACTED = "extracted"
+SCHEMATIC = "schematic"
+MODEL     = "model"
+FLOW      = "routed"
+RTL       = "RTL"
+
+# Each row: parameter, condition, bench, figure, unit, digits, source, corners.
+# The corners entry names the run folders: "corners" for the four corners,
+# "vdd3" for the four at vdd_pa = 3.0 V, "samples" for the mismatch samples
+# at tt, or one folder name.
+TITLES = {
+    "rf":          ("4.1 Large signal at 2.4 GHz",
+                    "The drive sweep gives the large-signal figures below."),
+    "smallsignal": ("4.2 Small signal and passive networks",
+                    "The small-signal, path and hybrid benches give the figures below."),
+    "bias":        ("4.3 Bias, wake-up and power-down",
+                    "The wake, start-up, sleep and burst benches give the figures below."),
+    "model":       ("4.4 Behavioural model",
+                    "The model bench gives the figures below, beside the transistors of "
+                    "the same command."),
+}
+
+TABLES = {
+    "rf": [
+        ("Saturated output power", "vdd_pa = 3.0 V", "sweep", "psat_dbm", "dBm", 2, EXTRACTED, "vdd3"),
+        ("Saturated output power", "corner supply", "sweep", "psat_dbm", "dBm", 2, EXTRACTED, "corners"),
+        ("Peak drain efficiency", "corner supply", "sweep", "de_peak_pct", "%", 1, EXTRACTED, "corners"),
+        ("Drain efficiency at 6 dB back-off", "corner supply", "sweep", "de_bo_pct", "%", 1, EXTRACTED, "corners"),
+        ("Drain efficiency at 6 dB back-off", "10 mismatch samples, tt", "sweep", "de_bo_pct", "%", 1, EXTRACTED, "samples"),
+        ("Back-off over peak drain efficiency", "corner supply", "sweep", "de_ratio", "", 3, EXTRACTED, "corners"),
+        ("Power gain at peak output", "corner supply", "sweep", "gain_peak_db", "dB", 2, EXTRACTED, "corners"),
+        ("Power-added efficiency at peak output", "corner supply", "sweep", "pae_peak_pct", "%", 1, EXTRACTED, "corners"),
+        ("Power gain at back-off", "corner supply", "sweep", "gain_bo_db", "dB", 2, EXTRACTED, "corners"),
+        ("Input power at back-off", "corner supply", "sweep", "pin_bo_dbm", "dBm", 2, EXTRACTED, "corners"),
+        ("AM-PM, -20 to +12 dBm drive", "corner supply", "sweep", "ampm_deg", "deg", 1, EXTRACTED, "corners"),
+        ("Aux DC current at back-off", "corner supply", "sweep", "iaux_bo_ma", "mA", 2, EXTRACTED, "corners"),
+        ("Largest thin-oxide terminal voltage", "drive sweep", "sweep", "vmax_thin_v", "V", 3, EXTRACTED, "corners"),
+    ],
+    "smallsignal": [
+        ("Small-signal gain, least", "2.3 to 2.5 GHz", "smallsignal", "gain_min_db", "dB", 2, EXTRACTED, "corners"),
+        ("Small-signal gain, most", "2.3 to 2.5 GHz", "smallsignal", "gain_max_db", "dB", 2, EXTRACTED, "corners"),
+        ("Input return loss, least", "2.3 to 2.5 GHz", "smallsignal", "irl_min_db", "dB", 2, EXTRACTED, "corners"),
+        ("Stability factor mu, least", "10 MHz to 20 GHz", "smallsignal", "mu_min", "", 4, EXTRACTED, "corners"),
+        ("Stability factor mu, least", "0.3 to 10 GHz", "smallsignal", "mu_work_min", "", 3, EXTRACTED, "corners"),
+        ("Main path small-signal gain", "path alone, -26 dBm", "path", "main_gain_ss_db", "dB", 2, EXTRACTED, "corners"),
+        ("Path insertion-phase spread", "back-off to peak", "path", "phase_spread_deg", "deg", 1, EXTRACTED, "corners"),
+        ("Input hybrid loss, most", "2.3 to 2.5 GHz", "hybrid", "in_loss_max_db", "dB", 3, SCHEMATIC, "corners"),
+        ("Input hybrid main share", "2.3 to 2.5 GHz, least", "hybrid", "in_coupled_min", "", 3, SCHEMATIC, "corners"),
+        ("Output hybrid loss, most", "2.3 to 2.5 GHz", "hybrid", "out_loss_max_db", "dB", 3, SCHEMATIC, "corners"),
+        ("Output hybrid coupling Co^2, most", "2.3 to 2.5 GHz", "hybrid", "out_coupled_max", "", 3, SCHEMATIC, "corners"),
+        ("Output hybrid port isolation", "2.3 to 2.5 GHz", "hybrid", "out_isolation_db", "dB", 1, SCHEMATIC, "corners"),
+    ],
+    "bias": [
+        ("Quiescent current", "enabled, no drive", "wake", "iq_ma", "mA", 2, EXTRACTED, "corners"),
+        ("Quiescent current", "10 mismatch samples, tt", "wake", "iq_ma", "mA", 2, EXTRACTED, "samples"),
+        ("Gate-bias settling, later of both", "from one enable edge, 1 %", "wake", "settle_ns", "ns", 0, EXTRACTED, "corners"),
+        ("vcas_aux settling", "from one enable edge, 1 %", "wake", "settle_vcas_aux_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Reference start-up", "enable edge or supply ramp, 5 %", "startup", "ref_start_ns", "ns", 0, SCHEMATIC, "corners"),
+        ("Power-down current", "every enable low, clock running", "sleep", "ipd_ua", "uA", 2, EXTRACTED, "ff_hot"),
+        ("Ready after wake", "32 MHz clock", "burst", "ready_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Ready after the later gate settles", "32 MHz clock", "burst", "ready_slack_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Burst output power from sleep", "+12 dBm burst after ready", "burst", "pout_dbm", "dBm", 2, EXTRACTED, "corners"),
+    ],
+    "model": [
+        ("Back-off efficiency, model against transistors", "same corner", "model", "de_bo_error_pp", "pp", 2, MODEL, "corners"),
+        ("Saturated output power", "corner supply", "model", "model_psat_dbm", "dBm", 2, MODEL, "corners"),
+        ("Drain efficiency at 6 dB back-off", "corner supply", "model", "model_de_bo_pct", "%", 1, MODEL, "corners"),
+        ("Small-signal gain", "2.4 GHz", "model", "model_gain_db", "dB", 2, MODEL, "corners"),
+        ("EVM, 256-QAM OFDM", "7.2 dB below peak, no predistortion", "model", "evm_pct", "%", 1, MODEL, "corners"),
+        ("Mean drain efficiency of that signal", "7.2 dB below peak", "model", "evm_de_pct", "%", 1, MODEL, "corners"),
+        ("PAPR of that signal", "measured", "model", "evm_papr_db", "dB", 2, MODEL, "corners"),
+    ],
+}
+
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+
+def folders(corners):
+    if corners == "corners":
+        return list(CORNERS)
+    if corners == "vdd3":
+        return [f"{corner}_vdd_3.0" for corner in CORNERS]
+    if corners == "samples":
+        return [f"tt_sample_{index}" for index in range(1, 11)]
+    return [corners]
+
+
+def printed_figures(folder):
+    """Every name = number line that a run printed, from its logs."""
+    figures = {}
+    found = False
+    for name in LOGS:
+        path = folder / name
+        if not path.is_file():
+            continue
+        found = True
+        for match in FIGURE.finditer(path.read_text(errors="replace")):
+            figures.setdefault(match.group(1), float(match.group(2)))
+    if not found:
+        raise MeasurementError(f"{folder} holds no run log")
+    return figures
+
+
+def values(spec, bench, figure, corners):
+    result = []
+    for name in folders(corners):
+        folder = spec / bench / name
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder} is missing")
+        printed = printed_figures(folder)
+        if figure not in printed:
+            raise MeasurementError(f"{folder}: {figure} was not printed")
+        value = printed[figure]
+        if not math.isfinite(value):
+            raise MeasurementError(f"{folder}: {figure} is not finite")
+        result.append((name, value))
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def number(value, digits):
+    return f"{value:,.{digits}f}"
+
+
+def table_rows(spec, rows):
+    lines = []
+    for parameter, condition, bench, figure, unit, digits, source, corners in rows:
+        found = values(spec, bench, figure, corners)
+        numbers = [value for _, value in found]
+        typical = dict(found).get("tt", dict(found).get("tt_vdd_3.0"))
+        if len(found) == 1:
+            least, typical, greatest = None, None, numbers[0]
+        else:
+            least, greatest = min(numbers), max(numbers)
+        cells = [parameter, condition,
+                 "" if least is None else number(least, digits),
+                 "" if typical is None else number(typical, digits),
+                 "" if greatest is None else number(greatest, digits),
+                 unit, f"{bench}, {source}"]
+        lines.append("\n".join(line.rstrip() for line in
+                               ("   * - " + "\n     - ".join(cells)).splitlines()))
+    return lines
+
+
+def render(spec, command):
+    blocks = [BEGIN, f"   Generated by {command}; edit model/datasheet.py, not this table."]
+    for key, rows in TABLES.items():
+        title, sentence = TITLES[key]
+        blocks += ["", title, "-" * len(title), "", sentence, "", ".. list-table::",
+                   "   :header-rows: 1", "   :widths: 30 24 9 9 9 7 16", "",
+                   "   * - Parameter\n     - Condition\n     - Min\n     - Typ\n     - Max"
+                   "\n     - Unit\n     - Bench, source"]
+        blocks += table_rows(spec, rows)
+    blocks += ["", END]
+    return "\n".join(blocks)
+
+
+def replace_block(text, block):
+    start, stop = text.find(BEGIN), text.find(END)
+    if start < 0 or stop < start or text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise MeasurementError("the datasheet needs exactly one characteristics block")
+    return text[:start] + block + text[stop + len(END):]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model.datasheet",
+        description="Write the characteristics tables of doc/datasheet.rst from the "
+                    "run folders of one signoff run.")
+    parser.add_argument("--runs", default="build/signoff/unbalanced_pa/spec")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    options = parser.parse_args(argv)
+    command = "python3 -m model.datasheet (make datasheet)"
+    try:
+        spec = Path(options.runs)
+        if not spec.is_dir():
+            raise MeasurementError(f"{spec} is missing; run signoff run signoff/unbalanced_pa.toml first")
+        path = Path(options.datasheet)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+        path.write_text(replace_block(text, render(spec, command)))
+    except MeasurementError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote the characteristics of {options.datasheet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+# =============================================================================
+# test_datasheet.py : characteristics tables from run folders
+# =============================================================================
+
+import pytest
+
+from model import datasheet
+from model.measure import MeasurementError
+
+ROW = ("Peak drain efficiency", "corner supply", "sweep", "de_peak_pct", "%", 1,
+       datasheet.EXTRACTED, "corners")
+
+
+def write_runs(spec, bench, figure, values, log="post.log"):
+    for corner, value in values.items():
+        folder = spec / bench / corner
+        folder.mkdir(parents=True)
+        (folder / log).write_text(f"other = 1\n{figure} = {value}\n")
+
+
+def test_min_typ_max_over_the_corners(tmp_path):
+    write_runs(tmp_path, "sweep", "de_peak_pct",
+               {"tt": 31.28, "ss_cold": 32.1, "ss_hot": 26.7, "ff_hot": 29.0})
+    cells = datasheet.table_rows(tmp_path, [ROW])[0].split("\n")
+    assert [cell.strip("* -") for cell in cells[2:6]] == ["26.7", "31.3", "32.1", "%"]
+
+
+def test_single_corner_goes_in_the_max_column(tmp_path):
+    write_runs(tmp_path, "sleep", "ipd_ua", {"ff_hot": 1.2443}, log="run.log")
+    row = ("Power-down current", "sleep", "sleep", "ipd_ua", "uA", 2, datasheet.EXTRACTED, "ff_hot")
+    cells = datasheet.table_rows(tmp_path, [row])[0].split("\n")
+    assert [cell.strip("* -") for cell in cells[2:5]] == ["", "", "1.24"]
+
+
+def test_missing_corner_or_figure_fails(tmp_path):
+    write_runs(tmp_path, "sweep", "de_peak_pct", {"tt": 31.0, "ss_cold": 32.0, "ss_hot": 27.0})
+    with pytest.raises(MeasurementError, match="ff_hot is missing"):
+        datasheet.table_rows(tmp_path, [ROW])
+    write_runs(tmp_path, "sweep", "de_bo_pct", {"ff_hot": 20.0})
+    with pytest.raises(MeasurementError, match="de_peak_pct was not printed"):
+        datasheet.table_rows(tmp_path, [ROW])
+
+
+def test_garbled_figure_fails(tmp_path):
+    write_runs(tmp_path, "sweep", "de_peak_pct",
+               {"tt": "nan", "ss_cold": 32.0, "ss_hot": 27.0, "ff_hot": 29.0})
+    with pytest.raises(MeasurementError, match="not finite"):
+        datasheet.table_rows(tmp_path, [ROW])
+
+
+def test_block_is_replaced_once():
+    text = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
+    assert datasheet.replace_block(text, "new") == "head\nnew\ntail\n"
+    with pytest.raises(MeasurementError):
+        datasheet.replace_block("no block here", "new")
+    with pytest.raises(MeasurementError):
+        datasheet.replace_block(text + text, "new")
