@@ -16,9 +16,9 @@ export SDC_FILE      = $(FLOW_SOURCE)/wake_sequencer.sdc
 # -----------------------------------------------------------------------------
 
 # vdd_bias runs from 1.62 to 1.98 V over -40 to 105 C. The slow view is ss at
-# 1.60 V and -40 C, which is slower than ss at 100 C because the kit's cells
-# are in temperature inversion at this supply. The fast view is ff at 1.95 V
-# and -40 C, the highest supply that the kit characterises.
+# 1.60 V and -40 C, which times slower than ss at 100 C because the cells are
+# in temperature inversion at this supply. The fast view is ff at 1.95 V and
+# -40 C, the highest supply that the kit characterises.
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS        = slow fast
@@ -32,9 +32,11 @@ export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.5
 
+# buffer_ports otherwise picks the delay cell clkdlybuf4s15_1 for every port
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # -----------------------------------------------------------------------------
 # Repair
 # -----------------------------------------------------------------------------
 
-export HOLD_SLACK_MARGIN            = 0.1
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
+export HOLD_SLACK_MARGIN = 0.1

@@ -1,0 +1,10 @@
+# =============================================================================
+# flow.mk : wake sequencer through the stock OpenROAD flow
+# =============================================================================
+
+FLOW_BUILD := $(BUILD)/flow
+
+.PHONY: flow
+
+flow:
+	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh $(FLOW_BUILD)
