@@ -561,7 +561,8 @@ biases and ``ready`` after ``wake`` at the four corners (burst bench, whole
 macro from sleep with the sequencer at transistor level). ``ready`` rises
 1,317 ns after ``wake`` at every corner, and the later gate settles within
 1 % at most 712 ns after its enable (ss_hot). The sequencer is routed by the
-kit's stock OpenROAD flow on sky130_fd_sc_hd, as section 9 gives.
+kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``), and its timing
+is in section 4.4.
 
 .. image:: wake.png
 
@@ -670,11 +671,13 @@ smallsignal bench, extracted sub-PAs):
 Every row of the specification is judged by ``signoff run`` at the four
 corners. The sequencer passes its self-checking testbench and the reset test
 in Icarus, and its routed layout is timed at the slow and fast corners with
-a 5 % derate. Three faults are planted as patches on a copy and each is
-caught: a main feed resistor ten times too long (``bias_settle``), the main
-feed resistor's via stack left out of the layout (LVS), and the output
-hybrid's coupling capacitors at the shunt size (``hybrid_isolation``), which
-also moves the model's peak power by 0.8 dB.
+a 5 % derate. Four faults are planted as patches on a copy, and the sign-off
+run counts each as caught: a main feed resistor ten times too long
+(``bias_settle``), the main feed resistor's via stack left out of the layout
+(LVS), the output hybrid's coupling capacitors at the shunt size
+(``hybrid_isolation``), which also moves the model's peak power by 0.8 dB,
+and ``en_aux`` raised on the main's count in the sequencer
+(``sequencer_bench``).
 
 The following figures are not met and stand as written:
 

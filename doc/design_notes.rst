@@ -885,3 +885,32 @@ coupling of 0.12 in place of 0.25 and an isolation of 16.4 dB in place of
 back-off efficiency rose from 27.2 to 28.8 %. The model followed the circuit
 (0.09 to 2.87 pp from the transistors). The fault's row is
 ``hybrid_isolation``, on the short hybrid bench.
+
+9. Sequencer flow
+=================
+
+``make flow`` (``flow/run_flow.sh``) takes the wake sequencer through the
+kit's stock OpenROAD flow on sky130hd, from synthesis to the final report and
+KLayout's DRC of the final GDS, with the slow corner at ss 1.60 V and -40 C
+and the fast corner at ff 1.95 V and -40 C. At 1.60 V the cold ss view times
+slower than ss at 100 C (12.55 against 12.74 ns of setup slack), because the
+cells are in temperature inversion, and 1.95 V is the highest fast view that
+the kit characterises, 30 mV below the top of the bias supply. Repair and
+the final timing use a 5 % derate (0.95 early, 1.05 late), and the final
+timing is read on the routed database with its extracted parasitics and one
+corner's Liberty at a time (``flow/sta.tcl``). The clock gate
+(``sky130_fd_sc_hd__dlclkp_1``) passes ``clk`` to the counter, so the gated
+flops stay on ``clk`` and the gate's enable gets the cell's own setup and hold
+checks. The flow's own LVS is not used.
+
+From the ``flow`` bench (a run of about 1.5 min on one core), the routed
+block has no routing, antenna or DRC violation, and its worst slack is
+12.94 ns of setup at the slow corner and 0.146 ns of hold at the fast corner,
+for 90 instances in a 1,982 um2 core.
+
+Two traps were met. The flow's port buffering picked the delay cell
+``clkdlybuf4s15_1`` for every port, so ``BUFFER_PORTS_ARGS`` names
+``buf_2``. The sequencer bench rebuilds its Icarus image only when it is out
+of date, and in a copy whose build is newer than the patched source the
+planted logic fault gave no failure, so that fault's build forces the rebuild
+(``make -B``). With the patch the bench gives 918 failures, and none without.

@@ -25,7 +25,7 @@ RTL       = "RTL"
 # Each row: parameter, condition, bench, figure, unit, digits, source, corners.
 # The corners entry names the run folders: "corners" for the four corners,
 # "vdd3" for the four at vdd_pa = 3.0 V, "samples" for the mismatch samples
-# at tt, or one folder name.
+# at tt, or one folder and the column of its value, as in "ff_hot:max".
 TITLES = {
     "rf":          ("4.1 Large signal at 2.4 GHz",
                     "The drive sweep gives the large-signal figures below."),
@@ -33,7 +33,9 @@ TITLES = {
                     "The small-signal, path and hybrid benches give the figures below."),
     "bias":        ("4.3 Bias, wake-up and power-down",
                     "The wake, start-up, sleep and burst benches give the figures below."),
-    "model":       ("4.4 Behavioural model",
+    "logic":       ("4.4 Wake-up sequencer",
+                    "The sequencer's testbench and its routed layout give the figures below."),
+    "model":       ("4.5 Behavioural model",
                     "The model bench gives the figures below, beside the transistors of "
                     "the same command."),
 }
@@ -74,10 +76,17 @@ TABLES = {
         ("Gate-bias settling, later of both", "from one enable edge, 1 %", "wake", "settle_ns", "ns", 0, EXTRACTED, "corners"),
         ("vcas_aux settling", "from one enable edge, 1 %", "wake", "settle_vcas_aux_ns", "ns", 0, EXTRACTED, "corners"),
         ("Reference start-up", "enable edge or supply ramp, 5 %", "startup", "ref_start_ns", "ns", 0, SCHEMATIC, "corners"),
-        ("Power-down current", "every enable low, clock running", "sleep", "ipd_ua", "uA", 2, EXTRACTED, "ff_hot"),
+        ("Power-down current", "every enable low, clock running", "sleep", "ipd_ua", "uA", 2, EXTRACTED, "ff_hot:max"),
         ("Ready after wake", "32 MHz clock", "burst", "ready_ns", "ns", 0, EXTRACTED, "corners"),
         ("Ready after the later gate settles", "32 MHz clock", "burst", "ready_slack_ns", "ns", 0, EXTRACTED, "corners"),
         ("Burst output power from sleep", "+12 dBm burst after ready", "burst", "pout_dbm", "dBm", 2, EXTRACTED, "corners"),
+    ],
+    "logic": [
+        ("Testbench mismatches", "against the reference model", "sequencer", "failures", "", 0, RTL, "tt:max"),
+        ("Unknown outputs after reset", "Icarus", "sequencer", "reset_unknowns", "", 0, RTL, "tt:max"),
+        ("Routing, antenna and DRC violations", "stock OpenROAD flow", "flow", "violations", "", 0, FLOW, "tt:max"),
+        ("Setup slack, worst", "ss 1.60 V and ff 1.95 V, 5 % derate", "flow", "setup_slack_ns", "ns", 3, FLOW, "tt:min"),
+        ("Hold slack, worst", "ss 1.60 V and ff 1.95 V, 5 % derate", "flow", "hold_slack_ns", "ns", 3, FLOW, "tt:min"),
     ],
     "model": [
         ("Back-off efficiency, model against transistors", "same corner", "model", "de_bo_error_pp", "pp", 2, MODEL, "corners"),
@@ -102,7 +111,7 @@ def folders(corners):
         return [f"{corner}_vdd_3.0" for corner in CORNERS]
     if corners == "samples":
         return [f"tt_sample_{index}" for index in range(1, 11)]
-    return [corners]
+    return [corners.split(":")[0]]
 
 
 def printed_figures(folder):
@@ -152,7 +161,11 @@ def table_rows(spec, rows):
         numbers = [value for _, value in found]
         typical = dict(found).get("tt", dict(found).get("tt_vdd_3.0"))
         if len(found) == 1:
-            least, typical, greatest = None, None, numbers[0]
+            column = corners.split(":")[-1]
+            if column not in ("min", "typ", "max"):
+                raise MeasurementError(f"{figure}: one run needs a column, not {corners!r}")
+            least, typical, greatest = (numbers[0] if column == name else None
+                                        for name in ("min", "typ", "max"))
         else:
             least, greatest = min(numbers), max(numbers)
         cells = [parameter, condition,

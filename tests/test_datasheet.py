@@ -27,9 +27,14 @@ def test_min_typ_max_over_the_corners(tmp_path):
 
 def test_single_corner_goes_in_the_max_column(tmp_path):
     write_runs(tmp_path, "sleep", "ipd_ua", {"ff_hot": 1.2443}, log="run.log")
-    row = ("Power-down current", "sleep", "sleep", "ipd_ua", "uA", 2, datasheet.EXTRACTED, "ff_hot")
+    row = ("Power-down current", "sleep", "sleep", "ipd_ua", "uA", 2, datasheet.EXTRACTED, "ff_hot:max")
     cells = datasheet.table_rows(tmp_path, [row])[0].split("\n")
     assert [cell.strip("* -") for cell in cells[2:5]] == ["", "", "1.24"]
+    slack = ("Hold slack", "flow", "sleep", "ipd_ua", "ns", 3, datasheet.FLOW, "ff_hot:min")
+    cells = datasheet.table_rows(tmp_path, [slack])[0].split("\n")
+    assert [cell.strip("* -") for cell in cells[2:5]] == ["1.244", "", ""]
+    with pytest.raises(MeasurementError, match="needs a column"):
+        datasheet.table_rows(tmp_path, [slack[:-1] + ("ff_hot",)])
 
 
 def test_missing_corner_or_figure_fails(tmp_path):

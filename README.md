@@ -66,8 +66,13 @@ The table gives the worst figure over the four corners (tt, ss_cold, ss_hot and 
 | Thin-oxide terminal voltage (project row) | at most 1.98 V | 1.85 V | ss_cold |
 | Aux current at back-off (project row) | at most 1.2 mA | 3.99 mA (missed) | ss_cold |
 | Main path gain (project row) | at least 16.5 dB | 16.55 dB | ss_cold |
+| Back-off efficiency, model against transistors | at most 3 pp | 1.06 pp | ss_hot |
+| EVM of 256-QAM OFDM on the model (stretch) | at most 5 % | 15.3 % (missed) | ff_hot |
+| Sequencer testbench mismatches and unknowns after reset | 0 | 0 and 0 | RTL |
+| Sequencer routing, antenna and DRC violations | 0 | 0 | routed |
+| Sequencer setup and hold slack, 5 % derate | at least 0 ns | 12.94 and 0.146 ns | slow, fast |
 
-The aux current at back-off, the project's class-C depth row, is missed at ss_cold and tt and stands in `signoff/pending` with its attempts in [doc/design_notes.rst](doc/design_notes.rst). The input return loss is a stretch row and gates nothing. The behavioural model, the sequencer's flow and two planted faults are not built yet and are listed there too. The drawn cores pass their own configurations with zero DRC errors and an LVS match: main_pa covers 14,733 um2 and aux_pa 89,213 um2.
+The aux current at back-off, the project's class-C depth row, is missed at ss_cold and tt and stands in `signoff/pending` with its attempts in [doc/design_notes.rst](doc/design_notes.rst). The input return loss and the EVM are stretch rows, which `signoff run` prints as missed and which gate nothing. The EVM is missed because the gain falls by 3.4 to 6.8 dB from small signal to peak, and no predistortion is applied. The model rows come from the model, the sequencer rows from Icarus and from the routed layout, and the rest from transistors. The drawn cores pass their own configurations with zero DRC errors and an LVS match: main_pa covers 14,733 um2 and aux_pa 89,213 um2. Four planted faults, each a patch applied to a copy, are caught by the run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the least, typical and greatest value of each figure over the corners.
 
 ## 4. Views
 
@@ -83,11 +88,14 @@ Each block has one view of each kind, under the same name.
 | input_hybrid, output_hybrid | xschem/input_hybrid.sch, xschem/output_hybrid.sch | | benches/hybrid.sp |
 | wake_sequencer | rtl/wake_sequencer.sv | | rtl/wake_sequencer_tb.sv (`make rtl-test`) |
 | top level | spice/unbalanced_pa.spice | | benches/sweep.sp, smallsignal.sp, sleep.sp, burst.sp |
+| behavioural model | model/unbalanced_model.py | | model/bench.py with benches/model_hybrids.sp, path.sp, sweep.sp |
 
 `make layout` writes `build/layout/main_pa.gds` and `aux_pa.gds` from the Magic scripts, and `make extracted` writes the extracted netlists that every whole-core bench simulates, with the parallel fingers that Magic extracts one by one summed by `layout/merge_fingers.py`. `make layout-plots` draws `doc/main_pa_layout.png` and `doc/aux_pa_layout.png` from the GDS. `make plots` draws them too, then runs the sweep, small-signal, burst and model benches afresh at the four corners into `build/plots/runs` (on two cores, without mismatch samples) and draws `doc/sweep_corners.png`, `doc/backoff_model.png`, `doc/sparameters.png` and `doc/wake.png` with `model/plots.py`. Each picture names its generator and its runs in a PNG text chunk. `python3 -m model.plots --runs build/plots/runs sweep_corners` redraws some of them from runs already made, and checks each run against what `signoff sim` printed, kept as `sim.log` in that folder. Each core has its own configuration, `signoff/main_pa.toml` and `signoff/aux_pa.toml`, with one row on its quiescent current at the replica ratio.
+
+The `model` bench (`python3 -m model.bench`) simulates both hybrids and both sub-PA paths at each corner, builds the behavioural model of `model/unbalanced_model.py` from them, runs the whole-macro sweep in the same command and prints the model's difference in back-off efficiency and its EVM (`model/evm.py`). `make records` runs the model bench at the four corners and a 1,024-symbol EVM and ACLR record on each model. `make flow` takes the sequencer through the stock OpenROAD flow on sky130hd (`flow/run_flow.sh`), and the `flow` bench runs the same script. `make datasheet` writes the characteristics tables of `doc/datasheet.rst` from the run folders of the last `signoff run signoff/unbalanced_pa.toml`.
 
 The RF figures are computed by `model/post.py` from the files that the benches write, with the measurements of `model/measure.py`. The review of the plan is in [doc/design_review.rst](doc/design_review.rst), and the design failures, attempts, crossings and layout notes are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## 5. Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 2 min 28 s of wall time on an 8-core machine. It also needs ngspice, xschem, Magic, Yosys, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt`.
+The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 2 min 28 s of wall time on an 8-core machine. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
