@@ -16,7 +16,7 @@ from model import evm
 from model.measure import (
     MeasurementError, available_power, cycle_mean, fundamental_phasor)
 from model.post import (
-    format_figures, measure_sweep, read_wrdata, signoff_dir,
+    measure_sweep, print_figures, read_wrdata, signoff_dir,
     staircase_windows, write_sweep_table)
 from model.unbalanced_model import (
     Z0, InputHybrid, OutputHybrid, SubPaTable, UnbalancedModel, dbm_to_watt,
@@ -255,14 +255,7 @@ def main(argv=None):
         description="Simulate the blocks, build the model and compare it with "
                     "the whole macro at the corner that signoff sets.")
     parser.parse_args(argv)
-    try:
-        folder = signoff_dir()
-        lines = format_figures(run(folder))
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_figures("model", lambda: run(signoff_dir()))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import math
 import re
 import shlex
 import sys
@@ -19,7 +18,7 @@ import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
 
 from model.measure import MeasurementError, edge_time, stability_mu
-from model.post import (BAND_HZ, SWEEP_COLUMNS, SWEEP_TABLE, build_parser,
+from model.post import (BAND_HZ, SWEEP_COLUMNS, SWEEP_TABLE, build_parser, numeric_rows,
                         read_wrdata, two_port)
 
 CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -146,18 +145,7 @@ def read_table(path, columns):
     if len(rows) < 3:
         raise PlotError(f"{path}: {len(rows) - 1} data rows, at least 2 are needed")
 
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(header):
-            raise PlotError(f"{path}: line {number} has {len(row)} fields, the header {len(header)}")
-        try:
-            numbers = [float(field) for field in row]
-        except ValueError:
-            raise PlotError(f"{path}: line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise PlotError(f"{path}: line {number} holds a non-finite value")
-        values.append(numbers)
-    data = np.array(values)
+    data = numeric_rows(path, len(header), enumerate(rows[1:], start=2), PlotError)
     return {name: data[:, header.index(name)] for name in columns}
 
 

@@ -65,6 +65,24 @@ class Table:
         return self.real(name)
 
 
+def numeric_rows(path, width, lines, error=MeasurementError):
+    """Rows of finite numbers from (line number, fields) pairs."""
+    rows = []
+    for number, fields in lines:
+        if len(fields) != width:
+            raise error(f"{path}: line {number} has {len(fields)} fields, the header {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{path}: line {number} holds a non-finite value")
+        rows.append(row)
+    if not rows:
+        raise error(f"{path}: no data rows")
+    return np.array(rows)
+
+
 def read_wrdata(path):
     """Read a wrdata file written under wr_singlescale and wr_vecnames.
 
@@ -83,22 +101,7 @@ def read_wrdata(path):
         raise MeasurementError(f"{path}: empty file")
 
     header = [name.lower() for name in lines[0][1]]
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise MeasurementError(
-                f"{path}: line {number} has {len(fields)} fields, the header "
-                f"{len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}: line {number} holds a non-finite value")
-        rows.append(row)
-    if not rows:
-        raise MeasurementError(f"{path}: no data rows")
-    data = np.array(rows)
+    data = numeric_rows(path, len(header), lines[1:])
 
     columns = {}
     index = 0
@@ -545,15 +548,22 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
-    options = build_parser().parse_args(argv)
+def print_figures(label, measure):
+    """Print what measure() returns as figures, or its error, and give the
+    exit status."""
     try:
-        lines = format_figures(options.run(signoff_dir(), options))
+        lines = format_figures(measure())
     except MeasurementError as error:
-        print(f"post {options.bench}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    options = build_parser().parse_args(argv)
+    return print_figures(f"post {options.bench}",
+                         lambda: options.run(signoff_dir(), options))
 
 
 if __name__ == "__main__":
