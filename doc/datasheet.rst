@@ -19,7 +19,7 @@ Features:
 
 * 15.7 dBm saturated output power at 3.0 V, worst corner
 * 23.7 % drain efficiency at 6 dB back-off, worst corner
-* 7.4 mA quiescent current and 1.2 uA in sleep
+* 7.4 mA quiescent current at tt, and 1.2 uA in sleep at ff_hot
 * ``ready`` 1.32 us after ``wake``, gate biases settled 0.6 us before it
 * Python behavioural model within 1.1 percentage points of the transistors
 
@@ -159,8 +159,9 @@ over the corners, and Typ is the tt corner. The last column names the bench
 and the source: "extracted" means the whole macro on transistors with main_pa
 and aux_pa as their extracted layouts (capacitance only) and every other
 block as its schematic with estimated wire loads, "schematic" means the
-bench's blocks are all schematics, and "model" means the behavioural model of
-section 8. Power-down is specified at ff_hot alone, and its figure is given
+bench's blocks are all schematics, "behavioural model" means the model of
+section 8, "RTL" means the sequencer's testbench in Icarus, and "routed" means
+the sequencer's routed layout from the flow. Power-down is specified at ff_hot alone, and its figure is given
 as a maximum. RF figures are at 2.4 GHz into 50 ohm. Output back-off is
 counted from the peak output power of the same sweep.
 
@@ -459,7 +460,59 @@ The wake, start-up, sleep and burst benches give the figures below.
      - dBm
      - burst, extracted
 
-4.4 Behavioural model
+4.4 Wake-up sequencer
+---------------------
+
+The sequencer's testbench and its routed layout give the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 9 9 9 7 16
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench, source
+   * - Testbench mismatches
+     - against the reference model
+     -
+     -
+     - 0
+     -
+     - sequencer, RTL
+   * - Unknown outputs after reset
+     - Icarus
+     -
+     -
+     - 0
+     -
+     - sequencer, RTL
+   * - Routing, antenna and DRC violations
+     - stock OpenROAD flow
+     -
+     -
+     - 0
+     -
+     - flow, routed
+   * - Setup slack, worst
+     - ss 1.60 V and ff 1.95 V, 5 % derate
+     - 12.943
+     -
+     -
+     - ns
+     - flow, routed
+   * - Hold slack, worst
+     - ss 1.60 V and ff 1.95 V, 5 % derate
+     - 0.146
+     -
+     -
+     - ns
+     - flow, routed
+
+4.5 Behavioural model
 ---------------------
 
 The model bench gives the figures below, beside the transistors of the same command.
@@ -481,49 +534,49 @@ The model bench gives the figures below, beside the transistors of the same comm
      - 0.09
      - 1.06
      - pp
-     - model, model
+     - model, behavioural model
    * - Saturated output power
      - corner supply
      - 15.46
      - 17.62
      - 17.62
      - dBm
-     - model, model
+     - model, behavioural model
    * - Drain efficiency at 6 dB back-off
      - corner supply
      - 23.1
      - 27.2
      - 27.2
      - %
-     - model, model
+     - model, behavioural model
    * - Small-signal gain
      - 2.4 GHz
      - 8.98
      - 11.04
      - 12.26
      - dB
-     - model, model
+     - model, behavioural model
    * - EVM, 256-QAM OFDM
      - 7.2 dB below peak, no predistortion
      - 8.5
      - 12.8
      - 15.3
      - %
-     - model, model
+     - model, behavioural model
    * - Mean drain efficiency of that signal
      - 7.2 dB below peak
      - 19.3
      - 23.7
      - 24.3
      - %
-     - model, model
+     - model, behavioural model
    * - PAPR of that signal
      - measured
      - 7.20
      - 7.20
      - 7.20
      - dB
-     - model, model
+     - model, behavioural model
 
 .. characteristics end
 

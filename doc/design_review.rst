@@ -1,6 +1,6 @@
-=======================================
+========================================
 Unbalanced PA: design review of the plan
-=======================================
+========================================
 
 1. Scope
 ========

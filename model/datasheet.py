@@ -18,7 +18,7 @@ LOGS    = ("post.log", "command.log", "run.log")
 
 EXTRACTED = "extracted"
 SCHEMATIC = "schematic"
-MODEL     = "model"
+MODEL     = "behavioural model"
 FLOW      = "routed"
 RTL       = "RTL"
 

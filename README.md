@@ -72,7 +72,7 @@ The table gives the worst figure over the four corners (tt, ss_cold, ss_hot and 
 | Sequencer routing, antenna and DRC violations | 0 | 0 | routed |
 | Sequencer setup and hold slack, 5 % derate | at least 0 ns | 12.94 and 0.146 ns | slow, fast |
 
-The aux current at back-off, the project's class-C depth row, is missed at ss_cold and tt and stands in `signoff/pending` with its attempts in [doc/design_notes.rst](doc/design_notes.rst). The input return loss and the EVM are stretch rows, which `signoff run` prints as missed and which gate nothing. The EVM is missed because the gain falls by 3.4 to 6.8 dB from small signal to peak, and no predistortion is applied. The model rows come from the model, the sequencer rows from Icarus and from the routed layout, and the rest from transistors. The drawn cores pass their own configurations with zero DRC errors and an LVS match: main_pa covers 14,733 um2 and aux_pa 89,213 um2. Four planted faults, each a patch applied to a copy, are caught by the run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the least, typical and greatest value of each figure over the corners.
+The aux current at back-off, the project's class-C depth row, is missed at ss_cold and tt and stands in `signoff/pending` with its attempts in [doc/design_notes.rst](doc/design_notes.rst). The input return loss and the EVM are stretch rows, which `signoff run` prints as missed and which gate nothing. The EVM is missed because the gain falls by 3.4 to 6.8 dB from small signal to peak, and no predistortion is applied. The model rows come from the model, the sequencer rows from Icarus and from the routed layout, and the rest from transistors. The drawn cores pass their own configurations with zero DRC errors and an LVS match: main_pa covers 14,733 um2 and aux_pa 89,213 um2. Four planted faults, each a patch applied to a copy, are caught by the sign-off runs of `signoff/unbalanced_pa.toml` and `signoff/main_pa.toml`. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the least, typical and greatest value of each figure over the corners.
 
 ## 4. Views
 
@@ -98,4 +98,4 @@ The RF figures are computed by `model/post.py` from the files that the benches w
 
 ## 5. Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 2 min 28 s of wall time on an 8-core machine. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
+The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 3 min 28 s of wall time on an 8-core machine. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
