@@ -3,7 +3,6 @@
 # =============================================================================
 
 import argparse
-import csv
 import os
 import re
 import subprocess
@@ -13,11 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from model import evm
-from model.measure import (
-    MeasurementError, available_power, cycle_mean, fundamental_phasor)
+from model.measure import MeasurementError, cycle_mean
 from model.post import (
-    measure_sweep, print_figures, read_wrdata, signoff_dir,
-    staircase_windows, write_sweep_table)
+    measure_sweep, path_point, print_figures, read_wrdata, signoff_dir,
+    staircase_windows, write_sweep_table, write_table)
 from model.unbalanced_model import (
     Z0, InputHybrid, OutputHybrid, SubPaTable, UnbalancedModel, dbm_to_watt,
     power_wave, watt_to_dbm)
@@ -118,23 +116,18 @@ def hybrids_from(table, r_iso):
 def path_tables(table, f0=2.4e9, step=12e-9, settle=4e-9):
     """Sub-PA tables from the path deck, and the bias current left over."""
     time = table.scale("time")
-    columns = {name: [] for name in ("main", "aux")}
+    points = {name: [] for name in ("main", "aux")}
     overhead = []
     for start, stop in staircase_windows(time, step, settle):
-        drains = 0.0
-        for name in columns:
-            source = fundamental_phasor(time, table.real(f"src_{name}"), f0, start, stop)
-            output = fundamental_phasor(time, table.real(f"out_{name}"), f0, start, stop)
-            idc = -cycle_mean(time, table.real(f"{name}_id"), f0, start, stop)
-            drains += idc
-            columns[name].append((10 * np.log10(available_power(abs(source), Z0) / 1e-3),
-                                  output / (source / 2), idc))
+        for name in points:
+            points[name].append(path_point(time, table, name, f0, start, stop, Z0, Z0))
+        drains = 1e-3 * sum(points[name][-1]["idc_ma"] for name in points)
         overhead.append(cycle_mean(time, table.real("ipa"), f0, start, stop) - drains)
 
-    tables = {}
-    for name, rows in columns.items():
-        pin, gain, idc = (np.array(column) for column in zip(*rows))
-        tables[name] = SubPaTable(name, pin, gain, idc)
+    tables = {name: SubPaTable(name, [point["pin_dbm"] for point in rows],
+                               [point["gain"] for point in rows],
+                               [1e-3 * point["idc_ma"] for point in rows])
+              for name, rows in points.items()}
     return tables, overhead
 
 
@@ -166,39 +159,39 @@ def drive_for_output(model, signal, pout_target, iterations=60):
     return 0.5 * (low + high)
 
 
+def through_model(model, signal, pout_dbm):
+    """The unit-power signal scaled to the given mean output and sent through
+    the model: its drive level, the input waves and the model's state."""
+    level = drive_for_output(model, signal, dbm_to_watt(pout_dbm))
+    wave = signal * power_wave(dbm_to_watt(level))
+    return level, wave, model.envelope(wave)
+
+
+def signal_figures(wave, state):
+    return {
+        "evm_pct":        evm.evm_pct(evm.demodulate(wave), evm.demodulate(state["out"])),
+        "evm_pout_dbm":   float(watt_to_dbm(np.mean(state["p_out"]))),
+        "evm_de_pct":     float(100 * np.mean(state["p_out"]) / np.mean(state["pdc"])),
+        "evm_beyond_pct": float(100 * np.mean(state["beyond"])),
+    }
+
+
 def measure_evm(model, psat_dbm):
     symbols = evm.ofdm_qam256(EVM_SEED, EVM_SYMBOLS)
     signal = evm.clip_and_filter(symbols, EVM_PAPR_DB, EVM_ITERATIONS)
-    papr = evm.papr_db(signal)
-    target = dbm_to_watt(psat_dbm - EVM_PAPR_DB)
-    level = drive_for_output(model, signal, target)
-    wave = signal * power_wave(dbm_to_watt(level))
-    state = model.envelope(wave)
-    return {
-        "evm_pct":          evm.evm_pct(evm.demodulate(wave), evm.demodulate(state["out"])),
-        "evm_papr_db":      papr,
-        "evm_signal_pct":   evm.evm_pct(evm.demodulate(symbols), evm.demodulate(signal)),
-        "evm_pin_dbm":      level,
-        "evm_pout_dbm":     float(watt_to_dbm(np.mean(state["p_out"]))),
-        "evm_de_pct":       float(100 * np.mean(state["p_out"]) / np.mean(state["pdc"])),
-        "evm_beyond_pct":   float(100 * np.mean(state["beyond"])),
-    }
+    level, wave, state = through_model(model, signal, psat_dbm - EVM_PAPR_DB)
+    figures = signal_figures(wave, state)
+    figures.update({
+        "evm_papr_db":    evm.papr_db(signal),
+        "evm_signal_pct": evm.evm_pct(evm.demodulate(symbols), evm.demodulate(signal)),
+        "evm_pin_dbm":    level,
+    })
+    return figures
 
 
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-
-def write_table(path, rows, columns):
-    try:
-        with open(path, "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(columns)
-            for index in range(len(rows[columns[0]])):
-                writer.writerow([f"{rows[key][index]:.6g}" for key in columns])
-    except OSError as error:
-        raise MeasurementError(f"cannot write {path}: {error.strerror}") from None
-
 
 def run(folder):
     header, netlist, vdd = environment()
@@ -228,7 +221,8 @@ def run(folder):
     model.save(folder / "model_parameters.json")
     pin = np.array([row["pin_dbm"] for row in sweep_rows])
     figures, rows = model.figures(pin)
-    write_table(folder / "model_table.csv", rows, MODEL_COLUMNS)
+    write_table(folder / "model_table.csv", MODEL_COLUMNS,
+                [dict(zip(rows, values)) for values in zip(*rows.values())])
 
     results = {
         "de_bo_error_pp":    abs(figures["de_bo_pct"] - measured["de_bo_pct"]),

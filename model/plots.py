@@ -17,6 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
 
+from model.bench import MODEL_COLUMNS
 from model.measure import MeasurementError, edge_time, stability_mu
 from model.post import (BAND_HZ, SWEEP_COLUMNS, SWEEP_TABLE, build_parser, numeric_rows,
                         read_wrdata, two_port)
@@ -25,8 +26,6 @@ CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS       = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
                  "ff_hot": "tab:orange"}
 MODEL_TABLE   = "model_table.csv"
-MODEL_COLUMNS = ("pin_dbm", "pout_dbm", "gain_db", "de_pct", "phase_deg",
-                 "pdc_mw", "piso_mw")
 BACKOFF_DB    = 6.0
 SIZE_IN       = (6.5, 4.0)
 DPI           = 100

@@ -215,15 +215,20 @@ def measure_sweep(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
     return figures, rows
 
 
-def write_sweep_table(path, rows):
+def write_table(path, columns, rows):
+    """CSV file of the named columns, one line for each row mapping."""
     try:
         with open(path, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(SWEEP_COLUMNS)
+            writer.writerow(columns)
             for row in rows:
-                writer.writerow([f"{row[key]:.6g}" for key in SWEEP_COLUMNS])
+                writer.writerow([f"{row[key]:.6g}" for key in columns])
     except OSError as error:
         raise MeasurementError(f"cannot write {path}: {error.strerror}") from None
+
+
+def write_sweep_table(path, rows):
+    write_table(path, SWEEP_COLUMNS, rows)
 
 
 def run_sweep(folder, options):
@@ -384,6 +389,7 @@ def path_point(time, table, name, f0, start, stop, rload, rsource):
         "pout_dbm":   pout_dbm,
         "gain_db":    pout_dbm - pin_dbm,
         "output":     output / source * abs(source),
+        "gain":       output / (source / 2),
         "swing_v":    abs(drain),
         "drop_v":     supply - cycle_mean(time, table.real(f"{name}_d"), f0, start, stop),
         "i1_ma":      1e3 * abs(current),

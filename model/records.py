@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from model import evm
-from model.bench import EVM_ITERATIONS, EVM_PAPR_DB, drive_for_output
+from model.bench import EVM_ITERATIONS, EVM_PAPR_DB, signal_figures, through_model
 from model.measure import MeasurementError
-from model.unbalanced_model import UnbalancedModel, dbm_to_watt, power_wave, watt_to_dbm
+from model.unbalanced_model import UnbalancedModel
 
 CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RECORD_SEED   = 2400
@@ -44,21 +44,13 @@ def aclr_db(signal):
 
 
 def corner_record(model, signal):
-    psat = max(watt_to_dbm(model.envelope(power_wave(dbm_to_watt(level)))["p_out"])
-               for level in np.arange(-20.0, 12.01, 0.25))
+    psat = float(np.max(model.sweep(np.arange(-20.0, 12.01, 0.25))["pout_dbm"]))
     rows = []
     for backoff in BACKOFFS_DB:
-        level = drive_for_output(model, signal, dbm_to_watt(psat - backoff))
-        wave = signal * power_wave(dbm_to_watt(level))
-        state = model.envelope(wave)
-        rows.append({
-            "backoff_db": backoff,
-            "pout_dbm":   float(watt_to_dbm(np.mean(state["p_out"]))),
-            "evm_pct":    evm.evm_pct(evm.demodulate(wave), evm.demodulate(state["out"])),
-            "aclr_db":    aclr_db(state["out"]),
-            "de_pct":     float(100 * np.mean(state["p_out"]) / np.mean(state["pdc"])),
-            "beyond_pct": float(100 * np.mean(state["beyond"])),
-        })
+        _, wave, state = through_model(model, signal, psat - backoff)
+        row = signal_figures(wave, state)
+        row.update({"backoff_db": backoff, "aclr_db": aclr_db(state["out"])})
+        rows.append(row)
     return psat, rows
 
 
@@ -80,9 +72,9 @@ def main(argv=None):
             model = UnbalancedModel.load(parameters_file(options.runs, corner))
             psat, rows = corner_record(model, signal)
             for row in rows:
-                print(f"{corner:8} {psat:8.2f} {row['backoff_db']:10.1f} {row['pout_dbm']:8.2f} "
-                      f"{row['evm_pct']:7.2f} {row['aclr_db']:7.1f} {row['de_pct']:6.1f} "
-                      f"{row['beyond_pct']:10.3f}")
+                print(f"{corner:8} {psat:8.2f} {row['backoff_db']:10.1f} "
+                      f"{row['evm_pout_dbm']:8.2f} {row['evm_pct']:7.2f} {row['aclr_db']:7.1f} "
+                      f"{row['evm_de_pct']:6.1f} {row['evm_beyond_pct']:10.3f}")
     except MeasurementError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

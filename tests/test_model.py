@@ -366,6 +366,9 @@ def test_path_tables_recover_gain_phase_and_current():
         columns[f"src_{name}"] = amplitude * np.sin(carrier)
         columns[f"out_{name}"] = gain * amplitude / 2 * np.sin(carrier + math.radians(phase))
         columns[f"{name}_id"] = -np.array(idc)[index]
+        columns[f"{name}_d"] = 1.5 - amplitude * np.sin(carrier)
+        columns[f"{name}_g"] = 0.4 + amplitude * np.sin(carrier)
+        columns[f"{name}_m"] = columns[f"{name}_d"] - 0.5
     columns["ipa"] = 2e-4 - columns["main_id"] - columns["aux_id"]
     tables, overhead = path_tables(Table("path", columns))
     for name, (gain, phase, idc) in truth.items():
