@@ -15,7 +15,9 @@ efficiency is the main's own times the output hybrid's through share (0.68).
 A beta-multiplier reference and a threshold-tracking replica bias set both
 gates, and a wake-up sequencer steps the bias enables and raises ``ready``.
 
-Features:
+The features below are the worst or typical figures of the sign-off run of
+section 4, on transistors with the sub-PAs extracted, and the model's figure
+comes from the model bench of that run.
 
 * 15.7 dBm saturated output power at 3.0 V, worst corner
 * 23.7 % drain efficiency at 6 dB back-off, worst corner
@@ -611,9 +613,10 @@ every output.
 When ``wake`` falls, ``ready`` and ``en_aux`` drop at once, ``en_main`` one
 cycle later and ``en_ref`` one after that. ``doc/wake.png`` shows both gate
 biases and ``ready`` after ``wake`` at the four corners (burst bench, whole
-macro from sleep with the sequencer at transistor level). ``ready`` rises
-1,317 ns after ``wake`` at every corner, and the later gate settles within
-1 % at most 712 ns after its enable (ss_hot). The sequencer is routed by the
+macro from sleep with the sequencer at transistor level). In the sign-off run
+of section 4 (sub-PAs extracted), ``ready`` rises 1,317 ns after ``wake`` at
+every corner (burst bench), and the later gate settles within 1 % at most
+712 ns after its enable (wake bench, ss_hot). The sequencer is routed by the
 kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``), and its timing
 is in section 4.4.
 
@@ -636,7 +639,9 @@ transistor level, averaged over 32 cycles.
 Both sub-PA cores are drawn by Magic Tcl scripts with the kit's device
 generators. The hybrids, matches and bias blocks are not drawn, and their
 inductors are models outside the core. Each core passes its own
-configuration with zero DRC errors and an LVS match.
+configuration with zero DRC errors and an LVS match, and the areas below are
+those that ``signoff run`` reports on ``signoff/main_pa.toml`` and
+``signoff/aux_pa.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +684,8 @@ from a fixed seed, clipped and filtered in band to a 7.2 dB PAPR, at a mean
 output 7.2 dB below the model's peak. EVM is taken on the demodulated bins
 after one least-squares complex gain, with no predistortion. The stretch limit
 of 5 % is missed at every corner, because the gain falls by 3.4 to 6.8 dB
-from small signal to peak. ``make records`` runs a 1,024-symbol record on the
+from small signal to peak (sweep bench of the sign-off run, sub-PAs
+extracted). ``make records`` runs a 1,024-symbol record on the
 model at each corner, from which the table below is taken. A predistortion
 table fitted from the model is later work.
 
@@ -728,7 +734,9 @@ a 5 % derate. Four faults are planted as patches on a copy, and the sign-off
 run counts each as caught: a main feed resistor ten times too long
 (``bias_settle``), the main feed resistor's via stack left out of the layout
 (LVS), the output hybrid's coupling capacitors at the shunt size
-(``hybrid_isolation``), which also moves the model's peak power by 0.8 dB,
+(``hybrid_isolation``), which also moves the model's peak power by 0.8 dB
+at tt (``signoff sim`` of the hybrid and model benches with the patch applied
+to a copy),
 and ``en_aux`` raised on the main's count in the sequencer
 (``sequencer_bench``).
 

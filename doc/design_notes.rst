@@ -784,7 +784,8 @@ beside both drains. The model then sums the sub-PA output waves through the
 output hybrid's simulated transfers to the output and to the isolated port.
 
 The isolated-port resistor's AC current cannot be probed inside the kit's
-resistor, so its resistance is read at the operating point (46.4 ohm at tt)
+resistor, so its resistance is read at the operating point (46.4 ohm at tt, model
+bench)
 and the isolated-port voltage is referred to 50 ohm through it.
 
 The table below gives the model bench at the four corners from ``make
@@ -852,7 +853,11 @@ records``, 1,024 symbols from seed 2400) shows that 5 % is reached only at
 about 12 dB of mean back-off, where the mean drain efficiency is 8 to 16 %.
 A predistortion table fitted from this model is named by the specification
 as later work, and the row is a stretch row, so no attempt was made to trade
-back-off efficiency for linearity.
+back-off efficiency for linearity. The row is not listed in
+``signoff/pending``, because the sign-off command refuses a pending row under
+which nothing fails, and a missed stretch row fails nothing; it was listed
+there once and taken out for that reason. The input return loss stretch row
+is handled the same way.
 
 .. list-table::
    :header-rows: 1
