@@ -3,6 +3,8 @@ hybrid.sp : each hybrid alone, three-port S-parameters over the band
 * hybrid.sp : through, coupled and lost power of both hybrids
 * =============================================================================
 
+.include ../spice/unbalanced_pa.spice
+
 * -----------------------------------------------------------------------------
 * Force
 * -----------------------------------------------------------------------------
@@ -18,6 +20,9 @@ Vout3   out3   0    dc 0 ac 1 portnum 6 z0 50
 * -----------------------------------------------------------------------------
 Xinput  in1  in2  in3  0  input_hybrid
 Xoutput out1 out2 out3 0  output_hybrid
+
+* routes to the neighbouring blocks, as in the top level
+Xroutes in1  in3  in2  out2 out3 out1 0 route_estimates
 
 * -----------------------------------------------------------------------------
 * Control

@@ -3,6 +3,8 @@ model_hybrids.sp : both hybrids at the carrier, for the behavioural model
 * model_hybrids.sp : hybrid waves at 2.4 GHz for the behavioural model
 * =============================================================================
 
+.include ../spice/unbalanced_pa.spice
+
 * -----------------------------------------------------------------------------
 * Force
 * -----------------------------------------------------------------------------
@@ -29,6 +31,12 @@ Raux_main  aux_main     0  50
 Xsplit        split_in split_aux split_main 0  input_hybrid
 Xcombine_main main_out main_main main_aux   0  output_hybrid
 Xcombine_aux  aux_out  aux_main  aux_aux    0  output_hybrid
+
+* Routes to the neighbouring blocks, as in the top level. Each copy takes only
+* the routes at its own hybrid's ports, and the others are shorted to ground.
+Xroutes_split split_in split_main split_aux 0 0 0 0        route_estimates
+Xroutes_main  0 0 0 main_main main_aux main_out 0          route_estimates
+Xroutes_aux   0 0 0 aux_main  aux_aux  aux_out  0          route_estimates
 
 * -----------------------------------------------------------------------------
 * Control

@@ -16,6 +16,28 @@ Caux_d   aux_d   vss  200f
 .ends strap_estimates
 
 * -----------------------------------------------------------------------------
+* Routes between blocks
+* -----------------------------------------------------------------------------
+* Wire estimates of the routes from rf_in to the input hybrid, from its ports
+* to the matches, from the matches to the output hybrid and from there to
+* rf_out. Each carries 0.1 fF per um, a 1 to 2 um line of metal1 to metal3
+* over substrate (area and edge capacitance of met1 to met3 in the kit's
+* nominal standard-cell technology LEF). The lengths come from a plausible
+* floor plan with the main row above the aux row, not from a drawing: 100 um
+* to each macro port, 200 um for the aux input and the main output, and
+* 300 um for the main input and the aux output. These two run round a hybrid,
+* because its coupled port sits beside p1 on the side that faces the macro pin.
+
+.subckt route_estimates rf_in main_in aux_in main_out aux_out rf_out vss
+Crf_in     rf_in     vss  10f
+Cmain_in   main_in   vss  30f
+Caux_in    aux_in    vss  20f
+Cmain_out  main_out  vss  20f
+Caux_out   aux_out   vss  30f
+Crf_out    rf_out    vss  10f
+.ends route_estimates
+
+* -----------------------------------------------------------------------------
 * Analog core: bias, hybrids, matches and both sub-PAs
 * -----------------------------------------------------------------------------
 * The main takes the input hybrid's coupled port and the output hybrid's

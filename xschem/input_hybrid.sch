@@ -50,3 +50,25 @@ at the corners, centred on 50 ohm in reflection.
 reflections at their worst phase), 0.48 mA/um
 of the 0.5 allowed, 2.1 mW} 320 110 0 0 0.2 0.2 {}
 C {code.sym} 420 -160 0 0 {name=s1 only_toplevel=false value=".include ../../spice/inductor_q10.spice"}
+T {Wire estimates at 0.1 fF per um of route to vss, a 1 to 2 um line of metal1
+to metal3 over substrate (area and edge capacitance of met1 to met3 in the
+kit's nominal standard-cell technology LEF). The lengths are those of a
+plausible floor plan, not a drawn one: the coupled pair about 200 um across,
+with each MIM and the load resistor beside the terminal it serves. The routes
+to the neighbouring blocks are in route_estimates at the top level.} -400 250 0 0 0.2 0.2 {}
+C {capa.sym} -360 400 0 0 {name=Cwire_p1 m=1 value=4f}
+C {lab_pin.sym} -360 370 0 0 {name=lwire_p1_p lab=p1}
+C {lab_pin.sym} -360 430 0 0 {name=lwire_p1_m lab=vss}
+T {p1, 40 um} -390 445 0 0 0.2 0.2 {}
+C {capa.sym} -240 400 0 0 {name=Cwire_p2 m=1 value=4f}
+C {lab_pin.sym} -240 370 0 0 {name=lwire_p2_p lab=p2}
+C {lab_pin.sym} -240 430 0 0 {name=lwire_p2_m lab=vss}
+T {p2, 40 um} -270 445 0 0 0.2 0.2 {}
+C {capa.sym} -120 400 0 0 {name=Cwire_p3 m=1 value=4f}
+C {lab_pin.sym} -120 370 0 0 {name=lwire_p3_p lab=p3}
+C {lab_pin.sym} -120 430 0 0 {name=lwire_p3_m lab=vss}
+T {p3, 40 um} -150 445 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=Cwire_iso m=1 value=5f}
+C {lab_pin.sym} 0 370 0 0 {name=lwire_iso_p lab=iso}
+C {lab_pin.sym} 0 430 0 0 {name=lwire_iso_m lab=vss}
+T {iso, 50 um} -30 445 0 0 0.2 0.2 {}
