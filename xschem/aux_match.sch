@@ -53,3 +53,39 @@ C {lab_pin.sym} 800 -430 0 1 {name=l17 lab=out_match}
 C {lab_pin.sym} 800 -370 0 1 {name=l18 lab=rf_out}
 T {output DC block, 10 pF} 850 -420 0 0 0.2 0.2 {}
 C {code.sym} 1000 -600 0 0 {name=s1000-600 only_toplevel=false value=".include ../../spice/inductor_q10.spice"}
+T {Wire estimates at 0.1 fF per um of route to vss, a 1 to 2 um line of metal1
+to metal3 over substrate (area and edge capacitance of met1 to met3 in the
+kit's nominal standard-cell technology LEF). The lengths are those of a
+plausible floor plan, not a drawn one: spirals 150 to 300 um across, each MIM
+and resistor beside the inductor port it serves, and the choke and the series
+arm meeting at the drain port. vdd_pa takes none, because the 10 pF choke
+return holds it at RF ground. The straps to the sub-PA and the routes to the
+hybrids are estimated at the top level.} -400 330 0 0 0.2 0.2 {}
+C {capa.sym} -360 520 0 0 {name=Cwire_rf_in m=1 value=4f}
+C {lab_pin.sym} -360 490 0 0 {name=lwire_rf_in_p lab=rf_in}
+C {lab_pin.sym} -360 550 0 0 {name=lwire_rf_in_m lab=vss}
+T {rf_in, 40 um} -390 565 0 0 0.2 0.2 {}
+C {capa.sym} -180 520 0 0 {name=Cwire_in_block m=1 value=6f}
+C {lab_pin.sym} -180 490 0 0 {name=lwire_in_block_p lab=in_block}
+C {lab_pin.sym} -180 550 0 0 {name=lwire_in_block_m lab=vss}
+T {in_block, 60 um} -210 565 0 0 0.2 0.2 {}
+C {capa.sym} 0 520 0 0 {name=Cwire_gate m=1 value=10f}
+C {lab_pin.sym} 0 490 0 0 {name=lwire_gate_p lab=gate}
+C {lab_pin.sym} 0 550 0 0 {name=lwire_gate_m lab=vss}
+T {gate, 100 um} -30 565 0 0 0.2 0.2 {}
+C {capa.sym} 180 520 0 0 {name=Cwire_stab m=1 value=4f}
+C {lab_pin.sym} 180 490 0 0 {name=lwire_stab_p lab=stab}
+C {lab_pin.sym} 180 550 0 0 {name=lwire_stab_m lab=vss}
+T {stab, 40 um} 150 565 0 0 0.2 0.2 {}
+C {capa.sym} 360 520 0 0 {name=Cwire_drain m=1 value=12f}
+C {lab_pin.sym} 360 490 0 0 {name=lwire_drain_p lab=drain}
+C {lab_pin.sym} 360 550 0 0 {name=lwire_drain_m lab=vss}
+T {drain, 120 um} 330 565 0 0 0.2 0.2 {}
+C {capa.sym} 540 520 0 0 {name=Cwire_out_match m=1 value=8f}
+C {lab_pin.sym} 540 490 0 0 {name=lwire_out_match_p lab=out_match}
+C {lab_pin.sym} 540 550 0 0 {name=lwire_out_match_m lab=vss}
+T {out_match, 80 um} 510 565 0 0 0.2 0.2 {}
+C {capa.sym} 720 520 0 0 {name=Cwire_rf_out m=1 value=4f}
+C {lab_pin.sym} 720 490 0 0 {name=lwire_rf_out_p lab=rf_out}
+C {lab_pin.sym} 720 550 0 0 {name=lwire_rf_out_m lab=vss}
+T {rf_out, 40 um} 690 565 0 0 0.2 0.2 {}
