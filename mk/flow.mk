@@ -6,5 +6,5 @@ FLOW_BUILD := $(BUILD)/flow
 
 .PHONY: flow
 
-flow:
-	PDK_ROOT=$(PDK_ROOT) flow/run_flow.sh $(FLOW_BUILD)
+flow: | kit
+	flow/run_flow.sh $(FLOW_BUILD)

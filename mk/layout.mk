@@ -21,7 +21,7 @@ layout-plots: $(LAYOUTS:%=doc/%_layout.png)
 
 # Magic keeps its console open after the script, so quit comes on stdin. A
 # Tcl error stops the script before gds write, and the size test fails.
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/switch.tcl
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/switch.tcl | kit
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && echo "quit -noprompt" | magic -dnull -noconsole \
@@ -43,7 +43,7 @@ $(BUILD)/merged/%.spice: $(LAYOUT_BUILD)/%.gds $(BUILD)/xschem/%.spice layout/me
 # Pictures
 # -----------------------------------------------------------------------------
 
-doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/plot_layout.py
+doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/plot_layout.py | kit
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
 	$(PYTHON_EXE) layout/plot_layout.py $< $@ $(LYP)
 

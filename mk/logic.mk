@@ -20,12 +20,12 @@ rtl: $(RTL_BUILD)/wake_sequencer.v $(RTL_BUILD)/wake_sequencer.spice \
 
 # abc hangs with a long TMPDIR, so Yosys gets /tmp.
 $(RTL_BUILD)/wake_sequencer.v $(RTL_BUILD)/wake_sequencer.json &: \
-        rtl/wake_sequencer.sv rtl/synth.tcl
+        rtl/wake_sequencer.sv rtl/synth.tcl | kit
 	@mkdir -p $(RTL_BUILD)
 	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) RTL_BUILD=$(RTL_BUILD) \
 	    yosys -q -l $(RTL_BUILD)/yosys.log -c rtl/synth.tcl
 
-$(RTL_BUILD)/wake_sequencer.spice: $(RTL_BUILD)/wake_sequencer.json rtl/netlist_to_spice.py
+$(RTL_BUILD)/wake_sequencer.spice: $(RTL_BUILD)/wake_sequencer.json rtl/netlist_to_spice.py | kit
 	python3 rtl/netlist_to_spice.py $< $(HD_SPICE) $@ \
 	    --ports "$(SEQUENCER_PORTS)" --generated-by "make rtl"
 
@@ -34,15 +34,15 @@ $(RTL_BUILD)/wake_sequencer.spice: $(RTL_BUILD)/wake_sequencer.json rtl/netlist_
 # -----------------------------------------------------------------------------
 
 # d_cosim takes the first root module's ports, so the image has one root.
-$(RTL_BUILD)/wake_sequencer.vvp: rtl/wake_sequencer.sv
+$(RTL_BUILD)/wake_sequencer.vvp: rtl/wake_sequencer.sv | kit
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s wake_sequencer -o $@ $(HD_VERILOG) $<
 
-$(RTL_BUILD)/wake_sequencer_tb.vvp: rtl/wake_sequencer.sv rtl/wake_sequencer_tb.sv
+$(RTL_BUILD)/wake_sequencer_tb.vvp: rtl/wake_sequencer.sv rtl/wake_sequencer_tb.sv | kit
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -s wake_sequencer_tb -o $@ $(HD_VERILOG) $^
 
-$(RTL_BUILD)/wake_sequencer_gates_tb.vvp: $(RTL_BUILD)/wake_sequencer.v rtl/wake_sequencer_tb.sv
+$(RTL_BUILD)/wake_sequencer_gates_tb.vvp: $(RTL_BUILD)/wake_sequencer.v rtl/wake_sequencer_tb.sv | kit
 	$(IVERILOG) -s wake_sequencer_tb -o $@ $(HD_VERILOG) $^
 
 # -----------------------------------------------------------------------------
