@@ -44,14 +44,17 @@ Xdut       rf_in rf_out vdd_pa vdd_bias 0 en_ref en_main en_aux unbalanced_pa_co
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(wake) v(ready) v(xdut.main_g) v(xdut.aux_g) v(src) v(rf_out)
+save v(wake) v(ready) v(xdut.main_g) v(xdut.aux_g) v(xdut.vcas) v(xdut.vcas_aux)
++ v(src) v(rf_out)
 tran 1n 1.63u 0 1n
 
-let vg_main = v(xdut.main_g)
-let vg_aux  = v(xdut.aux_g)
-let out     = v(rf_out)
+let vg_main  = v(xdut.main_g)
+let vg_aux   = v(xdut.aux_g)
+let vcas     = v(xdut.vcas)
+let vcas_aux = v(xdut.vcas_aux)
+let out      = v(rf_out)
 set wr_singlescale
 set wr_vecnames
-wrdata burst.dat wake ready vg_main vg_aux src out
+wrdata burst.dat wake ready vg_main vg_aux vcas vcas_aux src out
 .endc
 .end

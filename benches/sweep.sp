@@ -53,19 +53,33 @@ Xdut rf_in rf_out vdd_pa vdd_bias 0 en_ref en_main en_aux unbalanced_pa_core
 .control
 set num_threads=1
 save v(src) v(rf_out) v(vdd_pa) i(vpa) l.xdut.xaux_net.xl2.l1#branch
-+ v(xdut.main_g) v(xdut.xmain.mid) v(xdut.aux_g) v(xdut.xaux.mid)
++ v(xdut.ithr_aux) v(xdut.ishift_aux)
+
+* Thin-oxide devices with a terminal on an RF node take one save line here,
+* three tox lines below and their names in wrdata, which takes no pattern.
+save v(xdut.main_g) v(xdut.xmain.mid)
+save v(xdut.aux_g) v(xdut.xaux.mid)
 tran 2p 192n 0 5p
 
 let out    = v(rf_out)
 let vpa    = v(vdd_pa)
 let ipa    = -i(vpa)
 let iaux   = l.xdut.xaux_net.xl2.l1#branch
-let main_g = v(xdut.main_g)
-let main_d = v(xdut.xmain.mid)
-let aux_g  = v(xdut.aux_g)
-let aux_d  = v(xdut.xaux.mid)
+let ithr   = v(xdut.ithr_aux)
+let ishift = v(xdut.ishift_aux)
+
+* Gate, drain and source of each thin-oxide device, a source at vss as zeros
+let tox_main_cs_g = v(xdut.main_g)
+let tox_main_cs_d = v(xdut.xmain.mid)
+let tox_main_cs_s = 0*v(rf_out)
+let tox_aux_cs_g  = v(xdut.aux_g)
+let tox_aux_cs_d  = v(xdut.xaux.mid)
+let tox_aux_cs_s  = 0*v(rf_out)
+
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.dat src out vpa ipa iaux main_g main_d aux_g aux_d
+wrdata sweep.dat src out vpa ipa iaux ithr ishift
++ tox_main_cs_g tox_main_cs_d tox_main_cs_s
++ tox_aux_cs_g tox_aux_cs_d tox_aux_cs_s
 .endc
 .end

@@ -14,8 +14,8 @@ import numpy as np
 from model import evm
 from model.measure import MeasurementError, cycle_mean
 from model.post import (
-    measure_sweep, path_point, print_figures, read_wrdata, signoff_dir,
-    staircase_windows, write_sweep_table, write_table)
+    CONFIG, measure_sweep, path_point, post_options, print_figures, read_wrdata,
+    signoff_dir, staircase_windows, write_sweep_table, write_table)
 from model.unbalanced_model import (
     Z0, InputHybrid, OutputHybrid, SubPaTable, UnbalancedModel, dbm_to_watt,
     power_wave, watt_to_dbm)
@@ -113,12 +113,12 @@ def hybrids_from(table, r_iso):
                          at_carrier("main_iso") * to_z0, at_carrier("aux_iso") * to_z0))
 
 
-def path_tables(table, f0=2.4e9, step=12e-9, settle=4e-9):
+def path_tables(table, steps, f0=2.4e9, step=12e-9, settle=4e-9):
     """Sub-PA tables from the path deck, and the bias current left over."""
     time = table.scale("time")
     points = {name: [] for name in ("main", "aux")}
     overhead = []
-    for start, stop in staircase_windows(time, step, settle):
+    for start, stop in staircase_windows(time, step, settle, steps, table.source):
         for name in points:
             points[name].append(path_point(time, table, name, f0, start, stop, Z0, Z0))
         drains = 1e-3 * sum(points[name][-1]["idc_ma"] for name in points)
@@ -197,6 +197,11 @@ def run(folder):
     header, netlist, vdd = environment()
     benches = ROOT / "benches"
 
+    # The step counts are those that the configuration gives the benches'
+    # own post steps, since the decks are the same.
+    path_steps = len(post_options(CONFIG, "path").drive)
+    sweep_steps = post_options(CONFIG, "sweep").steps
+
     # hybrids
     deck = write_deck(benches / "model_hybrids.sp", folder, "model_hybrids", header, netlist)
     log = run_deck(deck)
@@ -207,12 +212,12 @@ def run(folder):
     deck = write_deck(benches / "path.sp", folder, "model_paths", header, netlist,
                       shares(input_hybrid))
     run_deck(deck)
-    tables, overhead = path_tables(read_wrdata(folder / "path.dat"))
+    tables, overhead = path_tables(read_wrdata(folder / "path.dat"), path_steps)
 
     # whole macro
     deck = write_deck(benches / "sweep.sp", folder, "model_sweep", header, netlist)
     run_deck(deck)
-    measured, sweep_rows = measure_sweep(read_wrdata(folder / "sweep.dat"))
+    measured, sweep_rows = measure_sweep(read_wrdata(folder / "sweep.dat"), sweep_steps)
     write_sweep_table(folder / "sweep_table.csv", sweep_rows)
 
     # model on the macro's own drive points

@@ -61,7 +61,7 @@ TABLES = {
         ("Small-signal gain, most", "2.3 to 2.5 GHz", "smallsignal", "gain_max_db", "dB", 2, EXTRACTED, "corners"),
         ("Input return loss, least", "2.3 to 2.5 GHz", "smallsignal", "irl_min_db", "dB", 2, EXTRACTED, "corners"),
         ("Stability factor mu, least", "10 MHz to 20 GHz", "smallsignal", "mu_min", "", 4, EXTRACTED, "corners"),
-        ("Stability factor mu, least", "0.3 to 10 GHz", "smallsignal", "mu_work_min", "", 3, EXTRACTED, "corners"),
+        ("Stability factor mu, least", "where S21 is above -20 dB", "smallsignal", "mu_work_min", "", 3, EXTRACTED, "corners"),
         ("Main path small-signal gain", "path alone, -26 dBm", "path", "main_gain_ss_db", "dB", 2, EXTRACTED, "corners"),
         ("Path insertion-phase spread", "back-off to peak", "path", "phase_spread_deg", "deg", 1, EXTRACTED, "corners"),
         ("Input hybrid loss, most", "2.3 to 2.5 GHz", "hybrid", "in_loss_max_db", "dB", 3, SCHEMATIC, "corners"),

@@ -328,11 +328,12 @@ def settling_time(time, signal, reference, final_start, final_stop, band=0.01):
     return float(instant - reference)
 
 
-def thin_oxide_vmax(gate, drain):
-    """Largest |Vgs|, |Vds| or |Vgd| of a device with its source at 0 V."""
+def thin_oxide_vmax(gate, drain, source):
+    """Largest |Vgs|, |Vgd| or |Vds| of one device over every sample."""
     gate = finite_vector(gate, "gate voltage").astype(float)
     drain = finite_vector(drain, "drain voltage").astype(float)
-    if gate.size != drain.size:
-        raise MeasurementError("gate and drain voltages differ in length")
-    return float(max(np.max(np.abs(gate)), np.max(np.abs(drain)),
-                     np.max(np.abs(gate - drain))))
+    source = finite_vector(source, "source voltage").astype(float)
+    if not gate.size == drain.size == source.size:
+        raise MeasurementError("gate, drain and source voltages differ in length")
+    return float(max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
+                     np.max(np.abs(drain - source))))

@@ -7,7 +7,6 @@ import csv
 import re
 import shlex
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +18,8 @@ from matplotlib.lines import Line2D
 
 from model.bench import MODEL_COLUMNS
 from model.measure import MeasurementError, edge_time, stability_mu
-from model.post import (BAND_HZ, SWEEP_COLUMNS, SWEEP_TABLE, build_parser, numeric_rows,
-                        read_wrdata, two_port)
+from model.post import (BAND_HZ, CONFIG, SWEEP_COLUMNS, SWEEP_TABLE, numeric_rows,
+                        post_options, read_text, read_wrdata, two_port)
 
 CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS       = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
@@ -82,10 +81,7 @@ def run_results(log):
     A run that worked prints its figures as name=value pairs after the colon.
     Anything else after the colon is signoff's account of a failure.
     """
-    try:
-        lines = Path(log).read_text().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read the sign-off printout {log}: {error.strerror}") from None
+    lines = read_text(log, PlotError).splitlines()
 
     figure = r"[A-Za-z_]\w*=[-+0-9.eE]+(?:\([^)]*\))?"
     results = {}
@@ -126,13 +122,13 @@ def corner_runs(runs, results, bench, corners):
 # Tables
 # -----------------------------------------------------------------------------
 
-def read_table(path, columns):
-    """Numeric columns of a CSV file with a header row, by name."""
+def read_table(path, columns, count=None):
+    """Numeric columns of a CSV file with a header row, by name, with
+    exactly count data rows where a count is given."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+        rows = list(csv.reader(read_text(path, PlotError).splitlines()))
+    except csv.Error as error:
+        raise PlotError(f"{path}: not a CSV table ({error})") from None
     rows = [row for row in rows if any(field.strip() for field in row)]
     if not rows:
         raise PlotError(f"{path}: empty file")
@@ -143,6 +139,9 @@ def read_table(path, columns):
         raise PlotError(f"{path}: no column {', '.join(missing)} (header {','.join(header)})")
     if len(rows) < 3:
         raise PlotError(f"{path}: {len(rows) - 1} data rows, at least 2 are needed")
+    if count is not None and len(rows) - 1 != count:
+        raise PlotError(f"{path}: {len(rows) - 1} data rows, where the sweep deck "
+                        f"has {count} steps")
 
     data = numeric_rows(path, len(header), enumerate(rows[1:], start=2), PlotError)
     return {name: data[:, header.index(name)] for name in columns}
@@ -159,7 +158,7 @@ def same_drive(sweep, model, source):
 # Bench data
 # -----------------------------------------------------------------------------
 
-def load_sweep(runs, results, corners):
+def load_sweep(runs, results, corners, steps):
     curves = []
     for corner, corner_list in corner_runs(runs, results, "sweep", corners).items():
         seen = set()
@@ -169,17 +168,17 @@ def load_sweep(runs, results, corners):
             if run.vdd in seen:
                 continue
             seen.add(run.vdd)
-            table = read_table(run.path(SWEEP_TABLE), SWEEP_COLUMNS)
+            table = read_table(run.path(SWEEP_TABLE), SWEEP_COLUMNS, steps)
             own = run is corner_list[0]
             curves.append((run, table, own))
     return curves
 
 
-def load_model(runs, results, corners):
+def load_model(runs, results, corners, steps):
     curves = []
     for corner_list in corner_runs(runs, results, "model", corners).values():
         run = corner_list[0]
-        sweep = read_table(run.path(SWEEP_TABLE), SWEEP_COLUMNS)
+        sweep = read_table(run.path(SWEEP_TABLE), SWEEP_COLUMNS, steps)
         model = read_table(run.path(MODEL_TABLE), MODEL_COLUMNS)
         same_drive(sweep, model, run.folder)
         curves.append((run, sweep, model))
@@ -203,24 +202,6 @@ def load_smallsignal(runs, results, corners):
             "mu":        stability_mu(s11, s12, s21, s22)[order],
         }))
     return curves
-
-
-def burst_start(config):
-    """Burst start time given to the burst bench's post in the configuration."""
-    try:
-        with open(config, "rb") as handle:
-            benches = tomllib.load(handle).get("bench", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PlotError(f"cannot read {config}: {error}") from None
-    posts = [bench.get("post", "") for bench in benches if bench.get("name") == "burst"]
-    words = shlex.split(posts[0]) if posts else []
-    if "model.post" not in words:
-        raise PlotError(f"{config}: the burst bench has no model.post step")
-    try:
-        options = build_parser().parse_args(words[words.index("model.post") + 1:])
-    except SystemExit:
-        raise PlotError(f"{config}: cannot read the burst bench's post options") from None
-    return options.burst_start
 
 
 def load_wake(runs, results, corners, start):
@@ -355,7 +336,7 @@ def build_arguments():
                         help="the --out folder of signoff sim")
     parser.add_argument("--log", type=Path,
                         help="what signoff sim printed (default RUNS/sim.log)")
-    parser.add_argument("--config", type=Path, default=Path("signoff/unbalanced_pa.toml"))
+    parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--doc", type=Path, default=Path("doc"),
                         help="folder for the pictures")
     return parser
@@ -377,12 +358,13 @@ def main(argv=None):
         if not options.runs.is_dir():
             raise PlotError(f"no run folder {options.runs}")
         results = run_results(options.log or options.runs / "sim.log")
+        steps = post_options(options.config, "sweep").steps
+        burst_start = post_options(options.config, "burst").burst_start
         loaders = {
-            "sweep_corners": lambda: load_sweep(options.runs, results, CORNERS),
-            "backoff_model": lambda: load_model(options.runs, results, CORNERS),
+            "sweep_corners": lambda: load_sweep(options.runs, results, CORNERS, steps),
+            "backoff_model": lambda: load_model(options.runs, results, CORNERS, steps),
             "sparameters":   lambda: load_smallsignal(options.runs, results, CORNERS),
-            "wake":          lambda: load_wake(options.runs, results, CORNERS,
-                                               burst_start(options.config)),
+            "wake":          lambda: load_wake(options.runs, results, CORNERS, burst_start),
         }
         data = {name: loaders[name]() for name in figures}
     except MeasurementError as error:

@@ -6,22 +6,28 @@ import argparse
 import csv
 import math
 import os
+import re
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from model.measure import (
     MeasurementError, at_backoff, available_power, cycle_mean, dbm, dc_power,
-    drain_efficiency_pct, edge_time, finite_number, fundamental_phasor,
-    fundamental_power, gain_db, peak_index, positive_number, return_loss_db,
-    settling_time, stability_mu, thin_oxide_vmax, window_mean)
+    drain_efficiency_pct, edge_time, finite_number, finite_vector,
+    fundamental_phasor, fundamental_power, gain_db, peak_index, positive_number,
+    return_loss_db, settling_time, stability_mu, thin_oxide_vmax, window_mean)
 
 BAND_HZ        = (2.3e9, 2.5e9)
 WIDE_HZ        = (10e6, 20e9)
+GAIN_FLOOR_DB  = -20.0
 SWEEP_TABLE    = "sweep_table.csv"
 SWEEP_COLUMNS  = ("pin_dbm", "pout_dbm", "gain_db", "de_pct", "pdc_mw",
                   "iaux_ma", "phase_deg")
+THIN_OXIDE     = re.compile(r"^tox_(\w+)_([gds])$")
+CONFIG         = Path(__file__).resolve().parent.parent / "signoff" / "unbalanced_pa.toml"
 
 
 # -----------------------------------------------------------------------------
@@ -83,6 +89,23 @@ def numeric_rows(path, width, lines, error=MeasurementError):
     return np.array(rows)
 
 
+def read_text(path, error=MeasurementError):
+    """Contents of a file that must be UTF-8 text."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from None
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise error(f"{path}: not a text file (a NUL byte at offset {nul})")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as failure:
+        raise error(f"{path}: not a text file (byte {data[failure.start]:#04x} "
+                    f"at offset {failure.start} is not UTF-8)") from None
+
+
 def read_wrdata(path):
     """Read a wrdata file written under wr_singlescale and wr_vecnames.
 
@@ -90,10 +113,7 @@ def read_wrdata(path):
     real part first.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path)
     lines = [(number, line.split())
              for number, line in enumerate(text.splitlines(), start=1)
              if line.strip()]
@@ -134,10 +154,18 @@ def signoff_dir():
 # Drive sweep
 # -----------------------------------------------------------------------------
 
-def staircase_windows(time, step, settle):
-    """Measurement spans (after the settle time) of every whole step."""
+def step_count(value, name="step count"):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise MeasurementError(f"{name} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def staircase_windows(time, step, settle, count, source="data"):
+    """Measurement spans (after the settle time) of the count steps of a
+    staircase, which the data must hold exactly."""
     step = positive_number(step, "step")
     settle = finite_number(settle, "settle")
+    count = step_count(count)
     if not 0 <= settle < step:
         raise MeasurementError(f"settle {settle:.6g} s must be shorter than the step")
 
@@ -146,10 +174,12 @@ def staircase_windows(time, step, settle):
     last = math.floor((time[-1] + tolerance) / step)
     windows = [(index * step + settle, (index + 1) * step)
                for index in range(first, last)]
-    if not windows:
+    if len(windows) != count:
+        cause = ("the run was cut short" if len(windows) < count
+                 else "the data hold more steps than that")
         raise MeasurementError(
-            f"no whole {step:.6g} s step in data from {time[0]:.6g} to "
-            f"{time[-1]:.6g} s")
+            f"{source}: {len(windows)} whole steps of {step:.6g} s from {time[0]:.6g} "
+            f"to {time[-1]:.6g} s, where the deck asks for {count}; {cause}")
     return windows
 
 
@@ -174,11 +204,47 @@ def sweep_point(time, table, f0, start, stop, rload, rsource):
     }
 
 
-def measure_sweep(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
+def thin_oxide_devices(table):
+    """Terminal columns of each thin-oxide device, by device name.
+
+    The deck writes tox_NAME_g, tox_NAME_d and tox_NAME_s for every
+    thin-oxide device with a terminal on an RF node.
+    """
+    devices = {}
+    for name in table.columns:
+        if not name.startswith("tox_"):
+            continue
+        match = THIN_OXIDE.match(name)
+        if not match:
+            raise MeasurementError(
+                f"{table.source}: column {name!r} is not tox_NAME_g, _d or _s")
+        devices.setdefault(match.group(1), {})[match.group(2)] = name
+    if not devices:
+        raise MeasurementError(
+            f"{table.source}: no thin-oxide device (columns tox_NAME_g, _d and _s)")
+    for device, terminals in sorted(devices.items()):
+        missing = [f"tox_{device}_{terminal}" for terminal in "gds"
+                   if terminal not in terminals]
+        if missing:
+            raise MeasurementError(
+                f"{table.source}: thin-oxide device {device} has no column "
+                f"{', '.join(missing)}")
+    return {device: tuple(terminals[terminal] for terminal in "gds")
+            for device, terminals in sorted(devices.items())}
+
+
+def thin_oxide_worst(table):
+    """Largest terminal voltage over every thin-oxide device and sample."""
+    return max(thin_oxide_vmax(*(table.real(name) for name in columns))
+               for columns in thin_oxide_devices(table).values())
+
+
+def measure_sweep(table, steps, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
                   rsource=50.0):
     time = table.scale("time")
+    windows = staircase_windows(time, step, settle, steps, table.source)
     rows = [sweep_point(time, table, f0, start, stop, rload, rsource)
-            for start, stop in staircase_windows(time, step, settle)]
+            for start, stop in windows]
 
     def series(key):
         return np.array([row[key] for row in rows])
@@ -194,8 +260,10 @@ def measure_sweep(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
     pout_peak = 10 ** (pout[top] / 10)
     phase = np.degrees(np.unwrap(np.radians(series("phase_deg"))))
 
-    vmax_main = thin_oxide_vmax(table.real("main_g"), table.real("main_d"))
-    vmax_aux = thin_oxide_vmax(table.real("aux_g"), table.real("aux_d"))
+    # class-C shift at the quiescent point, on the lowest-drive step
+    quiet_start, quiet_stop = windows[0]
+    shift = cycle_mean(time, table.real("ithr") - table.real("ishift"), f0,
+                       quiet_start, quiet_stop)
 
     figures = {
         "psat_dbm":    psat,
@@ -210,7 +278,8 @@ def measure_sweep(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
         "gain_peak_db": float(series("gain_db")[top]),
         "pae_peak_pct": float(100 * (pout_peak - pin_peak) / series("pdc_mw")[top]),
         "ampm_deg":    float(np.max(phase) - np.min(phase)),
-        "vmax_thin_v": max(vmax_main, vmax_aux),
+        "vmax_thin_v": thin_oxide_worst(table),
+        "shift_v":     shift,
     }
     return figures, rows
 
@@ -233,7 +302,7 @@ def write_sweep_table(path, rows):
 
 def run_sweep(folder, options):
     figures, rows = measure_sweep(
-        read_wrdata(folder / "sweep.dat"), options.f0, options.step,
+        read_wrdata(folder / "sweep.dat"), options.steps, options.f0, options.step,
         options.settle, options.rload, options.rsource)
     write_sweep_table(folder / SWEEP_TABLE, rows)
     return figures
@@ -255,29 +324,29 @@ def check_span(frequency, span, source):
             f"not cover {low:.6g} to {high:.6g} Hz")
 
 
-def measure_smallsignal(band, wide, working_hz=(0.3e9, 10e9)):
+def measure_smallsignal(band, wide, floor_db=GAIN_FLOOR_DB):
     band_frequency = band.scale("frequency")
     wide_frequency = wide.scale("frequency")
     check_span(band_frequency, BAND_HZ, band.source)
     check_span(wide_frequency, WIDE_HZ, wide.source)
-    check_span(wide_frequency, working_hz, wide.source)
+    floor_db = finite_number(floor_db, "gain floor")
 
     s11, s12, s21, s22 = two_port(band)
     inside = ((band_frequency >= BAND_HZ[0] * (1 - 1e-6))
               & (band_frequency <= BAND_HZ[1] * (1 + 1e-6)))
     gain = gain_db(s21[inside])
     return_loss = return_loss_db(s11[inside])
+    wide_ports = two_port(wide)
     frequency = np.concatenate((band_frequency, wide_frequency))
-    mu = np.concatenate((stability_mu(s11, s12, s21, s22),
-                         stability_mu(*two_port(wide))))
+    mu = np.concatenate((stability_mu(s11, s12, s21, s22), stability_mu(*wide_ports)))
 
-    # mu tends to 1 at both ends of the sweep, where the macro reflects
-    # everything, so the working margin is read inside a narrower window.
-    working = np.flatnonzero((frequency >= working_hz[0] * (1 - 1e-6))
-                             & (frequency <= working_hz[1] * (1 + 1e-6)))
+    # mu tends to 1 wherever the macro reflects nearly everything, far out of
+    # band, so the working margin is read only where it has gain to lose.
+    forward = np.abs(np.concatenate((s21, wide_ports[2])))
+    working = np.flatnonzero(forward > 10 ** (floor_db / 20))
     if working.size == 0:
         raise MeasurementError(
-            f"no point from {working_hz[0]:.6g} to {working_hz[1]:.6g} Hz")
+            f"{band.source}, {wide.source}: |S21| is above {floor_db:g} dB at no frequency")
     least = working[np.argmin(mu[working])]
     return {
         "gain_min_db":      float(np.min(gain)),
@@ -314,6 +383,8 @@ def measure_wake(table, final=100e-9, band=0.01):
 
     settle_main = settle("vg_main")
     settle_aux = settle("vg_aux")
+    settle_vcas = settle("vcas")
+    settle_vcas_aux = settle("vcas_aux")
     ipa = window_mean(time, table.real("ipa"), start, stop)
     ibias = window_mean(time, table.real("ibias"), start, stop)
     if ipa <= 0 or ibias <= 0:
@@ -321,14 +392,15 @@ def measure_wake(table, final=100e-9, band=0.01):
             f"supply currents into the macro are {ipa:.6g} A and {ibias:.6g} A; "
             "a reversed sign is likely")
     return {
-        "settle_ns":      1e9 * max(settle_main, settle_aux),
-        "settle_main_ns": 1e9 * settle_main,
-        "settle_aux_ns":  1e9 * settle_aux,
-        "settle_vcas_ns": 1e9 * settle("vcas"),
-        "settle_vcas_aux_ns": 1e9 * settle("vcas_aux"),
-        "iq_ma":          1e3 * (ipa + ibias),
-        "ipa_ma":         1e3 * ipa,
-        "ibias_ma":       1e3 * ibias,
+        "settle_ns":          1e9 * max(settle_main, settle_aux),
+        "settle_main_ns":     1e9 * settle_main,
+        "settle_aux_ns":      1e9 * settle_aux,
+        "settle_vcas_ns":     1e9 * settle_vcas,
+        "settle_vcas_aux_ns": 1e9 * settle_vcas_aux,
+        "settle_cas_ns":      1e9 * max(settle_vcas, settle_vcas_aux),
+        "iq_ma":              1e3 * (ipa + ibias),
+        "ipa_ma":             1e3 * ipa,
+        "ibias_ma":           1e3 * ibias,
     }
 
 
@@ -351,16 +423,20 @@ def measure_burst(table, burst_start, burst_stop, f0=2.4e9, rload=50.0,
     wake = edge_time(time, table.real("wake"), "rising")
     ready = edge_time(time, table.real("ready"), "rising", after=wake)
     start, stop = final_window(final, burst_start)
-    settle = max(settling_time(time, table.real(name), wake, start, stop, band)
-                 for name in ("vg_main", "vg_aux"))
+    settle = {name: settling_time(time, table.real(name), wake, start, stop, band)
+              for name in ("vg_main", "vg_aux", "vcas", "vcas_aux")}
+    gates = max(settle["vg_main"], settle["vg_aux"])
+    every_line = max(settle.values())
 
     measured_from = burst_start + (burst_stop - burst_start) / 3
     output = fundamental_phasor(time, table.real("out"), f0, measured_from, burst_stop)
     return {
-        "pout_dbm":       dbm(fundamental_power(output, rload)),
-        "ready_ns":       1e9 * (ready - wake),
-        "settle_ns":      1e9 * settle,
-        "ready_slack_ns": 1e9 * (ready - wake - settle),
+        "pout_dbm":           dbm(fundamental_power(output, rload)),
+        "ready_ns":           1e9 * (ready - wake),
+        "settle_ns":          1e9 * gates,
+        "ready_slack_ns":     1e9 * (ready - wake - gates),
+        "settle_all_ns":      1e9 * every_line,
+        "ready_slack_all_ns": 1e9 * (ready - wake - every_line),
     }
 
 
@@ -420,20 +496,22 @@ def kp_needed(through, coupled, delta_db):
     return (through / coupled) * (2.0 * 10 ** (-delta_db / 20.0) - 1.0) ** 2
 
 
-def measure_path(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
-                 rsource=50.0, backoff_db=6.0, drive_step_db=None,
-                 aux_within_db=10.0, through=0.68, coupled=0.23):
+def measure_path(table, drive_step_db, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
+                 rsource=50.0, backoff_db=6.0, aux_within_db=10.0, through=0.68,
+                 coupled=0.23):
     """Both paths on one staircase.
 
-    The phase spread is taken over the steps from backoff_db below the top
-    drive up to the top (drive_step_db lists each step's drive in dB below the
-    top), where the aux delivers no less than aux_within_db below the main.
-    Below that the class-C stage adds too little to the combined output for
-    its phase to matter. The back-off drive is where the two paths, summed by
-    an output hybrid of the given shares, give backoff_db below their peak.
+    drive_step_db lists each step's drive in dB below the top, one entry for
+    every step of the deck. The phase spread is taken over the steps from
+    backoff_db below the top drive up to the top, where the aux delivers no
+    less than aux_within_db below the main. Below that the class-C stage adds
+    too little to the combined output for its phase to matter. The back-off
+    drive is where the two paths, summed by an output hybrid of the given
+    shares, give backoff_db below their peak.
     """
     time = table.scale("time")
-    windows = staircase_windows(time, step, settle)
+    below_top = finite_vector(np.asarray(drive_step_db, dtype=float), "drive levels")
+    windows = staircase_windows(time, step, settle, below_top.size, table.source)
     points = {name: [path_point(time, table, name, f0, start, stop, rload, rsource)
                      for start, stop in windows]
               for name in ("main", "aux")}
@@ -449,11 +527,6 @@ def measure_path(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
         figures[f"{name}_swing_v"] = points[name][top]["swing_v"]
         figures[f"{name}_choke_drop_v"] = points[name][top]["drop_v"]
 
-    below_top = np.asarray(drive_step_db if drive_step_db is not None
-                           else [0.0] * len(windows), dtype=float)
-    if below_top.size != len(windows):
-        raise MeasurementError(
-            f"{below_top.size} drive levels given for {len(windows)} steps")
     main_pout, aux_pout = series("main", "pout_dbm"), series("aux", "pout_dbm")
     phase = np.angle(series("aux", "output") / series("main", "output"), deg=True)
     upper = (below_top <= backoff_db + 1e-9) & (aux_pout >= main_pout - aux_within_db)
@@ -488,10 +561,11 @@ def measure_path(table, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
 
 def run_path(folder, options):
     top = options.drive[-1]
-    return measure_path(read_wrdata(folder / "path.dat"), options.f0, options.step,
-                        options.settle, options.rload, options.rsource, options.backoff,
-                        [top - level for level in options.drive], options.aux_within,
-                        options.through, options.coupled)
+    return measure_path(read_wrdata(folder / "path.dat"),
+                        [top - level for level in options.drive], options.f0,
+                        options.step, options.settle, options.rload, options.rsource,
+                        options.backoff, options.aux_within, options.through,
+                        options.coupled)
 
 
 # -----------------------------------------------------------------------------
@@ -505,6 +579,16 @@ def format_figures(figures):
             raise MeasurementError(f"{name} is not finite")
         lines.append(f"{name} = {value:.6g}")
     return lines
+
+
+def whole_number(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is less than 1")
+    return value
 
 
 def add_staircase_options(parser):
@@ -523,6 +607,8 @@ def build_parser():
     sweep = benches.add_parser("sweep")
     add_staircase_options(sweep)
     sweep.add_argument("--rsource", type=float, default=50.0)
+    sweep.add_argument("--steps",   type=whole_number, required=True,
+                       help="drive steps of the deck")
     sweep.set_defaults(run=run_sweep)
 
     smallsignal = benches.add_parser("smallsignal")
@@ -552,6 +638,32 @@ def build_parser():
                       help="available power of each step, dBm")
     path.set_defaults(run=run_path)
     return parser
+
+
+def post_options(config, bench):
+    """Options of a bench's model.post step in a configuration."""
+    try:
+        benches = tomllib.loads(read_text(config)).get("bench", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"cannot read {config}: {error}") from None
+    posts = [entry.get("post", "") for entry in benches if entry.get("name") == bench]
+    if len(posts) != 1:
+        raise MeasurementError(f"{config}: {len(posts)} benches named {bench}")
+    try:
+        words = shlex.split(posts[0])
+    except ValueError as error:
+        raise MeasurementError(f"{config}: the {bench} bench's post step: {error}") from None
+    if "model.post" not in words:
+        raise MeasurementError(f"{config}: the {bench} bench has no model.post step")
+    arguments = words[words.index("model.post") + 1:]
+    if arguments[:1] != [bench]:
+        raise MeasurementError(f"{config}: the {bench} bench's post step measures "
+                               f"{' '.join(arguments[:1]) or 'nothing'}")
+    try:
+        return build_parser().parse_args(arguments)
+    except SystemExit:
+        raise MeasurementError(
+            f"{config}: cannot read the {bench} bench's post options") from None
 
 
 def print_figures(label, measure):

@@ -5,6 +5,7 @@
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -428,14 +429,27 @@ def test_window_mean_of_ramp():
         pytest.approx(-1.45e-3, rel=1e-9)
 
 
-@pytest.mark.parametrize("gate, drain, expected", [
-    ([0.5, 1.9, 0.2], [0.1, -0.3, 1.0], 2.2),
-    ([0.5, 0.5], [2.1, 0.3], 2.1),
-    ([2.0, 1.0], [0.5, 1.2], 2.0),
-    ([-1.0], [1.5], 2.5),
+@pytest.mark.parametrize("gate, drain, source, expected", [
+    ([0.5, 1.9, 0.2], [0.1, -0.3, 1.0], [0.0, 0.0, 0.0], 2.2),
+    ([0.5, 0.5], [2.1, 0.3], [0.0, 0.0], 2.1),
+    ([2.0, 1.0], [0.5, 1.2], [0.0, 0.0], 2.0),
+    ([-1.0], [1.5], [0.0], 2.5),
+    ([1.3], [1.0], [-1.2], 2.5),
+    ([1.5], [3.7], [1.1], 2.6),
+    ([1.5, 1.2], [2.0, 1.9], [0.3, -0.6], 2.5),
 ])
-def test_thin_oxide_vmax(gate, drain, expected):
-    assert measure.thin_oxide_vmax(gate, drain) == pytest.approx(expected)
+def test_thin_oxide_vmax(gate, drain, source, expected):
+    assert measure.thin_oxide_vmax(gate, drain, source) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("gate, drain, source", [
+    ([1.0, 1.0], [2.0, 2.0], [0.0]),
+    ([1.0], [2.0], []),
+    ([1.0], [float("nan")], [0.0]),
+])
+def test_thin_oxide_vmax_rejects_bad_input(gate, drain, source):
+    with pytest.raises(MeasurementError):
+        measure.thin_oxide_vmax(gate, drain, source)
 
 
 # -----------------------------------------------------------------------------
@@ -449,15 +463,18 @@ SWEEP_IAUX   = [0.05, 0.05, 0.1, 0.3, 0.9, 3.0, 8.0, 12.0]
 SWEEP_PHASE  = [-5, -5, -6, -8, -10, -14, -20, -25]
 SWEEP_STEP   = 12e-9
 SWEEP_SETTLE = 4e-9
+SWEEP_STEPS  = str(len(SWEEP_PIN))
+SWEEP_SHIFT  = 0.31
 
 
-def sweep_columns(seed=20, main_swing=0.35, aux_swing=0.9):
+def sweep_columns(seed=20, main_swing=0.35, aux_swing=0.9, extra_steps=0):
     """A staircase PA whose per-step figures are the SWEEP_ lists.
 
-    During the settle part of each step, the output and supply current keep
-    wrong values, so a measurement that includes it will miss.
+    During the settle part of each step, the output, supply current and
+    class-C shift keep wrong values, so a measurement that includes it will
+    miss. extra_steps repeats the last step.
     """
-    time = carrier_time(SWEEP_STEP * len(SWEEP_PIN), seed)
+    time = carrier_time(SWEEP_STEP * (len(SWEEP_PIN) + extra_steps), seed)
     step = np.minimum((time / SWEEP_STEP).astype(int), len(SWEEP_PIN) - 1)
     settling = time - step * SWEEP_STEP < SWEEP_SETTLE
     phase = OMEGA * time
@@ -474,6 +491,11 @@ def sweep_columns(seed=20, main_swing=0.35, aux_swing=0.9):
     drain_current = np.where(settling, 2.0, 1.0) * quiescent[step]
     angle = np.radians(np.array(SWEEP_PHASE))[step]
 
+    # The shift is SWEEP_SHIFT on the first step only, after its settle part.
+    shift = np.where(step == 0, np.where(settling, 0.5, SWEEP_SHIFT), 0.25)
+    ishift = 0.33 + 0.02 * step + 0.2 * np.cos(phase)
+    zero = np.zeros(time.size)
+
     return {
         "time":   time,
         "src":    source[step] * np.cos(phase),
@@ -481,11 +503,20 @@ def sweep_columns(seed=20, main_swing=0.35, aux_swing=0.9):
         "vpa":    3.0 - 0.02 * np.cos(phase + 0.3),
         "ipa":    drain_current + 0.01 * np.cos(phase),
         "iaux":   1e-3 * np.array(SWEEP_IAUX)[step] + 2e-3 * np.cos(phase),
-        "main_g": 0.45 + 0.3 * np.cos(phase),
-        "main_d": 1.4 - main_swing * np.cos(phase),
-        "aux_g":  0.2 + 0.5 * np.cos(phase),
-        "aux_d":  1.0 - aux_swing * np.cos(phase),
+        "ithr":   ishift + shift + 0.01 * np.cos(phase + 1.0),
+        "ishift": ishift,
+        "tox_main_cs_g": 0.45 + 0.3 * np.cos(phase),
+        "tox_main_cs_d": 1.4 - main_swing * np.cos(phase),
+        "tox_main_cs_s": zero,
+        "tox_aux_cs_g":  0.2 + 0.5 * np.cos(phase),
+        "tox_aux_cs_d":  1.0 - aux_swing * np.cos(phase),
+        "tox_aux_cs_s":  zero,
     }
+
+
+def cut(columns, stop):
+    keep = columns["time"] <= stop
+    return {name: values[keep] for name, values in columns.items()}
 
 
 SWEEP_EXPECTED = {
@@ -502,12 +533,13 @@ SWEEP_EXPECTED = {
     "pae_peak_pct": (55.0 * (1 - 10 ** -0.5), 0.1),
     "ampm_deg":    (20.0, 0.2),
     "vmax_thin_v": (2.2, 0.005),
+    "shift_v":     (SWEEP_SHIFT, 1e-3),
 }
 
 
 def test_sweep_end_to_end(tmp_path):
     write_wrdata(tmp_path / "sweep.dat", sweep_columns())
-    figures = figures_of(run_post(tmp_path, "sweep"))
+    figures = figures_of(run_post(tmp_path, "sweep", "--steps", SWEEP_STEPS))
     assert set(figures) == set(SWEEP_EXPECTED)
     for name, (value, tolerance) in SWEEP_EXPECTED.items():
         assert figures[name] == pytest.approx(value, abs=tolerance), name
@@ -528,30 +560,103 @@ def test_sweep_end_to_end(tmp_path):
         assert float(row["phase_deg"]) == pytest.approx(phase, abs=0.2)
 
 
+def test_sweep_shift_keeps_its_sign():
+    columns = sweep_columns(seed=24)
+    columns["ithr"], columns["ishift"] = columns["ishift"], columns["ithr"]
+    figures, _ = measure_sweep(Table("synthetic", columns), len(SWEEP_PIN))
+    assert figures["shift_v"] == pytest.approx(-SWEEP_SHIFT, abs=1e-3)
+
+
 @pytest.mark.parametrize("main_swing, aux_swing, expected", [
     (0.35, 0.9, 2.2),
     (1.0, 0.5, 2.4),
 ])
 def test_sweep_thin_oxide_peak_in_either_device(main_swing, aux_swing, expected):
     columns = sweep_columns(seed=21, main_swing=main_swing, aux_swing=aux_swing)
-    figures, _ = measure_sweep(Table("synthetic", columns))
+    figures, _ = measure_sweep(Table("synthetic", columns), len(SWEEP_PIN))
     assert figures["vmax_thin_v"] == pytest.approx(expected, abs=0.005)
 
 
-def test_sweep_drops_the_partial_last_step():
-    columns = sweep_columns(seed=22)
-    keep = columns["time"] <= 7.5 * SWEEP_STEP
-    figures, rows = measure_sweep(Table("synthetic", {name: values[keep]
-                                                      for name, values in columns.items()}))
-    assert len(rows) == 7
-    assert figures["psat_dbm"] == pytest.approx(16.5, abs=0.01)
+# A third device whose source is off ground: its Vgs (first) or its Vds
+# (second) is the worst, and neither is its gate or drain voltage to ground.
+@pytest.mark.parametrize("gate, drain, source, expected", [
+    (1.3, 1.0, -1.2, 2.5),
+    (1.5, 3.7, 1.1, 2.6),
+])
+def test_sweep_thin_oxide_counts_every_device_from_its_source(gate, drain, source, expected):
+    columns = sweep_columns(seed=23)
+    ripple = 0.1 * np.cos(OMEGA * columns["time"])
+    columns["tox_stack_g"] = gate + ripple
+    columns["tox_stack_d"] = drain + ripple
+    columns["tox_stack_s"] = source + ripple
+    figures, _ = measure_sweep(Table("synthetic", columns), len(SWEEP_PIN))
+    assert figures["vmax_thin_v"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (["tox_aux_cs_s"], "tox_aux_cs_s"),
+    (["tox_main_cs_g", "tox_main_cs_d"], "tox_main_cs_d"),
+    (["tox_main_cs_g", "tox_main_cs_d", "tox_main_cs_s",
+      "tox_aux_cs_g", "tox_aux_cs_d", "tox_aux_cs_s"], "no thin-oxide device"),
+    ("tox_main_cs_b", "tox_main_cs_b"),
+    (["ithr"], "ithr"),
+    (["ishift"], "ishift"),
+])
+def test_sweep_without_every_terminal_fails(tmp_path, damage, message):
+    columns = sweep_columns(seed=25)
+    if isinstance(damage, str):
+        columns[damage] = columns["tox_main_cs_s"]
+    else:
+        for name in damage:
+            del columns[name]
+    write_wrdata(tmp_path / "sweep.dat", columns)
+    result = run_post(tmp_path, "sweep", "--steps", SWEEP_STEPS)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# The deck asks for 8 steps. A run cut anywhere inside the last step, data
+# holding a ninth step, or a count that differs from the data all fail.
+@pytest.mark.parametrize("stop_steps, extra_steps, steps, found", [
+    (7.5, 0, 8, 7),
+    (7.99, 0, 8, 7),
+    (None, 0, 9, 8),
+    (None, 0, 7, 8),
+    (None, 1, 8, 9),
+])
+def test_sweep_refuses_a_run_of_another_length(tmp_path, stop_steps, extra_steps,
+                                               steps, found):
+    columns = sweep_columns(seed=22, extra_steps=extra_steps)
+    if stop_steps is not None:
+        columns = cut(columns, stop_steps * SWEEP_STEP)
+    write_wrdata(tmp_path / "sweep.dat", columns)
+    result = run_post(tmp_path, "sweep", "--steps", str(steps))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"{found} whole steps" in result.stderr
+    assert f"asks for {steps}" in result.stderr
+    assert not (tmp_path / "sweep_table.csv").exists()
+
+    with pytest.raises(MeasurementError, match=f"{found} whole steps"):
+        measure_sweep(Table("synthetic", columns), steps)
+
+
+@pytest.mark.parametrize("steps", [[], ["--steps", "0"], ["--steps", "eight"],
+                                   ["--steps", "7.5"]])
+def test_sweep_needs_a_whole_step_count(tmp_path, steps):
+    write_wrdata(tmp_path / "sweep.dat", sweep_columns())
+    result = run_post(tmp_path, "sweep", *steps)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "--steps" in result.stderr
 
 
 def test_sweep_with_reversed_supply_current_fails(tmp_path):
     columns = sweep_columns()
     columns["ipa"] = -columns["ipa"]
     write_wrdata(tmp_path / "sweep.dat", columns)
-    result = run_post(tmp_path, "sweep")
+    result = run_post(tmp_path, "sweep", "--steps", SWEEP_STEPS)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "DC supply power" in result.stderr
@@ -573,7 +678,7 @@ def test_sweep_with_bad_input_fails(tmp_path, damage):
         (tmp_path / "sweep.dat").write_text("")
     if damage == "no_file":
         (tmp_path / "sweep.dat").unlink()
-    result = run_post(None if damage == "no_dir" else tmp_path, "sweep")
+    result = run_post(None if damage == "no_dir" else tmp_path, "sweep", "--steps", SWEEP_STEPS)
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr
@@ -646,30 +751,54 @@ def test_smallsignal_needs_complex_columns(tmp_path):
     assert run_post(tmp_path, "smallsignal").returncode != 0
 
 
-# Matched with feedback, so mu = 1 / |S12 S21| at each point. The band file
-# holds its least mu, 2.0, at 2.35 GHz.
-WORK_FREQUENCY = [10e6, 0.1e9, 0.3e9, 1e9, 4e9, 6e9, 10e9, 15e9, 20e9]
-WORK_MU        = [1.02, 1.1,   1.8,   1.6, 1.25, 1.7, 1.9,  1.05, 1.01]
+# Unilateral, so mu = 1 / |S22| whatever S21 is: gain and mu are set apart.
+# The band file holds its least mu, 2.0, at 2.35 GHz, where it has gain.
+WORK_FREQUENCY = [10e6, 0.1e9, 0.3e9, 1e9,  4e9,  6e9,  10e9,  15e9,  20e9]
+WORK_GAIN_DB   = [-60,  -30,   -15,   2.0,  5.0,  -5.0, -19.5, -20.5, -45]
+WORK_MU        = [1.02, 1.1,   1.8,   1.6,  1.25, 1.7,  1.9,   1.05,  1.01]
 
 
-def write_wide_mu(folder, frequency, mu):
+def write_wide(folder, frequency=WORK_FREQUENCY, gain_db=WORK_GAIN_DB, mu=WORK_MU):
     zero = np.zeros(len(frequency), dtype=complex)
     write_wrdata(folder / "wide.dat", {
         "frequency": np.array(frequency),
-        "S_1_1": zero,
-        "S_2_1": 10.0 / np.array(mu) + 0j,
-        "S_1_2": zero + 0.1,
-        "S_2_2": zero,
+        "S_1_1": zero + 0.3,
+        "S_2_1": 10 ** (np.array(gain_db) / 20) * np.exp(0.4j),
+        "S_1_2": zero,
+        "S_2_2": 1j / np.array(mu),
     })
 
 
-def test_smallsignal_working_margin_inside_the_window(tmp_path):
+def test_smallsignal_working_margin_where_there_is_gain(tmp_path):
     smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
-    write_wide_mu(tmp_path, WORK_FREQUENCY, WORK_MU)
+    write_wide(tmp_path)
     figures = figures_of(run_post(tmp_path, "smallsignal"))
     assert figures["mu_min"] == pytest.approx(1.01, rel=1e-5)
     assert figures["mu_work_min"] == pytest.approx(1.25, rel=1e-5)
     assert figures["mu_work_freq_ghz"] == pytest.approx(4.0, rel=1e-6)
+
+
+# Each case puts a dip in the gain region (counted) or outside it (ignored):
+# -19.5 dB counts and -20.5 dB does not, which a floor of -10 or -40 dB, or
+# one read as 10 log |S21|, would get wrong.
+@pytest.mark.parametrize("where, gain_db, dip, expected, at_ghz", [
+    (10e9,  -19.5, 1.15, 1.15, 10.0),
+    (15e9,  -20.5, 1.15, 1.25, 4.0),
+    (0.3e9, -15.0, 1.2,  1.2,  0.3),
+    (0.1e9, -30.0, 1.0,  1.25, 4.0),
+    (20e9,  -45.0, 0.9,  1.25, 4.0),
+])
+def test_smallsignal_working_margin_follows_the_gain_floor(tmp_path, where, gain_db, dip,
+                                                           expected, at_ghz):
+    index = WORK_FREQUENCY.index(where)
+    gain, mu = list(WORK_GAIN_DB), list(WORK_MU)
+    gain[index], mu[index] = gain_db, dip
+    smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
+    write_wide(tmp_path, gain_db=gain, mu=mu)
+    figures = figures_of(run_post(tmp_path, "smallsignal"))
+    assert figures["mu_work_min"] == pytest.approx(expected, rel=1e-5)
+    assert figures["mu_work_freq_ghz"] == pytest.approx(at_ghz, rel=1e-6)
+    assert figures["mu_min"] == pytest.approx(min(mu + [2.0]), rel=1e-5)
 
 
 @pytest.mark.parametrize("low_dip, high_dip, expected, where", [
@@ -683,38 +812,43 @@ def test_smallsignal_working_margin_takes_the_deeper_dip(tmp_path, low_dip, high
     mu[WORK_FREQUENCY.index(4e9)] = 1.9
     mu[WORK_FREQUENCY.index(6e9)] = high_dip
     smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
-    write_wide_mu(tmp_path, WORK_FREQUENCY, mu)
+    write_wide(tmp_path, mu=mu)
     figures = figures_of(run_post(tmp_path, "smallsignal"))
     assert figures["mu_work_min"] == pytest.approx(expected, rel=1e-5)
     assert figures["mu_work_freq_ghz"] == pytest.approx(where, rel=1e-6)
 
 
 def test_smallsignal_working_margin_from_the_band_file(tmp_path):
-    mu = [3.0 if 0.3e9 <= frequency <= 10e9 else value
-          for frequency, value in zip(WORK_FREQUENCY, WORK_MU)]
+    mu = [3.0 if gain > -20 else value for gain, value in zip(WORK_GAIN_DB, WORK_MU)]
     smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
-    write_wide_mu(tmp_path, WORK_FREQUENCY, mu)
+    write_wide(tmp_path, mu=mu)
     figures = figures_of(run_post(tmp_path, "smallsignal"))
     assert figures["mu_work_min"] == pytest.approx(2.0, rel=1e-5)
     assert figures["mu_work_freq_ghz"] == pytest.approx(2.35, rel=1e-6)
 
 
-def test_smallsignal_sweep_short_of_the_window_fails(tmp_path):
-    keep = [index for index, frequency in enumerate(WORK_FREQUENCY) if frequency < 6.5e9]
+def test_smallsignal_without_gain_anywhere_fails(tmp_path):
     smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
-    write_wide_mu(tmp_path, [WORK_FREQUENCY[index] for index in keep],
-                  [WORK_MU[index] for index in keep])
+    band = read_wrdata(tmp_path / "band.dat")
+    columns = dict(band.columns)
+    columns["s_2_1"] = columns["s_2_1"] * 10 ** (-30 / 20)
+    write_wrdata(tmp_path / "band.dat", columns)
+    write_wide(tmp_path, gain_db=[min(gain, -20.5) for gain in WORK_GAIN_DB])
+    result = run_post(tmp_path, "smallsignal")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "above -20 dB at no frequency" in result.stderr
+
+
+def test_smallsignal_sweep_short_of_the_wide_span_fails(tmp_path):
+    keep = [index for index, frequency in enumerate(WORK_FREQUENCY) if frequency < 16e9]
+    smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
+    write_wide(tmp_path, [WORK_FREQUENCY[index] for index in keep],
+               [WORK_GAIN_DB[index] for index in keep], [WORK_MU[index] for index in keep])
     result = run_post(tmp_path, "smallsignal")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "does not cover" in result.stderr
-
-    from model.post import measure_smallsignal
-    write_wide_mu(tmp_path, WORK_FREQUENCY, WORK_MU)
-    with pytest.raises(MeasurementError, match="does not cover"):
-        measure_smallsignal(read_wrdata(tmp_path / "band.dat"),
-                            read_wrdata(tmp_path / "wide.dat"),
-                            working_hz=(0.3e9, 30e9))
 
 
 # -----------------------------------------------------------------------------
@@ -750,9 +884,19 @@ def test_wake_end_to_end(tmp_path, tau_main, tau_aux):
     assert figures["settle_aux_ns"] == pytest.approx(tau_aux * scale, abs=0.05)
     assert figures["settle_vcas_ns"] == pytest.approx(30e-9 * scale, abs=0.05)
     assert figures["settle_vcas_aux_ns"] == pytest.approx(50e-9 * scale, abs=0.05)
+    assert figures["settle_cas_ns"] == pytest.approx(50e-9 * scale, abs=0.05)
     assert figures["iq_ma"] == pytest.approx(5.6, rel=1e-6)
     assert figures["ipa_ma"] == pytest.approx(5.0, rel=1e-6)
     assert figures["ibias_ma"] == pytest.approx(0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau_vcas, tau_vcas_aux", [(90e-9, 50e-9), (50e-9, 90e-9)])
+def test_wake_cascode_settling_takes_the_later_line(tmp_path, tau_vcas, tau_vcas_aux):
+    write_wrdata(tmp_path / "wake.dat", wake_columns(40e-9, 70e-9, tau_vcas, tau_vcas_aux))
+    figures = figures_of(run_post(tmp_path, "wake"))
+    scale = 1e9 * math.log(100)
+    assert figures["settle_cas_ns"] == pytest.approx(90e-9 * scale, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(70e-9 * scale, abs=0.05)
 
 
 def test_wake_band_option(tmp_path):
@@ -793,7 +937,8 @@ BURST_START = 1400e-9
 BURST_STOP  = 1430e-9
 
 
-def burst_columns(tau_main=40e-9, tau_aux=80e-9, seed=40):
+def burst_columns(tau_main=40e-9, tau_aux=80e-9, tau_vcas=30e-9, tau_vcas_aux=60e-9,
+                  seed=40):
     slow = jittered_time(BURST_START, 1e-9, seed,
                          breakpoints=[BURST_WAKE - 0.5e-9, BURST_WAKE + 0.5e-9,
                                       BURST_READY - 0.5e-9, BURST_READY + 0.5e-9])
@@ -808,6 +953,8 @@ def burst_columns(tau_main=40e-9, tau_aux=80e-9, seed=40):
         "ready":   logic_edge(time, BURST_READY),
         "vg_main": exponential_settle(time, BURST_WAKE, 0.0, 0.55, tau_main) + ripple,
         "vg_aux":  exponential_settle(time, BURST_WAKE, 0.0, 0.35, tau_aux) + ripple,
+        "vcas":    exponential_settle(time, BURST_WAKE, 0.0, 1.8, tau_vcas) + ripple,
+        "vcas_aux": exponential_settle(time, BURST_WAKE, 0.0, 1.4, tau_vcas_aux) + ripple,
         "src":     0.8 * rf * np.cos(phase),
         "out":     2.0 * rf * np.cos(phase + 0.7) + 0.3 * rf * np.cos(2 * phase),
     }
@@ -826,10 +973,32 @@ def test_burst_end_to_end(tmp_path, tau_main, tau_aux):
     assert figures["ready_ns"] == pytest.approx(1250.0, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(settle, abs=0.05)
     assert figures["ready_slack_ns"] == pytest.approx(1250.0 - settle, abs=0.05)
+    assert figures["settle_all_ns"] == pytest.approx(settle, abs=0.05)
+    assert figures["ready_slack_all_ns"] == pytest.approx(1250.0 - settle, abs=0.05)
+
+
+# Each of the four lines in turn is the slowest, at 100 ns; the gate-only
+# figures stay with the later gate.
+@pytest.mark.parametrize("slowest", ["vg_main", "vg_aux", "vcas", "vcas_aux"])
+def test_burst_settling_of_every_line(tmp_path, slowest):
+    taus = {"vg_main": 40e-9, "vg_aux": 70e-9, "vcas": 30e-9, "vcas_aux": 60e-9}
+    taus[slowest] = 100e-9
+    names = {"vg_main": "tau_main", "vg_aux": "tau_aux", "vcas": "tau_vcas",
+             "vcas_aux": "tau_vcas_aux"}
+    write_wrdata(tmp_path / "burst.dat",
+                 burst_columns(**{names[line]: tau for line, tau in taus.items()}))
+    figures = figures_of(run_post(tmp_path, *burst_arguments()))
+    scale = 1e9 * math.log(100)
+    gates = max(taus["vg_main"], taus["vg_aux"]) * scale
+    assert figures["settle_all_ns"] == pytest.approx(100e-9 * scale, abs=0.1)
+    assert figures["ready_slack_all_ns"] == pytest.approx(1250.0 - 100e-9 * scale, abs=0.1)
+    assert figures["settle_ns"] == pytest.approx(gates, abs=0.1)
+    assert figures["ready_slack_ns"] == pytest.approx(1250.0 - gates, abs=0.1)
 
 
 @pytest.mark.parametrize("damage", ["no_ready", "ready_before_wake", "no_start",
-                                    "stop_after_data", "missing_out"])
+                                    "stop_after_data", "missing_out", "missing_vcas",
+                                    "missing_vcas_aux", "vcas_still_moving"])
 def test_burst_with_bad_input_fails(tmp_path, damage):
     columns = burst_columns()
     arguments = burst_arguments()
@@ -843,6 +1012,10 @@ def test_burst_with_bad_input_fails(tmp_path, damage):
         arguments[-1] = "1500e-9"
     if damage == "missing_out":
         del columns["out"]
+    if damage.startswith("missing_vcas"):
+        del columns[damage[len("missing_"):]]
+    if damage == "vcas_still_moving":
+        columns["vcas"] = exponential_settle(columns["time"], BURST_WAKE, 0.0, 1.8, 2e-6)
     write_wrdata(tmp_path / "burst.dat", columns)
     result = run_post(tmp_path, *arguments)
     assert result.returncode != 0
@@ -907,6 +1080,25 @@ def test_path_without_aux_power_fails():
     silent = [(power - 40.0, phase) for power, phase in PATH_AUX]
     with pytest.raises(MeasurementError):
         measure_path(Table("synthetic", path_columns(aux=silent)), drive_step_db=below_top)
+
+
+# The same refusal as the sweep's: the drive list sets the step count.
+@pytest.mark.parametrize("stop_steps, drive, found", [
+    (3.5, PATH_DRIVE, 3),
+    (3.99, PATH_DRIVE, 3),
+    (None, PATH_DRIVE + [12.0], 4),
+    (None, PATH_DRIVE[1:], 4),
+])
+def test_path_refuses_a_run_of_another_length(tmp_path, stop_steps, drive, found):
+    columns = path_columns()
+    if stop_steps is not None:
+        columns = cut(columns, stop_steps * PATH_STEP)
+    write_wrdata(tmp_path / "path.dat", columns)
+    result = run_post(tmp_path, "path", "--drive", *[f"{value:g}" for value in drive])
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"{found} whole steps" in result.stderr
+    assert f"asks for {len(drive)}" in result.stderr
 
 
 def test_path_end_to_end_and_missing_column(tmp_path):
@@ -1012,3 +1204,92 @@ def test_path_with_bad_input_fails(tmp_path, damage):
     result = run_post(tmp_path, *arguments)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# -----------------------------------------------------------------------------
+# Files that are not text
+# -----------------------------------------------------------------------------
+
+BINARY = {
+    "nul":       b" time v(a)\n 0.0 1.0\n\x00\x00\x00\x00 1.0 2.0\n",
+    "not_utf8":  b" time v(a)\n 0.0 1.0\n 1.0 \xff\xfe\n",
+    "raw":       bytes(range(256)) * 4,
+}
+
+READERS = {
+    "sweep":       (["sweep", "--steps", SWEEP_STEPS], ["sweep.dat"]),
+    "smallsignal": (["smallsignal"], ["band.dat", "wide.dat"]),
+    "wake":        (["wake"], ["wake.dat"]),
+    "burst":       (burst_arguments(), ["burst.dat"]),
+    "path":        (["path", "--drive", *map(str, PATH_DRIVE)], ["path.dat"]),
+}
+
+
+@pytest.mark.parametrize("content", sorted(BINARY))
+@pytest.mark.parametrize("bench", sorted(READERS))
+def test_reader_refuses_binary_input(tmp_path, bench, content):
+    arguments, names = READERS[bench]
+    if bench == "smallsignal":
+        smallsignal_files(tmp_path, [0.2, 0.4, 0.25])
+    for name in names:
+        (tmp_path / name).write_bytes(BINARY[content])
+    result = run_post(tmp_path, *arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "Traceback" not in result.stderr
+    assert f"{names[0]}: not a text file" in result.stderr
+
+
+def test_read_text_names_the_offset(tmp_path):
+    from model.post import read_text
+    path = tmp_path / "table.dat"
+    path.write_bytes(b"time\n0.0\n\x001\n")
+    with pytest.raises(MeasurementError, match="NUL byte at offset 9"):
+        read_text(path)
+    path.write_bytes(b"time\n\xe9\n")
+    with pytest.raises(MeasurementError, match="byte 0xe9 at offset 5"):
+        read_text(path)
+    path.write_bytes("time \u00b5s\n".encode())
+    assert read_text(path) == "time \u00b5s\n"
+
+
+
+# -----------------------------------------------------------------------------
+# Step counts in the configuration
+# -----------------------------------------------------------------------------
+
+def drive_params(deck):
+    """Values of the p0, p1, ... drive parameters of a staircase deck."""
+    text = (ROOT / "benches" / deck).read_text()
+    found = {int(index): float(value)
+             for index, value in re.findall(r"\bp(\d+)\s*=\s*(-?[\d.]+)", text)}
+    assert sorted(found) == list(range(len(found)))
+    return [found[index] for index in range(len(found))]
+
+
+def test_configured_counts_match_the_decks():
+    from model.post import CONFIG, post_options
+    assert post_options(CONFIG, "sweep").steps == len(drive_params("sweep.sp"))
+    assert post_options(CONFIG, "path").drive == drive_params("path.sp")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[bench]]\nname = "sweep"\ndeck = "benches/sweep.sp"\n', "no model.post step"),
+    ('[[bench]]\nname = "sweep"\npost = "python3 -m model.post path --drive 1"\n',
+     "measures path"),
+    ('[[bench]]\nname = "sweep"\npost = "python3 -m model.post sweep --steps 0"\n',
+     "cannot read"),
+    ('[[bench]]\nname = "wake"\npost = "python3 -m model.post wake"\n', "0 benches"),
+    ('[[bench]]\nname = "sweep"\npost = "python3 -m model.post sweep --steps \'16"\n',
+     "post step"),
+    ('[[bench]\n', "cannot read"),
+])
+def test_post_options_of_a_bad_configuration_fail(tmp_path, text, message):
+    from model.post import post_options
+    config = tmp_path / "config.toml"
+    config.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        post_options(config, "sweep")
+    config.write_bytes(b"\xff\xfe")
+    with pytest.raises(MeasurementError, match="not a text file"):
+        post_options(config, "sweep")

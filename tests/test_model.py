@@ -370,7 +370,7 @@ def test_path_tables_recover_gain_phase_and_current():
         columns[f"{name}_g"] = 0.4 + amplitude * np.sin(carrier)
         columns[f"{name}_m"] = columns[f"{name}_d"] - 0.5
     columns["ipa"] = 2e-4 - columns["main_id"] - columns["aux_id"]
-    tables, overhead = path_tables(Table("path", columns))
+    tables, overhead = path_tables(Table("path", columns), 3)
     for name, (gain, phase, idc) in truth.items():
         table = tables[name]
         assert np.allclose(10 ** (table.gain_db / 20), gain, rtol=1e-3)
@@ -379,3 +379,21 @@ def test_path_tables_recover_gain_phase_and_current():
         expected = 10 * np.log10(np.array([0.1, 0.4, 1.0]) ** 2 / (8 * Z0) / 1e-3)
         assert np.allclose(table.pin_dbm, expected, atol=1e-3)
     assert np.allclose(overhead, 2e-4, atol=1e-8)
+
+
+@pytest.mark.parametrize("stop, steps", [(2.5 * 12e-9, 3), (None, 2), (None, 4)])
+def test_path_tables_refuse_a_run_of_another_length(stop, steps):
+    step = 12e-9
+    time = np.linspace(0, 3 * step, 3 * 12 * 2400 + 1)
+    carrier = np.sin(2 * math.pi * F0 * time)
+    columns = {"time": time, "vpa": np.full(time.size, 3.0), "ipa": np.full(time.size, 0.01)}
+    for name in ("main", "aux"):
+        columns.update({f"src_{name}": carrier, f"out_{name}": carrier,
+                        f"{name}_id": np.full(time.size, -1e-3), f"{name}_d": 1.5 - carrier,
+                        f"{name}_g": 0.4 + carrier, f"{name}_m": 1.0 - carrier})
+    if stop is not None:
+        keep = time <= stop
+        columns = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(MeasurementError, match=f"asks for {steps}"):
+        path_tables(Table("path", columns), steps)
+

@@ -131,3 +131,36 @@ def test_missing_run_folder_fails(tmp_path, capsys):
 
     assert draw(runs, tmp_path / "doc") == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["sweep_table.csv", "model_table.csv"])
+def test_binary_table_fails(tmp_path, capsys, name):
+    runs = model_runs(tmp_path / "runs")
+    (runs / "spec" / "model" / "tt" / name).write_bytes(b"pin_dbm,\xff\xfe\x00\n")
+
+    assert draw(runs, tmp_path / "doc") == 1
+    error = capsys.readouterr().err
+    assert f"{name}: not a text file" in error
+    assert not (tmp_path / "doc" / "backoff_model.png").exists()
+
+
+def test_binary_printout_fails(tmp_path, capsys):
+    runs = model_runs(tmp_path / "runs")
+    (runs / "sim.log").write_bytes(b"model tt: \xe9\n")
+
+    assert draw(runs, tmp_path / "doc") == 1
+    assert "sim.log: not a text file" in capsys.readouterr().err
+
+
+# A sweep table must hold one row for each drive step of the sweep deck.
+@pytest.mark.parametrize("rows", [DRIVE.size - 1, DRIVE.size + 1])
+def test_sweep_table_of_another_length_fails(tmp_path, capsys, rows):
+    runs = model_runs(tmp_path / "runs")
+    table = runs / "spec" / "model" / "ff_hot" / "sweep_table.csv"
+    lines = table.read_text().splitlines()
+    lines = lines[:rows + 1] if rows < DRIVE.size else lines + lines[-1:]
+    table.write_text("\n".join(lines) + "\n")
+
+    assert draw(runs, tmp_path / "doc") == 1
+    error = capsys.readouterr().err
+    assert f"{rows} data rows, where the sweep deck has {DRIVE.size} steps" in error
