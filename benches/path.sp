@@ -46,14 +46,16 @@ Rld_aux   out_aux  0 50
 * DUT
 * -----------------------------------------------------------------------------
 Xreference vdd_bias 0 en_ref iref beta_reference
-Xbias      vdd_pa vdd_bias 0 en_main en_aux iref ibias_main ithr_aux ishift_aux vcas vcas_aux
-+          tracking_bias
+Xbias      vdd_pa vdd_bias 0 en_main en_aux iref ibias_main vbias_main ithr_aux ishift_aux
++          vcas vcas_aux tracking_bias
 Xmain_net  in_main main_g main_d out_main vdd_pa 0 main_match
-Xmain      main_g main_dev ibias_main vcas en_main vdd_bias 0 main_pa
+Xmain      main_g main_dev ibias_main vbias_main vcas en_main vdd_bias 0 main_pa
 Xaux_net   in_aux aux_g aux_d out_aux vdd_pa 0 aux_match
 Xaux       aux_g aux_dev ithr_aux ishift_aux vcas_aux en_aux vdd_bias 0 aux_pa
 
 Xstraps    main_g main_d aux_g aux_d 0 strap_estimates
+Xroutes    0 in_main in_aux out_main out_aux 0 0 route_estimates
+Xlines     iref ibias_main vbias_main ithr_aux ishift_aux vcas vcas_aux 0 bias_routes
 
 * ammeters on the cascode drains
 Vmain_drain main_dev main_d 0

@@ -6,6 +6,8 @@ startup.sp : reference start-up after an enable edge and a slow supply ramp
 * Two copies run in one transient. The edge copy holds vdd_bias and raises en
 * at 0.5 us. The ramp copy ties en high and ramps vdd_bias from 0.5 to 10.5 us.
 
+.include ../spice/unbalanced_pa.spice
+
 .param t_edge = 0.5u
 .param t_ramp = 10u
 
@@ -15,16 +17,17 @@ startup.sp : reference start-up after an enable edge and a slow supply ramp
 * The reference's real next stage: tracking_bias with both sub-PAs, their
 * matches and 50 ohm ports, with no RF.
 .subckt reference_load vdd_pa vdd_bias vss en_main en_aux iref
-Xbias      vdd_pa vdd_bias vss en_main en_aux iref ibias_main ithr_aux ishift_aux
-+          vcas vcas_aux tracking_bias
+Xbias      vdd_pa vdd_bias vss en_main en_aux iref ibias_main vbias_main ithr_aux
++          ishift_aux vcas vcas_aux tracking_bias
 Xmain_net  main_in main_g main_d main_out vdd_pa vss main_match
-Xmain      main_g main_d ibias_main vcas en_main vdd_bias vss main_pa
+Xmain      main_g main_d ibias_main vbias_main vcas en_main vdd_bias vss main_pa
 Xaux_net   aux_in aux_g aux_d aux_out vdd_pa vss aux_match
 Xaux       aux_g aux_d ithr_aux ishift_aux vcas_aux en_aux vdd_bias vss aux_pa
 Rmain_in   main_in  vss 50
 Rmain_out  main_out vss 50
 Raux_in    aux_in   vss 50
 Raux_out   aux_out  vss 50
+Xlines     iref ibias_main vbias_main ithr_aux ishift_aux vcas vcas_aux vss bias_routes
 .ends reference_load
 
 * -----------------------------------------------------------------------------
@@ -68,6 +71,7 @@ Xload_ramp       pa_ramp bias_ramp 0 main_ramp aux_ramp iref_ramp  reference_loa
 .control
 set num_threads=1
 save v(en_edge) v(bias_edge) i(vprobe_edge) i(vprobe_ramp)
++ v(xload_edge.vbias_main) v(xload_ramp.vbias_main)
 tran 0.5n 12u 0 1n
 
 let edge_ua  = i(vprobe_edge)*1e6
@@ -114,6 +118,32 @@ end
 let iref_edge_ua = edge_final
 let iref_ramp_ua = ramp_final
 
+* main gate loop: the last time its gate line lies outside 1 % of final
+let gate_edge  = v(xload_edge.vbias_main)
+let gate_ramp  = v(xload_ramp.vbias_main)
+let gate_edge_final = mean(gate_edge*tail)/mean(tail)
+let gate_ramp_final = mean(gate_ramp*tail)/mean(tail)
+if gate_edge_final < 0.3
+  echo ERROR: the main gate loop of the edge copy did not start
+  quit 1
+end
+if gate_ramp_final < 0.3
+  echo ERROR: the main gate loop of the ramp copy did not start
+  quit 1
+end
+let gate_edge_last = vecmax(time*(abs(gate_edge - gate_edge_final) gt 0.01*gate_edge_final))
+let gate_ramp_last = vecmax(time*(abs(gate_ramp - gate_ramp_final) gt 0.01*gate_ramp_final))
+let loop_start_edge_ns = (gate_edge_last - edge_50)*1e9
+let loop_start_ramp_ns = (gate_ramp_last - ramp_end)*1e9
+if loop_start_ramp_ns < 0
+  let loop_start_ramp_ns = 0
+end
+let loop_start_ns = loop_start_edge_ns
+if loop_start_ramp_ns > loop_start_edge_ns
+  let loop_start_ns = loop_start_ramp_ns
+end
+
 print ref_start_edge_ns ref_start_ramp_ns ref_start_ns iref_edge_ua iref_ramp_ua
+print loop_start_edge_ns loop_start_ramp_ns loop_start_ns gate_edge_final gate_ramp_final
 .endc
 .end

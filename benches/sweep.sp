@@ -55,10 +55,15 @@ set num_threads=1
 save v(src) v(rf_out) v(vdd_pa) i(vpa) l.xdut.xaux_net.xl2.l1#branch
 + v(xdut.ithr_aux) v(xdut.ishift_aux)
 
-* Thin-oxide devices with a terminal on an RF node take one save line here,
-* three tox lines below and their names in wrdata, which takes no pattern.
-save v(xdut.main_g) v(xdut.xmain.mid)
-save v(xdut.aux_g) v(xdut.xaux.mid)
+* Every thin-oxide device with a terminal on a node that carries RF: both
+* common-source devices, the replicas and switches on the gate lines, the
+* main loop's follower and the shift sink and return. Each takes its nodes
+* here, three tox lines below and its names in wrdata, which takes no pattern.
+save v(xdut.main_g) v(xdut.xmain.mid) v(xdut.vbias_main) v(xdut.xmain.rep_mid)
+save v(xdut.xmain.en_b) v(xdut.aux_g) v(xdut.xaux.mid) v(xdut.ithr_aux)
+save v(xdut.xaux.en_b) v(xdut.ibias_main) v(vdd_bias) v(xdut.iref)
+save v(xdut.xbias.shift_gate) v(xdut.ishift_aux) v(xdut.xbias.shift_copy)
+save v(xdut.xbias.en_aux_b) v(xdut.xbias.threshold_source)
 tran 2p 192n 0 5p
 
 let out    = v(rf_out)
@@ -72,14 +77,50 @@ let ishift = v(xdut.ishift_aux)
 let tox_main_cs_g = v(xdut.main_g)
 let tox_main_cs_d = v(xdut.xmain.mid)
 let tox_main_cs_s = 0*v(rf_out)
-let tox_aux_cs_g  = v(xdut.aux_g)
-let tox_aux_cs_d  = v(xdut.xaux.mid)
-let tox_aux_cs_s  = 0*v(rf_out)
+let tox_main_rep_g = v(xdut.vbias_main)
+let tox_main_rep_d = v(xdut.xmain.rep_mid)
+let tox_main_rep_s = 0*v(rf_out)
+let tox_main_off_g = v(xdut.xmain.en_b)
+let tox_main_off_d = v(xdut.vbias_main)
+let tox_main_off_s = 0*v(rf_out)
+let tox_aux_cs_g = v(xdut.aux_g)
+let tox_aux_cs_d = v(xdut.xaux.mid)
+let tox_aux_cs_s = 0*v(rf_out)
+let tox_aux_rep_g = v(xdut.ithr_aux)
+let tox_aux_rep_d = v(xdut.ithr_aux)
+let tox_aux_rep_s = 0*v(rf_out)
+let tox_aux_off_g = v(xdut.xaux.en_b)
+let tox_aux_off_d = v(xdut.ithr_aux)
+let tox_aux_off_s = 0*v(rf_out)
+let tox_follower_g = v(xdut.ibias_main)
+let tox_follower_d = v(vdd_bias)
+let tox_follower_s = v(xdut.vbias_main)
+let tox_follower_sink_g = v(xdut.iref)
+let tox_follower_sink_d = v(xdut.vbias_main)
+let tox_follower_sink_s = 0*v(rf_out)
+let tox_shift_sink_g = v(xdut.xbias.shift_gate)
+let tox_shift_sink_d = v(xdut.ishift_aux)
+let tox_shift_sink_s = 0*v(rf_out)
+let tox_shift_return_g = v(xdut.xbias.shift_copy)
+let tox_shift_return_d = v(xdut.ithr_aux)
+let tox_shift_return_s = v(vdd_bias)
+let tox_threshold_switch_g = v(xdut.xbias.en_aux_b)
+let tox_threshold_switch_d = v(xdut.ithr_aux)
+let tox_threshold_switch_s = v(xdut.xbias.threshold_source)
 
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat src out vpa ipa iaux ithr ishift
 + tox_main_cs_g tox_main_cs_d tox_main_cs_s
++ tox_main_rep_g tox_main_rep_d tox_main_rep_s
++ tox_main_off_g tox_main_off_d tox_main_off_s
 + tox_aux_cs_g tox_aux_cs_d tox_aux_cs_s
++ tox_aux_rep_g tox_aux_rep_d tox_aux_rep_s
++ tox_aux_off_g tox_aux_off_d tox_aux_off_s
++ tox_follower_g tox_follower_d tox_follower_s
++ tox_follower_sink_g tox_follower_sink_d tox_follower_sink_s
++ tox_shift_sink_g tox_shift_sink_d tox_shift_sink_s
++ tox_shift_return_g tox_shift_return_d tox_shift_return_s
++ tox_threshold_switch_g tox_threshold_switch_d tox_threshold_switch_s
 .endc
 .end

@@ -24,11 +24,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} 200 30 0 1 {name=l6 lab=vss}
 T {0.1 pF trim} 250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 400 0 0 0 {name=R1 W=2 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 400 0 0 0 {name=R1 W=2 L=9.4 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=gate}
 C {lab_pin.sym} 400 30 0 1 {name=l8 lab=stab}
-T {200 ohm series-RC stabiliser: holds mu above 1
-and the gate under 1.9 V on the +12 dBm step} 450 -20 0 0 0.2 0.2 {}
+T {225 ohm series-RC stabiliser: holds mu above 1
+and the gate peak near 1.9 V on the +12 dBm step,
+for 0.25 dB more main gain than 200 ohm} 450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C3 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 1 {name=l9 lab=stab}
 C {lab_pin.sym} 400 230 0 1 {name=l10 lab=vss}
