@@ -7,11 +7,15 @@ Unbalanced PA: design notes
 
 These notes keep each design failure met while the macro was built, with its
 cause and fix, each recorded attempt at a missed limit, and the figures of the
-supporting runs. Sections 2.1 to 2.7 and the first attempts of section 3 belong
-to the first cut (input coupling -4 dB, main 300 um, aux 900 um). The rest
-belongs to revision 3 of the plan. Each figure names the run that made it and
-says whether it comes from the schematic (xschem netlists with junction areas)
-or from the extracted layout of the sub-PAs.
+supporting runs. Sections 2.1 to 2.7 and the first attempts of section 3
+belong to the first cut (input coupling -4 dB, main 300 um, aux 900 um),
+sections 2.8 to 2.14 and sections 4, 6 and 8 to revision 3 of the plan, and
+sections 2.15 to 2.20, the revision-4 attempts of section 3, and sections 5,
+7 and 10 to revision 4, which holds both stages' operating points over the
+corners. Each figure names the run that made it and says whether it comes from
+the schematic (xschem netlists with junction areas) or from the extracted
+layout of the sub-PAs. The sign-off figures of the current design are in the
+datasheet's generated tables and are not repeated here.
 
 2. Design failures and fixes
 ============================
@@ -175,6 +179,77 @@ the end of the replica line, and LVS reported the port ibias with no device.
 The cluster is now placed from the feed resistor's far end as well as from the
 rows, so the replica line always runs under the label.
 
+2.15 Cascode-gate bypasses far too small
+----------------------------------------
+
+The cascode gates sat on 3.9 pF inside main_pa (with 10.9 pF more at the far
+end of the vcas line, in tracking_bias) and 31 pF inside aux_pa. Path runs at
+ss_hot with the bypass swept against an ideal 1 nF bypass at the cascode gate
+(scratch copies of the revision-3 ``path`` run, sub-PAs extracted) showed
+that the bypass costs far more than its ripple suggests. The 4.8 mm aux
+cascode's source impedance is under 1 ohm at its peak current, so 31 pF
+(2.1 ohm at 2.4 GHz) cost 1.9 dB of aux power; 60, 130, 200, 300 and 450 pF
+cost 1.04, 0.47, 0.29, 0.17 and 0.09 dB. The main's 3.9 pF alone cost 1.0 dB,
+and 16, 32 and 64 pF cost 0.19, 0.09 and 0.04 dB. The DC level of either line
+did not move, so the loss is the gate's AC impedance and not rectification.
+Both bypasses are now placed in the sub-PAs in two stacked MIM layers
+(cap_mim_m3_1 under cap_mim_m3_2): 33 pF on vcas and 200 pF on vcas_aux
+(section 3.5), and the far 10.9 pF is gone.
+
+2.16 A 5 V series switch on vcas_aux that could not conduct
+-----------------------------------------------------------
+
+Making every device on vcas_aux a 5 V device first put a pfet_g5v0d10v5 in
+series between the 1.8 V mirror and vcas_aux, with its gate at vss. Its
+threshold is near 1.35 V at ss_cold, so with 1.62 V across it the line
+settled at 0.99 V at ss_cold and 1.20 V at ss_hot and never within 1 %
+(scratch ``wake`` runs). The mirror itself is now made of 5 V pfets
+(M34, M35), and its gate line is pulled to vdd_bias in sleep, so no series
+switch is needed.
+
+2.17 A native follower below the main's drain
+---------------------------------------------
+
+The first follower of the main gate loop was a native nfet_03v3_nvt, chosen
+for headroom. Its gate-source voltage is negative, so the sense node sat at
+0.47 V at ff_hot, under the main's 0.95 V drain, and the cascode replica ran
+backwards: the loop lost control and the main drew 11 mA at ff_hot (scratch
+``wake``). The follower is an lvt device in weak inversion (200 um at
+10 uA), which puts the sense node at 1.17 to 1.46 V over the corners, above
+the main's drain and under the compliance of its pfet source at 1.62 V.
+
+2.18 Vgs/R cell out of headroom at 1.62 V
+-----------------------------------------
+
+The first device-voltage-over-resistor cell stacked a regular pass device
+and a regular pfet diode on the lvt gate voltage. At ss_cold the stack needed
+1.65 V, so the pass device ran in triode and the cell's node sat at 0.29 V
+where 0.59 V was meant (scratch ``wake``). The pass device and the pfet
+mirror are lvt, and the mirror's length went from 1 to 2 um, because at 1 um
+the output copy lost 10 % against its diode at 1.62 V and took the cell's
+rise at cold with it.
+
+2.19 A shift that did not rise at cold
+--------------------------------------
+
+With a reference part in the shift current as well as the lvt part, the
+shift came out flat over the corners (0.556 to 0.586 V), where ss_cold needs
+the deepest. The reference part is PTAT, and across the n-diffusion shift
+resistor, whose own temperature coefficient is 1.4e-3 per K, it rose about
+0.05 V from cold to hot and cancelled the lvt part's fall. The shift current
+is now the lvt part alone (section 3.3).
+
+2.20 Loop gain by voltage injection only
+----------------------------------------
+
+The loop bench breaks the main gate loop at ibias_main, where both sides are
+high-impedance, so a voltage injection alone reads the loop gain wrong by the
+ratio of the two impedances. The bench takes Middlebrook's result from
+Tian's two runs. On a test loop with a known loaded gain of 9.0909 the first
+sign of the current loop gain was wrong and gave -10.9; with the current into
+the return side taken as the one through the injection source it gives
+9.0909.
+
 3. Missed limits and attempts
 =============================
 
@@ -231,6 +306,9 @@ of resistor), of the shift resistor (3.6 to 4.5 kohm) and of the series arm
 is now 0.825 to 0.884 (``signoff sim`` at the four corners, schematic), and
 the row is met. With the drawn cores it is 0.816 to 0.907 (section 4.4).
 
+Revision 4, with the class-C depth of section 3.3, holds the ratio at 0.85 or
+more at every corner (the margin is in section 10).
+
 3.2 Thin-oxide voltage (thin_oxide, at most 1.98 V)
 ---------------------------------------------------
 
@@ -252,24 +330,37 @@ The main takes 0.24 of the drive, not 0.36, and its gate network went from
 400 to 250 and 200 ohm (main path gain at tt 19.0, 17.9 and 17.1 dB on a
 400 um main). At 200 ohm the main gate peak on the +12 dBm step is 1.75 V at
 tt, 1.83 V at ss_cold, 1.84 V at ss_hot and 1.70 V at ff_hot, and the aux Vgd
-is 1.77 V at ff_hot. The row takes 1.90 V worst (ss_hot) and is met, and 1.85 V with the drawn
-cores (section 4.4). The main
-gate amplitude on the +12 dBm step fell from 1.54 V to 0.95 V at tt, 4.2 dB
-below the first cut.
+is 1.77 V at ff_hot. The row takes 1.90 V worst (ss_hot) and is met, and
+1.85 V with the drawn cores (section 4.4). The main gate amplitude on the
++12 dBm step fell from 1.54 V to 0.95 V at tt, 4.2 dB below the first cut.
+
+Revision 4. The figure now counts every thin-oxide device with a terminal on
+a node that carries RF: both common-source devices, both replicas and the
+sleep switches on their gate lines, the main loop's follower and its sink,
+and the shift sink, return mirror and threshold switch (eleven devices, listed
+in the ``sweep`` deck). The common-source main still sets it, at ss_cold. The
+stabiliser went from 200 to 225 ohm for main gain (section 3.4), and the main
+runs 5.0 mA at ss_cold where it ran 3.8 mA, so its gate DC and swing both
+rose: the worst is about 1.90 V, against 1.94 V with a 255 ohm stabiliser
+(scratch sweeps). The margin is in section 10.
 
 3.3 Aux current at back-off (aux_backoff_current, at most 1.2 mA)
 -----------------------------------------------------------------
 
-This project row holds the class-C depth that revision 3 budgets. With the
-drawn cores (section 4.4) it is met at ss_hot (0.68 mA) and ff_hot (0.17 mA)
-and missed at ss_cold (3.99 mA) and tt (1.39 mA). On the schematic before the
-matches were retuned it was met at tt (1.03 mA) and missed at ss_cold
-(4.31 mA). The cause is the shift current's reference part. It follows the
-beta-multiplier current, which is 6.8 uA at ss_cold against 10 uA at tt, so
-the shift is smallest at the corner where the aux gets the most drive (the
-main's gain is lowest there, and the input hybrid's through share highest).
-The shift resistor had to come down to 3.35 kohm for the drawn aux, whose gate
-swing is smaller, and that moved tt over the limit.
+This project row holds the class-C depth that the plan budgets. Revision 3,
+with the drawn cores, met it at ss_hot (0.68 mA) and ff_hot (0.17 mA) and
+missed it at ss_cold (3.99 mA) and tt (1.39 mA). The cause, as measured on
+that run: the shift V(ithr_aux) - V(ishift_aux) was smallest at ss_cold
+(0.31 V against 0.40 V at tt), because its reference part followed the beta
+multiplier (6.8 uA at ss_cold against 10.1 uA at tt), while the cold aux was
+the strongest. ``path`` gave an aux power ratio at the top step of 2.09 at
+ss_cold against the 1.73 that the main's compression needs, so the 6 dB
+back-off point sat above what the saturated main gives alone, and the aux had
+to conduct there. The input hybrid does not favour the aux at ss_cold: its
+through share, the aux's drive, is lowest there (0.651 against 0.674 at tt),
+and its coupled share, the main's, highest (``hybrid``).
+
+Attempts 1 to 4 belong to revision 3.
 
 Attempt 1 (scratch sweeps at the four corners, 400 um main). A deeper shift
 (resistor 3.6 to 4.1 and 4.5 kohm) cut the ss_cold current from 4.3 to 3.2 and
@@ -289,18 +380,41 @@ Attempt 4 (scratch sweeps with the drawn cores). A shift resistor of 3.35 and
 and 0.78; at 4.1 kohm the ratio at ff_hot was 0.71, because the drawn aux then
 delivers too little at 3.6 V.
 
-The best figure without giving up a locked row is the 3.99 mA above, and the
-row stays pending. A shift term that rises at cold (a Vgs over R current in
-``tracking_bias``) is the next step, and needs its own review.
+Attempts 5 to 7 belong to revision 4, with the new main bias (section 3.4)
+and the 200 pF vcas_aux bypass, in scratch sweeps at the four corners with
+the previous extracted cores patched to the new schematics.
 
-3.4 Main path gain (main_gain, at least 16.5 dB)
+Attempt 5. The old shift network with its resistor at 6, 7.5 and 9 um of
+high-resistance poly gave 1.43, 0.11 and 0.003 mA at ss_hot and 2.47, 0.57
+and 0.02 mA at tt, but 4.35, 3.32 and 2.16 mA at ss_cold. ss_cold needed
+10.5 um (0.15 mA), where psat at ss_hot had fallen to about 15.5 dBm. One
+shift for every corner cannot serve ss_cold and ss_hot together: ss_cold needs
+about 0.1 V more than the other corners.
+
+Attempt 6. A part that rises at cold, an lvt gate voltage over n-diffusion
+(M16 to M23 in ``tracking_bias``), beside the reference part, with the shift
+resistor made of the same diffusion. The shift came out flat (section 2.19),
+and at 25 um of resistor the current was 0.71 mA at ss_cold and 0.08 to
+0.15 mA at the hot corners, deeper there than psat at ss_hot can pay for.
+
+Attempt 7. The lvt part alone, with no reference or vdd_pa part. The shift is
+then the lvt gate voltage times the ratio of two resistors of one diffusion,
+so it falls with temperature like a threshold and does not follow sheet
+resistance. A scan of the shift resistor (26, 29, 31 and 33 um) chose 31 um
+(3.66 kohm at tt): the aux current at back-off is at most 0.25 mA at every
+corner, and ``de_ratio`` at least 0.85. The vdd_pa part was not needed: at
+the 3.6 V corner and the 3.6 V crossings the current stays under 0.34 mA
+(section 5). The row is met and has left the pending list. The figures of
+the sign-off run are in the datasheet, section 6.
+
+3.4 Main path gain (main_gain, at least 17.5 dB)
 ------------------------------------------------
 
-This project row holds the main stage gain that revision 3 budgets for the
-small-signal gain row. The main path gives 18.6 dB at tt, 16.0 dB at ss_cold,
-16.7 dB at ss_hot and 20.3 dB at ff_hot (``signoff sim`` path, schematic), so it
-was missed at ss_cold. The gain follows the main's current, which follows the
-beta multiplier: 6.3 mA at tt and 3.7 mA at ss_cold (``wake``).
+This project row holds the main stage gain. Revision 3 held it at 16.5 dB,
+and revision 4 raises it to 17.5 dB at every corner with a spread of at most
+2 dB over the four.
+
+Attempts 1 to 3 belong to revision 3, against 16.5 dB.
 
 Attempt 1 (scratch path runs, 400 um main). The gate network at 400, 250 and
 200 ohm gave 19.0, 17.9 and 17.1 dB at tt. Only 200 ohm holds the thin-oxide
@@ -314,14 +428,84 @@ main at the same density gave 17.1 dB at ss_cold and 17.6 dB at ss_hot, with
 7.6 mA at tt, and its worst mismatch sample reached 9.46 mA (section 2.11).
 With the current back at 6.3 mA the 450 um main gives the 16.0 dB above. A
 beta multiplier with generic poly in place of high-resistance poly gave 15.0 dB
-at ss_cold, worse.
+at ss_cold, worse. With the drawn cores revision 3 gave 16.55 dB at ss_cold,
+17.15 dB at ss_hot, 18.8 dB at tt and 20.3 dB at ff_hot.
 
-The locked small-signal gain row is met at every corner (8.2 dB worst, ss_cold,
-against 7 dB). With the drawn cores and the retuned main output (section 2.12)
-the main path gives 16.55 dB at ss_cold, 17.15 dB at ss_hot, 18.8 dB at tt and
-20.3 dB at ff_hot (``signoff sim`` path), so the row is now met, with 0.05 dB to
-spare at ss_cold. A main bias that rises at ss_cold, the same term as in
-section 3.3, would widen that margin.
+Revision 4 started from the main path gain against main current, with ideal
+replica currents in scratch copies of the ``path`` run. At equal current the
+hot corners give the least gain (ss_hot 17.70 and ff_hot 17.49 dB at 6.6 mA,
+against 18.8 dB at tt), so the main needs at least 6.7 mA at both hot corners,
+and at most 8.6 mA at ff_hot for the total current (section 3.6). The
+revision-3 mirror error (main current over replica current 24.7, 27.8, 29.7
+and 35.4 at ss_cold, ss_hot, tt and ff_hot for a 1/30 replica) is gone with
+the loop of finding 29 in the review: with the replica under a cascode
+replica, the ratio is 31.1 to 31.6 at every corner.
+
+Attempt 4. The loop with a mix of the beta-multiplier current and a Vgs/R
+current, as the plan proposes. The beta multiplier gives 0.68, 0.96, 1 and
+1.52 times its tt current at ss_cold, ss_hot, tt and ff_hot, and every
+Vgs/R current falls at ss_hot as well, because high-resistance poly is 14 %
+high there and rises with temperature. A search over two-term mixes of the
+probed currents (beta multiplier, lvt, regular and pfet gate voltages over
+poly) found no mix that holds the hot window and the 2 dB spread: the best
+missed by 0.5 %.
+
+Attempt 5. The beta multiplier in weak inversion (M5 80 um and M6 640 um at
+L 1 um, K 8), so its current is PTAT over poly (0.70, 1.02, 1 and 1.42), and
+the stabiliser at 255 ohm for 0.5 dB more gain. The main path gave 18.50,
+17.81, 19.31 and 19.73 dB: a 1.92 dB spread, with 8.3 mA at ff_hot.
+
+Attempt 6. The same reference with its resistor of n-diffusion, which spreads
+7 % over the resistance corners where high-resistance poly spreads 14 %. Its
+current is then 0.82, 1.02, 1 and 1.21 times tt, and the main runs at 5.0,
+6.3, 6.3 and 7.7 mA. With the stabiliser at 225 ohm, the length that keeps
+the thin-oxide row's margin, the main path gives 18.85, 17.99, 19.12 and
+19.01 dB in scratch runs. Row met. The sign-off figures are in the
+datasheet, section 6, and the margin in section 10 below.
+
+3.5 Cost of the cascode-gate bypasses (aim at most 0.1 dB)
+----------------------------------------------------------
+
+The plan sizes each cascode-gate bypass so that it costs at most 0.1 dB of
+that sub-PA's power at the +12 dBm step against an ideal bypass at ss_hot,
+counting only capacitance placed along the cascode row. The figures below
+come from scratch copies of the ``path`` run at ss_hot with the revision-4
+bias, with an ideal 1 nF bypass at the cascode gate as the reference.
+
+The main's 33 pF (two stacked MIM layers of 10 units of 28.5 um) costs
+0.084 dB. Met.
+
+The aux misses it.
+
+Attempt 1 (section 2.15, single MIM layer). 31, 60, 130 and 450 pF cost 1.9,
+1.04, 0.47 and 0.09 dB on the revision-3 bias. 450 pF of one MIM layer would
+be about 220,000 um2.
+
+Attempt 2. Two stacked MIM layers of 55 units of 30 um, 200 pF in about
+100,000 um2 of MIM (50,000 um2 of footprint), placed along the vss bus. On
+the revision-4 bias it costs 0.26 dB; 300 and 420 pF would cost 0.15 and
+0.087 dB.
+
+Attempt 3. A narrower aux cascode, whose source impedance is higher, so that
+the same bypass costs less. With 200 pF a 4.2 mm cascode costs 0.24 dB and a
+3.6 mm one 0.20 dB against their own ideal bypass, but they lose 0.4 and
+1.1 dB of aux power outright against the 4.8 mm cascode.
+
+The best is 200 pF at 0.26 dB, kept. Reaching 0.1 dB needs about 420 pF,
+over 100,000 um2 of footprint in stacked MIM alone. 5 V MOS capacitors under
+the MIM stack would add about 2 fF/um2 in the same footprint and are the next
+step.
+
+3.6 Total enabled current (total_current, at most 10 mA at every corner)
+-------------------------------------------------------------------------
+
+The specification holds the enabled quiescent current at typical; this
+project row holds it at every corner. Revision 3 drew 12.5 mA at ff_hot,
+because the main followed the beta multiplier (1.52 times its tt current at
+ff_hot) and the mirror error added 11 %. With the revision-4 reference and
+loop the main draws 1.21 times its tt current at ff_hot, and the bias draws
+less at ff_hot (0.97 mA against 1.37 mA), mostly because the vcas_aux line is
+now fed 210 uA by a 5 V mirror in place of 25 times iref. Row met.
 
 4. Supporting runs
 ==================
