@@ -6,6 +6,7 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from model.measure import MeasurementError
@@ -54,6 +55,7 @@ TABLES = {
         ("Input power at back-off", "corner supply", "sweep", "pin_bo_dbm", "dBm", 2, EXTRACTED, "corners"),
         ("AM-PM, -20 to +12 dBm drive", "corner supply", "sweep", "ampm_deg", "deg", 1, EXTRACTED, "corners"),
         ("Aux DC current at back-off", "corner supply", "sweep", "iaux_bo_ma", "mA", 2, EXTRACTED, "corners"),
+        ("Class-C shift below the aux replica", "quiescent point", "sweep", "shift_v", "V", 3, EXTRACTED, "corners"),
         ("Largest thin-oxide terminal voltage", "drive sweep", "sweep", "vmax_thin_v", "V", 3, EXTRACTED, "corners"),
     ],
     "smallsignal": [
@@ -74,11 +76,15 @@ TABLES = {
         ("Quiescent current", "enabled, no drive", "wake", "iq_ma", "mA", 2, EXTRACTED, "corners"),
         ("Quiescent current", "10 mismatch samples, tt", "wake", "iq_ma", "mA", 2, EXTRACTED, "samples"),
         ("Gate-bias settling, later of both", "from one enable edge, 1 %", "wake", "settle_ns", "ns", 0, EXTRACTED, "corners"),
-        ("vcas_aux settling", "from one enable edge, 1 %", "wake", "settle_vcas_aux_ns", "ns", 0, EXTRACTED, "corners"),
-        ("Reference start-up", "enable edge or supply ramp, 5 %", "startup", "ref_start_ns", "ns", 0, SCHEMATIC, "corners"),
+        ("Cascode-gate settling, later of both", "from one enable edge, 1 %", "wake", "settle_cas_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Reference start-up", "enable edge or supply ramp, 5 %", "startup", "ref_start_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Main gate loop start-up", "enable edge or supply ramp, 1 %", "startup", "loop_start_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Main gate loop phase margin", "double injection", "loop", "loop_phase_margin_deg", "deg", 1, EXTRACTED, "corners"),
+        ("Main gate loop unity-gain frequency", "double injection", "loop", "loop_unity_mhz", "MHz", 1, EXTRACTED, "corners"),
         ("Power-down current", "every enable low, clock running", "sleep", "ipd_ua", "uA", 2, EXTRACTED, "ff_hot:max"),
         ("Ready after wake", "32 MHz clock", "burst", "ready_ns", "ns", 0, EXTRACTED, "corners"),
         ("Ready after the later gate settles", "32 MHz clock", "burst", "ready_slack_ns", "ns", 0, EXTRACTED, "corners"),
+        ("Ready after the last of four lines settles", "gates and cascode gates", "burst", "ready_slack_all_ns", "ns", 0, EXTRACTED, "corners"),
         ("Burst output power from sleep", "+12 dBm burst after ready", "burst", "pout_dbm", "dBm", 2, EXTRACTED, "corners"),
     ],
     "logic": [
@@ -98,6 +104,41 @@ TABLES = {
         ("PAPR of that signal", "measured", "model", "evm_papr_db", "dB", 2, MODEL, "corners"),
     ],
 }
+
+
+# README results: the rows in the order shown, each with its label there.
+RESULTS_BEGIN = "<!-- results begin -->"
+RESULTS_END   = "<!-- results end -->"
+RESULTS = [
+    ("psat",                "Saturated output power at 3.0 V"),
+    ("de_backoff",          "Drain efficiency at 6 dB back-off"),
+    ("de_ratio",            "Back-off over peak efficiency"),
+    ("gain",                "Small-signal gain, 2.3 to 2.5 GHz"),
+    ("stability",           "Stability factor mu, 10 MHz to 20 GHz"),
+    ("input_match",         "Input return loss (stretch)"),
+    ("bias_settle",         "Gate-bias settling after wake"),
+    ("startup",             "Reference start-up"),
+    ("quiescent",           "Quiescent current"),
+    ("quiescent_mismatch",  "Quiescent current, 10 mismatch samples"),
+    ("powerdown",           "Power-down current"),
+    ("burst_typical",       "Burst output power from sleep at +12 dBm"),
+    ("burst_ready",         "Ready after the later gate settles"),
+    ("model_agreement",     "Back-off efficiency, model against transistors"),
+    ("evm",                 "EVM of 256-QAM OFDM on the model (stretch)"),
+    ("thin_oxide",          "Thin-oxide terminal voltage (project row)"),
+    ("aux_backoff_current", "Aux current at back-off (project row)"),
+    ("main_gain",           "Main path gain (project row)"),
+    ("total_current",       "Enabled current at every corner (project row)"),
+    ("cascode_settle",      "Cascode-gate settling after wake (project row)"),
+    ("ready_after_lines",   "Ready after the last of four lines (project row)"),
+    ("loop_phase_margin",   "Main gate loop phase margin (project row)"),
+    ("loop_start",          "Main gate loop start-up (project row)"),
+    ("sequencer_bench",     "Sequencer testbench mismatches"),
+    ("sequencer_reset",     "Sequencer unknowns after reset"),
+    ("flow_violations",     "Sequencer routing, antenna and DRC violations"),
+    ("flow_setup",          "Sequencer setup slack, 5 % derate"),
+    ("flow_hold",           "Sequencer hold slack, 5 % derate"),
+]
 
 
 # -----------------------------------------------------------------------------
@@ -198,6 +239,79 @@ def replace_block(text, block):
     return text[:start] + block + text[stop + len(END):]
 
 
+# -----------------------------------------------------------------------------
+# README results
+# -----------------------------------------------------------------------------
+
+def configured_rows(config):
+    """Row name to (about, corners) over a configuration and its includes."""
+    rows = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise MeasurementError(f"cannot read {path}: {error}") from None
+        if "include" in data:
+            pending.append(Path(data["include"]))
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = (spec.get("about", ""), spec.get("corners"))
+    return rows
+
+
+def signoff_table(path):
+    """Rows of the table that signoff writes beside its runs, by their about text."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    needed = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
+    if any(name not in header for name in needed):
+        raise MeasurementError(f"{path}: the table lacks one of {', '.join(needed)}")
+    table = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise MeasurementError(f"{path}: table line {number} has {len(cells)} cells")
+        table[cells[header.index("Row")]] = dict(zip(header, cells))
+    return table
+
+
+def results_block(table_path, config, command, shown=RESULTS):
+    rows = configured_rows(config)
+    table = signoff_table(table_path)
+    lines = [RESULTS_BEGIN,
+             f"<!-- Generated by {command} from the run's spec/table.md; edit model/datasheet.py, not this table. -->",
+             "",
+             "| Row | Limit | Worst | Where | Specification's corners | Status |",
+             "|---|---|---|---|---|---|"]
+    for name, label in shown:
+        if name not in rows:
+            raise MeasurementError(f"row {name} is not in {config}")
+        about, corners = rows[name]
+        if about not in table:
+            raise MeasurementError(f"row {name} is not in {table_path}")
+        cells = table[about]
+        worst = f"{cells['Worst']} {cells['Unit']}".strip()
+        scope = ", ".join(corners) if corners else "every corner"
+        lines.append(f"| {label} | {cells['Limit']} {cells['Unit']} | {worst} | "
+                     f"{cells['Where']} | {scope} | {cells['Status']} |".replace("  ", " "))
+    lines.append(RESULTS_END)
+    return "\n".join(lines)
+
+
+def replace_results(text, block):
+    start, stop = text.find(RESULTS_BEGIN), text.find(RESULTS_END)
+    if start < 0 or stop < start or text.count(RESULTS_BEGIN) != 1 or text.count(RESULTS_END) != 1:
+        raise MeasurementError("the README needs exactly one results block")
+    return text[:start] + block + text[stop + len(RESULTS_END):]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m model.datasheet",
@@ -205,6 +319,8 @@ def main(argv=None):
                     "run folders of one signoff run.")
     parser.add_argument("--runs", default="build/signoff/unbalanced_pa/spec")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--config", default="signoff/unbalanced_pa.toml")
     options = parser.parse_args(argv)
     command = "python3 -m model.datasheet (make datasheet)"
     try:
@@ -216,11 +332,18 @@ def main(argv=None):
             text = path.read_text()
         except OSError as error:
             raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+        readme = Path(options.readme)
+        try:
+            readme_text = readme.read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {readme}: {error.strerror}") from None
+        results = replace_results(readme_text, results_block(spec / "table.md", options.config, command))
         path.write_text(replace_block(text, render(spec, command)))
+        readme.write_text(results)
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    print(f"wrote the characteristics of {options.datasheet}")
+    print(f"wrote the characteristics of {options.datasheet} and the results of {options.readme}")
     return 0
 
 

@@ -60,3 +60,71 @@ def test_block_is_replaced_once():
         datasheet.replace_block("no block here", "new")
     with pytest.raises(MeasurementError):
         datasheet.replace_block(text + text, "new")
+
+
+# -----------------------------------------------------------------------------
+# README results from signoff's table
+# -----------------------------------------------------------------------------
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| peak output power | at least 15 | 15.9 | dBm | ss_hot vdd=3.0 | 15.9 | 17.2 | met |
+| quiescent current at typical | at most 10 | 6.9 | mA | tt | 6.9 | 6.9 | met |
+"""
+
+CONFIG = """include = "limits.toml"
+[[spec]]
+name = "quiescent"
+about = "quiescent current at typical"
+corners = ["tt"]
+"""
+
+LIMITS = """[[spec]]
+name = "psat"
+about = "peak output power"
+"""
+
+SHOWN = [("psat", "Saturated output power"), ("quiescent", "Quiescent current")]
+
+
+def write_config(tmp_path, monkeypatch):
+    (tmp_path / "main.toml").write_text(CONFIG)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "table.md").write_text(TABLE)
+    monkeypatch.chdir(tmp_path)
+
+
+def test_results_take_worst_and_where_from_the_table(tmp_path, monkeypatch):
+    write_config(tmp_path, monkeypatch)
+    block = datasheet.results_block("table.md", "main.toml", "test", SHOWN).splitlines()
+    assert block[0] == datasheet.RESULTS_BEGIN and block[-1] == datasheet.RESULTS_END
+    assert block[5] == ("| Saturated output power | at least 15 dBm | 15.9 dBm | "
+                        "ss_hot vdd=3.0 | every corner | met |")
+    assert block[6] == "| Quiescent current | at most 10 mA | 6.9 mA | tt | tt | met |"
+
+
+def test_results_fail_on_a_missing_row(tmp_path, monkeypatch):
+    write_config(tmp_path, monkeypatch)
+    (tmp_path / "table.md").write_text(TABLE.splitlines()[0] + "\n" + TABLE.splitlines()[1]
+                                       + "\n" + TABLE.splitlines()[2] + "\n")
+    with pytest.raises(MeasurementError, match="quiescent is not in"):
+        datasheet.results_block("table.md", "main.toml", "test", SHOWN)
+    with pytest.raises(MeasurementError, match="gain is not in"):
+        datasheet.results_block("table.md", "main.toml", "test", [("gain", "Gain")])
+
+
+def test_results_fail_on_a_garbled_table(tmp_path, monkeypatch):
+    write_config(tmp_path, monkeypatch)
+    (tmp_path / "table.md").write_text(TABLE.replace("| 15.9 | dBm |", "| 15.9 |"))
+    with pytest.raises(MeasurementError, match="cells"):
+        datasheet.results_block("table.md", "main.toml", "test", SHOWN)
+    (tmp_path / "table.md").write_bytes(b"\x00\xff")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        datasheet.results_block("table.md", "main.toml", "test", SHOWN)
+
+
+def test_readme_needs_one_results_block():
+    text = f"a\n{datasheet.RESULTS_BEGIN}\nold\n{datasheet.RESULTS_END}\nb\n"
+    assert datasheet.replace_results(text, "new") == "a\nnew\nb\n"
+    with pytest.raises(MeasurementError, match="one results block"):
+        datasheet.replace_results("no block", "new")
