@@ -403,8 +403,9 @@ so it falls with temperature like a threshold and does not follow sheet
 resistance. A scan of the shift resistor (26, 29, 31 and 33 um) chose 31 um
 (3.66 kohm at tt): the aux current at back-off is at most 0.25 mA at every
 corner, and ``de_ratio`` at least 0.85. The vdd_pa part was not needed: at
-the 3.6 V corner and the 3.6 V crossings the current stays under 0.34 mA
-(section 5). The row is met and has left the pending list. The figures of
+tt the sweep at 3.0, 3.3 and 3.6 V gives ``de_ratio`` 0.878, 0.886 and 0.890
+and 0.10, 0.09 and 0.09 mA at back-off (``signoff sim`` with ``--at``), and
+at the 3.6 V crossings the current stays under 0.34 mA (section 5). The row is met and has left the pending list. The figures of
 the sign-off run are in the datasheet, section 6.
 
 3.4 Main path gain (main_gain, at least 17.5 dB)
