@@ -1,134 +1,187 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {beta_reference.sch : beta-multiplier current reference with start-up} -400 -420 0 0 0.4 0.4 {}
+T {beta_reference.sch : beta-multiplier current reference with start-up} -1440 -460 0 0 0.4 0.4 {}
 T {M5 and M6 run in weak inversion, so the core's voltage is n Vt ln 8
 and iref is PTAT. The start-up pulls pgate down into ngate while
 ngate sits near vss. Once the core conducts, M11 takes kick low and
-M12 turns off, leaving M10 as the only extra load.} -400 -380 0 0 0.25 0.25 {}
-C {iopin.sym} -380 -260 0 0 {name=p1 lab=vdd_bias sim_pinnumber=1}
-C {iopin.sym} -380 -220 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {ipin.sym} -380 -180 0 0 {name=p3 lab=en sim_pinnumber=3}
-C {opin.sym} -380 -140 0 0 {name=p4 lab=iref_out sim_pinnumber=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l_M1_D lab=en_b}
-C {lab_pin.sym} -20 -260 0 0 {name=l_M1_G lab=en}
-C {lab_pin.sym} 20 -290 0 1 {name=l_M1_S lab=vdd_bias}
-C {lab_pin.sym} 20 -260 0 1 {name=l_M1_B lab=vdd_bias}
-T {enable inverter, minimum size} -60 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -260 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -290 0 1 {name=l_M2_D lab=en_b}
-C {lab_pin.sym} 300 -260 0 0 {name=l_M2_G lab=en}
-C {lab_pin.sym} 340 -230 0 1 {name=l_M2_S lab=vss}
-C {lab_pin.sym} 340 -260 0 1 {name=l_M2_B lab=vss}
-T {enable inverter, minimum size} 260 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -260 0 0 {name=M3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 -230 0 1 {name=l_M3_D lab=pgate}
-C {lab_pin.sym} 620 -260 0 0 {name=l_M3_G lab=pgate}
-C {lab_pin.sym} 660 -290 0 1 {name=l_M3_S lab=vdd_bias}
-C {lab_pin.sym} 660 -260 0 1 {name=l_M3_B lab=vdd_bias}
+M12 turns off, leaving M10 as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
+T {enable inverter, minimum size} -1285 -112 0 0 0.2 0.2 {}
+T {enable inverter, minimum size} -1285 108 0 0 0.2 0.2 {}
+T {holds kick low in sleep} -1085 108 0 0 0.2 0.2 {}
+T {weak start-up pull-up,
+under 1 uA while running} -865 -112 0 0 0.2 0.2 {}
+T {half of M5, outweighs M10
+once the core runs} -810 108 0 0 0.2 0.2 {}
+T {start-up injector,
+L 0.5 um limits the kick} -665 20 0 0 0.2 0.2 {}
+T {sleep pull-down, minimum size} -485 108 0 0 0.2 0.2 {}
 T {lvt leaves headroom at 1.62 V,
-L 2 um for supply rejection} 580 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -260 0 0 {name=M4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 -230 0 1 {name=l_M4_D lab=ngate}
-C {lab_pin.sym} 940 -260 0 0 {name=l_M4_G lab=pgate}
-C {lab_pin.sym} 980 -290 0 1 {name=l_M4_S lab=vdd_bias}
-C {lab_pin.sym} 980 -260 0 1 {name=l_M4_B lab=vdd_bias}
-T {matches M3} 900 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -260 0 0 {name=M5 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -290 0 1 {name=l_M5_D lab=ngate}
-C {lab_pin.sym} 1260 -260 0 0 {name=l_M5_G lab=ngate}
-C {lab_pin.sym} 1300 -230 0 1 {name=l_M5_S lab=vss}
-C {lab_pin.sym} 1300 -260 0 1 {name=l_M5_B lab=vss}
+L 2 um for supply rejection} -5 -112 0 0 0.2 0.2 {}
+T {matches M3} -315 -112 0 1 0.2 0.2 {}
 T {unit device, weak inversion
-at 0.13 uA/um} 1220 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M6 L=1 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l_M6_D lab=pgate}
-C {lab_pin.sym} -20 -40 0 0 {name=l_M6_G lab=ngate}
-C {lab_pin.sym} 20 -10 0 1 {name=l_M6_S lab=degen}
-C {lab_pin.sym} 20 -40 0 1 {name=l_M6_B lab=vss}
-T {eight units (K = 8)} -60 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 320 -40 0 0 {name=R1 W=1 L=60 model=res_generic_nd spiceprefix=X mult=1}
-C {lab_pin.sym} 320 -70 0 0 {name=l_R1_P lab=degen}
-C {lab_pin.sym} 320 -10 0 0 {name=l_R1_M lab=vss}
-C {lab_pin.sym} 300 -40 0 0 {name=l_R1_B lab=vss}
+at 0.13 uA/um} -250 108 0 0 0.2 0.2 {}
+T {eight units (K = 8)} -5 108 0 0 0.2 0.2 {}
 T {7.2 kohm, 10.6 uA at tt: n-diffusion
 spreads 7 % over the corners where poly
 spreads 14 %, so iref is PTAT over a
-near-fixed resistance (8.7 to 12.8 uA)} 260 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -40 0 0 {name=M7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 -10 0 1 {name=l_M7_D lab=iref_out}
-C {lab_pin.sym} 620 -40 0 0 {name=l_M7_G lab=pgate}
-C {lab_pin.sym} 660 -70 0 1 {name=l_M7_S lab=vdd_bias}
-C {lab_pin.sym} 660 -40 0 1 {name=l_M7_B lab=vdd_bias}
-T {output, 1:1 with M3} 580 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -40 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -10 0 1 {name=l_M8_D lab=pgate}
-C {lab_pin.sym} 940 -40 0 0 {name=l_M8_G lab=en}
-C {lab_pin.sym} 980 -70 0 1 {name=l_M8_S lab=vdd_bias}
-C {lab_pin.sym} 980 -40 0 1 {name=l_M8_B lab=vdd_bias}
-T {sleep pull-up, minimum size} 900 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -40 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -70 0 1 {name=l_M9_D lab=ngate}
-C {lab_pin.sym} 1260 -40 0 0 {name=l_M9_G lab=en_b}
-C {lab_pin.sym} 1300 -10 0 1 {name=l_M9_S lab=vss}
-C {lab_pin.sym} 1300 -40 0 1 {name=l_M9_B lab=vss}
-T {sleep pull-down, minimum size} 1220 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 180 0 0 {name=M10 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l_M10_D lab=kick}
-C {lab_pin.sym} -20 180 0 0 {name=l_M10_G lab=en_b}
-C {lab_pin.sym} 20 150 0 1 {name=l_M10_S lab=vdd_bias}
-C {lab_pin.sym} 20 180 0 1 {name=l_M10_B lab=vdd_bias}
-T {weak start-up pull-up,
-under 1 uA while running} -60 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 180 0 0 {name=M11 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 150 0 1 {name=l_M11_D lab=kick}
-C {lab_pin.sym} 300 180 0 0 {name=l_M11_G lab=ngate}
-C {lab_pin.sym} 340 210 0 1 {name=l_M11_S lab=vss}
-C {lab_pin.sym} 340 180 0 1 {name=l_M11_B lab=vss}
-T {half of M5, outweighs M10
-once the core runs} 260 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 180 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 150 0 1 {name=l_M12_D lab=pgate}
-C {lab_pin.sym} 620 180 0 0 {name=l_M12_G lab=kick}
-C {lab_pin.sym} 660 210 0 1 {name=l_M12_S lab=ngate}
-C {lab_pin.sym} 660 180 0 1 {name=l_M12_B lab=vss}
-T {start-up injector,
-L 0.5 um limits the kick} 580 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 180 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 150 0 1 {name=l_M13_D lab=kick}
-C {lab_pin.sym} 940 180 0 0 {name=l_M13_G lab=en_b}
-C {lab_pin.sym} 980 210 0 1 {name=l_M13_S lab=vss}
-C {lab_pin.sym} 980 180 0 1 {name=l_M13_B lab=vss}
-T {holds kick low in sleep} 900 225 0 0 0.2 0.2 {}
+near-fixed resistance (8.7 to 12.8 uA)} 20 150 0 0 0.2 0.2 {}
+T {sleep pull-up,
+minimum size} 215 -112 0 0 0.2 0.2 {}
+T {output, 1:1 with M3} 415 -112 0 0 0.2 0.2 {}
 T {Wire estimates: 0.1 fF per um of route, a 1 um line of metal1 to
 metal3 over substrate (92 to 107 aF/um from the area and edge
 capacitances of the kit's technology LEF). Lengths come from a floor
-plan of about 120 by 60 um, not a drawn one.} 0 400 0 0 0.25 0.25 {}
-C {capa.sym} 0 560 0 0 {name=C1 m=1 value=4f}
-C {lab_pin.sym} 0 530 0 0 {name=l900 lab=en_b}
-C {lab_pin.sym} 0 590 0 0 {name=l901 lab=vss}
-T {en_b, 40 um} -60 605 0 0 0.2 0.2 {}
-C {capa.sym} 320 560 0 0 {name=C2 m=1 value=6f}
-C {lab_pin.sym} 320 530 0 0 {name=l902 lab=pgate}
-C {lab_pin.sym} 320 590 0 0 {name=l903 lab=vss}
-T {pgate, 60 um} 260 605 0 0 0.2 0.2 {}
-C {capa.sym} 640 560 0 0 {name=C3 m=1 value=6f}
-C {lab_pin.sym} 640 530 0 0 {name=l904 lab=ngate}
-C {lab_pin.sym} 640 590 0 0 {name=l905 lab=vss}
-T {ngate, 60 um} 580 605 0 0 0.2 0.2 {}
-C {capa.sym} 960 560 0 0 {name=C4 m=1 value=3f}
-C {lab_pin.sym} 960 530 0 0 {name=l906 lab=degen}
-C {lab_pin.sym} 960 590 0 0 {name=l907 lab=vss}
-T {degen, 30 um} 900 605 0 0 0.2 0.2 {}
-C {capa.sym} 1280 560 0 0 {name=C5 m=1 value=2f}
-C {lab_pin.sym} 1280 530 0 0 {name=l908 lab=kick}
-C {lab_pin.sym} 1280 590 0 0 {name=l909 lab=vss}
-T {kick, 20 um} 1220 605 0 0 0.2 0.2 {}
-C {capa.sym} 1600 560 0 0 {name=C6 m=1 value=2f}
-C {lab_pin.sym} 1600 530 0 0 {name=l910 lab=iref_out}
-C {lab_pin.sym} 1600 590 0 0 {name=l911 lab=vss}
-T {iref_out, 20 um} 1540 605 0 0 0.2 0.2 {}
+plan of about 120 by 60 um, not a drawn one.} -1440 360 0 0 0.25 0.25 {}
+T {en_b, 40 um} -1410 635 0 0 0.2 0.2 {}
+T {pgate, 60 um} -1230 635 0 0 0.2 0.2 {}
+T {ngate, 60 um} -1050 635 0 0 0.2 0.2 {}
+T {degen, 30 um} -870 635 0 0 0.2 0.2 {}
+T {kick, 20 um} -690 635 0 0 0.2 0.2 {}
+T {iref_out, 20 um} -510 635 0 0 0.2 0.2 {}
+N -1300 -240 -1300 -170 {lab=vdd_bias}
+N -1300 -140 -1290 -140 {lab=vdd_bias}
+N -1290 -170 -1290 -140 {lab=vdd_bias}
+N -1300 -170 -1290 -170 {lab=vdd_bias}
+N -1300 110 -1300 240 {lab=vss}
+N -1300 80 -1290 80 {lab=vss}
+N -1290 80 -1290 110 {lab=vss}
+N -1300 110 -1290 110 {lab=vss}
+N -1360 -140 -1340 -140 {lab=en}
+N -1360 -140 -1360 80 {lab=en}
+N -1360 80 -1340 80 {lab=en}
+N -1460 -30 -1360 -30 {lab=en}
+N -1300 -110 -1300 50 {lab=en_b}
+N -1300 -30 -1240 -30 {lab=en_b}
+N -1100 110 -1100 240 {lab=vss}
+N -1100 80 -1090 80 {lab=vss}
+N -1090 80 -1090 110 {lab=vss}
+N -1100 110 -1090 110 {lab=vss}
+N -1160 80 -1140 80 {lab=en_b}
+N -880 -240 -880 -170 {lab=vdd_bias}
+N -880 -140 -870 -140 {lab=vdd_bias}
+N -870 -170 -870 -140 {lab=vdd_bias}
+N -880 -170 -870 -170 {lab=vdd_bias}
+N -940 -140 -920 -140 {lab=en_b}
+N -880 110 -880 240 {lab=vss}
+N -890 80 -880 80 {lab=vss}
+N -890 80 -890 110 {lab=vss}
+N -890 110 -880 110 {lab=vss}
+N -880 -110 -880 50 {lab=kick}
+N -1100 -60 -1100 50 {lab=kick}
+N -1100 -60 -880 -60 {lab=kick}
+N -880 -30 -720 -30 {lab=kick}
+N -680 -80 -680 -60 {lab=pgate}
+N -680 -30 -630 -30 {lab=vss}
+N -500 110 -500 240 {lab=vss}
+N -500 80 -490 80 {lab=vss}
+N -490 80 -490 110 {lab=vss}
+N -500 110 -490 110 {lab=vss}
+N -560 80 -540 80 {lab=en_b}
+N -300 -240 -300 -170 {lab=vdd_bias}
+N -310 -140 -300 -140 {lab=vdd_bias}
+N -310 -170 -310 -140 {lab=vdd_bias}
+N -310 -170 -300 -170 {lab=vdd_bias}
+N -300 110 -300 240 {lab=vss}
+N -310 80 -300 80 {lab=vss}
+N -310 80 -310 110 {lab=vss}
+N -310 110 -300 110 {lab=vss}
+N -20 -240 -20 -170 {lab=vdd_bias}
+N -20 -140 -10 -140 {lab=vdd_bias}
+N -10 -170 -10 -140 {lab=vdd_bias}
+N -20 -170 -10 -170 {lab=vdd_bias}
+N -260 -140 -60 -140 {lab=pgate}
+N -260 80 -60 80 {lab=ngate}
+N -300 -110 -300 50 {lab=ngate}
+N -20 -110 -20 50 {lab=pgate}
+N -300 0 -200 0 {lab=ngate}
+N -200 0 -200 80 {lab=ngate}
+N -80 -60 -20 -60 {lab=pgate}
+N -80 -140 -80 -60 {lab=pgate}
+N -500 0 -300 0 {lab=ngate}
+N -500 0 -500 50 {lab=ngate}
+N -680 0 -500 0 {lab=ngate}
+N -820 0 -680 0 {lab=ngate}
+N -820 0 -820 80 {lab=ngate}
+N -840 80 -820 80 {lab=ngate}
+N -20 110 -20 150 {lab=degen}
+N -20 210 -20 240 {lab=vss}
+N -20 80 -10 80 {lab=vss}
+N -10 80 -10 180 {lab=vss}
+N -10 180 0 180 {lab=vss}
+N 0 180 0 240 {lab=vss}
+N 200 -240 200 -170 {lab=vdd_bias}
+N 200 -140 210 -140 {lab=vdd_bias}
+N 210 -170 210 -140 {lab=vdd_bias}
+N 200 -170 210 -170 {lab=vdd_bias}
+N 140 -140 160 -140 {lab=en}
+N 200 -110 200 -60 {lab=pgate}
+N 400 -240 400 -170 {lab=vdd_bias}
+N 400 -140 410 -140 {lab=vdd_bias}
+N 410 -170 410 -140 {lab=vdd_bias}
+N 400 -170 410 -170 {lab=vdd_bias}
+N -20 -60 340 -60 {lab=pgate}
+N 340 -140 340 -60 {lab=pgate}
+N 340 -140 360 -140 {lab=pgate}
+N 400 -110 400 -30 {lab=iref_out}
+N 400 -30 540 -30 {lab=iref_out}
+N -1460 -240 400 -240 {lab=vdd_bias}
+N -1460 240 0 240 {lab=vss}
+N -1380 510 -1380 530 {lab=en_b}
+N -1380 590 -1380 620 {lab=vss}
+N -1200 510 -1200 530 {lab=pgate}
+N -1200 590 -1200 620 {lab=vss}
+N -1020 510 -1020 530 {lab=ngate}
+N -1020 590 -1020 620 {lab=vss}
+N -840 510 -840 530 {lab=degen}
+N -840 590 -840 620 {lab=vss}
+N -660 510 -660 530 {lab=kick}
+N -660 590 -660 620 {lab=vss}
+N -480 510 -480 530 {lab=iref_out}
+N -480 590 -480 620 {lab=vss}
+N -1380 620 -380 620 {lab=vss}
+C {ipin.sym} -1460 -30 0 0 {name=p3 lab=en sim_pinnumber=3}
+C {sky130_fd_pr/pfet_01v8.sym} -1320 -140 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1320 80 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1240 -30 0 1 {name=l1 sig_type=std_logic lab=en_b}
+C {sky130_fd_pr/nfet_01v8.sym} -1120 80 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1160 80 0 0 {name=l2 sig_type=std_logic lab=en_b}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -140 0 0 {name=M10 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -940 -140 0 0 {name=l3 sig_type=std_logic lab=en_b}
+C {sky130_fd_pr/nfet_01v8.sym} -860 80 0 1 {name=M11 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -30 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} -800 -30 0 0 {name=l4 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -680 -80 0 1 {name=l5 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} -630 -30 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -520 80 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -560 80 0 0 {name=l7 sig_type=std_logic lab=en_b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -140 0 1 {name=M4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -280 80 0 1 {name=M5 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -140 0 0 {name=M3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 80 0 0 {name=M6 L=1 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} -80 80 0 0 {name=l8 sig_type=std_logic lab=ngate}
+C {lab_wire.sym} -200 -140 0 0 {name=l9 sig_type=std_logic lab=pgate}
+C {sky130_fd_pr/res_generic_nd.sym} -20 180 0 1 {name=R1 W=1 L=60 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_wire.sym} -20 130 0 0 {name=l10 sig_type=std_logic lab=degen}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -140 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 -140 0 0 {name=l11 sig_type=std_logic lab=en}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -140 0 0 {name=M7 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {opin.sym} 540 -30 0 0 {name=p4 lab=iref_out sim_pinnumber=4}
+C {iopin.sym} -1460 -240 0 1 {name=p1 lab=vdd_bias sim_pinnumber=1}
+C {iopin.sym} -1460 240 0 1 {name=p2 lab=vss sim_pinnumber=2}
+C {capa.sym} -1380 560 0 0 {name=C1 m=1 value=4f}
+C {lab_pin.sym} -1380 510 0 0 {name=l12 sig_type=std_logic lab=en_b}
+C {capa.sym} -1200 560 0 0 {name=C2 m=1 value=6f}
+C {lab_pin.sym} -1200 510 0 0 {name=l13 sig_type=std_logic lab=pgate}
+C {capa.sym} -1020 560 0 0 {name=C3 m=1 value=6f}
+C {lab_pin.sym} -1020 510 0 0 {name=l14 sig_type=std_logic lab=ngate}
+C {capa.sym} -840 560 0 0 {name=C4 m=1 value=3f}
+C {lab_pin.sym} -840 510 0 0 {name=l15 sig_type=std_logic lab=degen}
+C {capa.sym} -660 560 0 0 {name=C5 m=1 value=2f}
+C {lab_pin.sym} -660 510 0 0 {name=l16 sig_type=std_logic lab=kick}
+C {capa.sym} -480 560 0 0 {name=C6 m=1 value=2f}
+C {lab_pin.sym} -480 510 0 0 {name=l17 sig_type=std_logic lab=iref_out}
+C {lab_pin.sym} -380 620 0 1 {name=l18 sig_type=std_logic lab=vss}

@@ -1,61 +1,24 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {main_match.sch : main-path input and output networks} -400 -700 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=rf_in sim_pinnumber=1}
-C {iopin.sym} -400 -570 0 0 {name=p2 lab=gate sim_pinnumber=2}
-C {iopin.sym} -400 -540 0 0 {name=p3 lab=drain sim_pinnumber=3}
-C {iopin.sym} -400 -510 0 0 {name=p4 lab=rf_out sim_pinnumber=4}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=vdd_pa sim_pinnumber=5}
-C {iopin.sym} -400 -450 0 0 {name=p6 lab=vss sim_pinnumber=6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=C1 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 1 {name=l1 lab=rf_in}
-C {lab_pin.sym} -200 30 0 1 {name=l2 lab=in_block}
-T {input DC block, 3 pF} -150 -20 0 0 0.2 0.2 {}
-C {inductor_q10.sym} 0 0 0 0 {name=L1 l=5.3n spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l3 lab=in_block}
-C {lab_pin.sym} 0 30 0 1 {name=l4 lab=gate}
+T {main_match.sch : main-path input and output networks} -760 -440 0 0 0.4 0.4 {}
+T {input DC block, 3 pF} -580 -160 0 0 0.2 0.2 {}
 T {5.3 nH series: with the drawn 450 um gate,
-a 50 to 200 ohm step-up} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=gate}
-C {lab_pin.sym} 200 30 0 1 {name=l6 lab=vss}
-T {0.1 pF trim} 250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 400 0 0 0 {name=R1 W=2 L=9.4 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=gate}
-C {lab_pin.sym} 400 30 0 1 {name=l8 lab=stab}
+a 50 to 200 ohm step-up} -340 -110 0 0 0.2 0.2 {}
+T {0.1 pF trim} -300 200 0 0 0.2 0.2 {}
 T {225 ohm series-RC stabiliser: holds mu above 1
 and the gate peak near 1.9 V on the +12 dBm step,
-for 0.25 dB more main gain than 200 ohm} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C3 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 170 0 1 {name=l9 lab=stab}
-C {lab_pin.sym} 400 230 0 1 {name=l10 lab=vss}
-T {stabiliser return, 3 pF} 450 180 0 0 0.2 0.2 {}
-C {inductor_q10.sym} 0 -400 0 0 {name=L2 l=10n spiceprefix=X}
-C {lab_pin.sym} 0 -430 0 1 {name=l11 lab=vdd_pa}
-C {lab_pin.sym} 0 -370 0 1 {name=l12 lab=drain}
-T {10 nH choke: 15 ohm DC, 0.35 V drop at full power} 50 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -400 0 0 {name=C4 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} -200 -430 0 1 {name=l13 lab=vdd_pa}
-C {lab_pin.sym} -200 -370 0 1 {name=l14 lab=vss}
-T {choke return, 10 pF} -150 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=C5 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 -430 0 1 {name=l15 lab=drain}
-C {lab_pin.sym} 200 -370 0 1 {name=l16 lab=vss}
+for 0.25 dB more main gain than 200 ohm} -290 -50 0 0 0.2 0.2 {}
+T {stabiliser return, 3 pF} -160 200 0 0 0.2 0.2 {}
+T {choke return, 10 pF} 300 200 0 0 0.2 0.2 {}
+T {10 nH choke: 15 ohm DC, 0.35 V drop at full power} 580 -215 0 0 0.2 0.2 {}
 T {0.2 pF: with the drawn drain's wiring (about 0.3 pF)
-and the choke, the shunt arm of the output L-match} 250 -420 0 0 0.2 0.2 {}
-C {inductor_q10.sym} 400 -400 0 0 {name=L3 l=6.0n spiceprefix=X}
-C {lab_pin.sym} 400 -430 0 1 {name=l17 lab=drain}
-C {lab_pin.sym} 400 -370 0 1 {name=l18 lab=out_match}
-T {6 nH series arm of the L-match} 450 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=C7 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 800 -430 0 1 {name=l19 lab=out_match}
-C {lab_pin.sym} 800 -370 0 1 {name=l20 lab=rf_out}
-T {output DC block, 10 pF} 850 -420 0 0 0.2 0.2 {}
-C {code.sym} 1000 -600 0 0 {name=s1000-600 only_toplevel=false value=".include ../../spice/inductor_q10.spice"}
+and the choke, the shunt arm of the output L-match} 640 200 0 0 0.2 0.2 {}
+T {6 nH series arm of the L-match} 780 -150 0 0 0.2 0.2 {}
+T {output DC block, 10 pF} 940 -90 0 0 0.2 0.2 {}
 T {Wire estimates at 0.1 fF per um of route to vss, a 1 to 2 um line of metal1
 to metal3 over substrate (area and edge capacitance of met1 to met3 in the
 kit's nominal standard-cell technology LEF). The lengths are those of a
@@ -63,32 +26,80 @@ plausible floor plan, not a drawn one: spirals 150 to 300 um across, each MIM
 and resistor beside the inductor port it serves, and the choke and the series
 arm meeting at the drain port. vdd_pa takes none, because the 10 pF choke
 return holds it at RF ground. The straps to the sub-PA and the routes to the
-hybrids are estimated at the top level.} -400 330 0 0 0.2 0.2 {}
-C {capa.sym} -360 520 0 0 {name=Cwire_rf_in m=1 value=4f}
-C {lab_pin.sym} -360 490 0 0 {name=lwire_rf_in_p lab=rf_in}
-C {lab_pin.sym} -360 550 0 0 {name=lwire_rf_in_m lab=vss}
-T {rf_in, 40 um} -390 565 0 0 0.2 0.2 {}
-C {capa.sym} -180 520 0 0 {name=Cwire_in_block m=1 value=6f}
-C {lab_pin.sym} -180 490 0 0 {name=lwire_in_block_p lab=in_block}
-C {lab_pin.sym} -180 550 0 0 {name=lwire_in_block_m lab=vss}
-T {in_block, 60 um} -210 565 0 0 0.2 0.2 {}
-C {capa.sym} 0 520 0 0 {name=Cwire_gate m=1 value=10f}
-C {lab_pin.sym} 0 490 0 0 {name=lwire_gate_p lab=gate}
-C {lab_pin.sym} 0 550 0 0 {name=lwire_gate_m lab=vss}
-T {gate, 100 um} -30 565 0 0 0.2 0.2 {}
-C {capa.sym} 180 520 0 0 {name=Cwire_stab m=1 value=4f}
-C {lab_pin.sym} 180 490 0 0 {name=lwire_stab_p lab=stab}
-C {lab_pin.sym} 180 550 0 0 {name=lwire_stab_m lab=vss}
-T {stab, 40 um} 150 565 0 0 0.2 0.2 {}
-C {capa.sym} 360 520 0 0 {name=Cwire_drain m=1 value=15f}
-C {lab_pin.sym} 360 490 0 0 {name=lwire_drain_p lab=drain}
-C {lab_pin.sym} 360 550 0 0 {name=lwire_drain_m lab=vss}
-T {drain, 150 um} 330 565 0 0 0.2 0.2 {}
-C {capa.sym} 540 520 0 0 {name=Cwire_out_match m=1 value=6f}
-C {lab_pin.sym} 540 490 0 0 {name=lwire_out_match_p lab=out_match}
-C {lab_pin.sym} 540 550 0 0 {name=lwire_out_match_m lab=vss}
-T {out_match, 60 um} 510 565 0 0 0.2 0.2 {}
-C {capa.sym} 720 520 0 0 {name=Cwire_rf_out m=1 value=4f}
-C {lab_pin.sym} 720 490 0 0 {name=lwire_rf_out_p lab=rf_out}
-C {lab_pin.sym} 720 550 0 0 {name=lwire_rf_out_m lab=vss}
-T {rf_out, 40 um} 690 565 0 0 0.2 0.2 {}
+hybrids are estimated at the top level.} -760 400 0 0 0.2 0.2 {}
+T {rf_in, 40 um} -730 675 0 0 0.2 0.2 {}
+T {in_block, 60 um} -550 675 0 0 0.2 0.2 {}
+T {gate, 100 um} -370 675 0 0 0.2 0.2 {}
+T {stab, 40 um} -190 675 0 0 0.2 0.2 {}
+T {drain, 150 um} -10 675 0 0 0.2 0.2 {}
+T {out_match, 60 um} 170 675 0 0 0.2 0.2 {}
+T {rf_out, 40 um} 350 675 0 0 0.2 0.2 {}
+N -760 -120 -600 -120 {lab=rf_in}
+N -600 -60 -360 -60 {lab=in_block}
+N -360 0 40 0 {lab=gate}
+N -320 0 -320 120 {lab=gate}
+N -320 180 -320 240 {lab=vss}
+N -180 0 -180 30 {lab=gate}
+N -180 90 -180 120 {lab=stab}
+N -180 180 -180 240 {lab=vss}
+N 200 -240 520 -240 {lab=vdd_pa}
+N 280 -240 280 120 {lab=vdd_pa}
+N 280 180 280 240 {lab=vss}
+N 520 -240 520 -210 {lab=vdd_pa}
+N 520 -150 520 -120 {lab=drain}
+N 620 -120 620 120 {lab=drain}
+N 620 180 620 240 {lab=vss}
+N 400 -120 760 -120 {lab=drain}
+N 760 -60 920 -60 {lab=out_match}
+N 920 0 1080 0 {lab=rf_out}
+N -760 240 620 240 {lab=vss}
+N -700 550 -700 570 {lab=rf_in}
+N -700 630 -700 660 {lab=vss}
+N -520 550 -520 570 {lab=in_block}
+N -520 630 -520 660 {lab=vss}
+N -340 550 -340 570 {lab=gate}
+N -340 630 -340 660 {lab=vss}
+N -160 550 -160 570 {lab=stab}
+N -160 630 -160 660 {lab=vss}
+N 20 550 20 570 {lab=drain}
+N 20 630 20 660 {lab=vss}
+N 200 550 200 570 {lab=out_match}
+N 200 630 200 660 {lab=vss}
+N 380 550 380 570 {lab=rf_out}
+N 380 630 380 660 {lab=vss}
+N -700 660 380 660 {lab=vss}
+C {iopin.sym} -760 -120 0 1 {name=p1 lab=rf_in sim_pinnumber=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -90 0 0 {name=C1 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {inductor_q10.sym} -360 -30 0 0 {name=L1 l=5.3n spiceprefix=X}
+C {lab_wire.sym} -560 -60 2 0 {name=l1 sig_type=std_logic lab=in_block}
+C {iopin.sym} 40 0 0 0 {name=p2 lab=gate sim_pinnumber=2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -320 150 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} -180 60 0 0 {name=R1 W=2 L=9.4 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -180 150 0 0 {name=C3 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_wire.sym} -180 105 0 1 {name=l2 sig_type=std_logic lab=stab}
+C {iopin.sym} 200 -240 0 1 {name=p5 lab=vdd_pa sim_pinnumber=5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 150 0 0 {name=C4 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {iopin.sym} 400 -120 0 1 {name=p3 lab=drain sim_pinnumber=3}
+C {inductor_q10.sym} 520 -180 0 0 {name=L2 l=10n spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 150 0 0 {name=C5 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {inductor_q10.sym} 760 -90 0 0 {name=L3 l=6.0n spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -30 0 0 {name=C7 W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_wire.sym} 800 -60 2 0 {name=l3 sig_type=std_logic lab=out_match}
+C {iopin.sym} 1080 0 0 0 {name=p4 lab=rf_out sim_pinnumber=4}
+C {iopin.sym} -760 240 0 1 {name=p6 lab=vss sim_pinnumber=6}
+C {code.sym} 1000 -440 0 0 {name=s1000-600 only_toplevel=false value=".include ../../spice/inductor_q10.spice"}
+C {capa.sym} -700 600 0 0 {name=Cwire_rf_in m=1 value=4f}
+C {lab_pin.sym} -700 550 0 0 {name=l4 sig_type=std_logic lab=rf_in}
+C {capa.sym} -520 600 0 0 {name=Cwire_in_block m=1 value=6f}
+C {lab_pin.sym} -520 550 0 0 {name=l5 sig_type=std_logic lab=in_block}
+C {capa.sym} -340 600 0 0 {name=Cwire_gate m=1 value=10f}
+C {lab_pin.sym} -340 550 0 0 {name=l6 sig_type=std_logic lab=gate}
+C {capa.sym} -160 600 0 0 {name=Cwire_stab m=1 value=4f}
+C {lab_pin.sym} -160 550 0 0 {name=l7 sig_type=std_logic lab=stab}
+C {capa.sym} 20 600 0 0 {name=Cwire_drain m=1 value=15f}
+C {lab_pin.sym} 20 550 0 0 {name=l8 sig_type=std_logic lab=drain}
+C {capa.sym} 200 600 0 0 {name=Cwire_out_match m=1 value=6f}
+C {lab_pin.sym} 200 550 0 0 {name=l9 sig_type=std_logic lab=out_match}
+C {capa.sym} 380 600 0 0 {name=Cwire_rf_out m=1 value=4f}
+C {lab_pin.sym} 380 550 0 0 {name=l10 sig_type=std_logic lab=rf_out}
+C {lab_pin.sym} 380 660 0 1 {name=l11 sig_type=std_logic lab=vss}
