@@ -20,36 +20,36 @@ minimum size} 355 428 0 0 0.2 0.2 {}
 T {Precharge: while en_main is high and en_aux low (4 clk cycles), M44
 charges the 200 pF vcas_aux bypass from vdd_bias, so only the
 small-signal tail is left to the replica after en_aux.} 460 -160 0 0 0.25 0.25 {}
-T {precharge NAND} 555 128 0 0 0.2 0.2 {}
-T {precharge NAND} 835 128 0 0 0.2 0.2 {}
-T {precharge NAND} 835 288 0 0 0.2 0.2 {}
-T {precharge NAND} 835 428 0 0 0.2 0.2 {}
+T {precharge NAND} 615 128 0 0 0.2 0.2 {}
+T {precharge NAND} 895 128 0 0 0.2 0.2 {}
+T {precharge NAND} 895 288 0 0 0.2 0.2 {}
+T {precharge NAND} 895 428 0 0 0.2 0.2 {}
 T {input diode,
-10.6 uA at tt} 1625 428 0 1 0.2 0.2 {}
+10.6 uA at tt} 1525 428 0 1 0.2 0.2 {}
 T {sleep pull-down,
-minimum size} 1435 428 0 0 0.2 0.2 {}
-T {4:1, 42 uA into M8} 1855 428 0 0 0.2 0.2 {}
+minimum size} 1295 428 0 0 0.2 0.2 {}
+T {4:1, 42 uA into M8} 1755 428 0 0 0.2 0.2 {}
 T {pfet unit:
-0.66 uA/um} 1825 128 0 1 0.2 0.2 {}
+0.66 uA/um} 1725 128 0 1 0.2 0.2 {}
 T {sleep pull-up,
-minimum size} 1595 128 0 0 0.2 0.2 {}
-T {10.6 uA into M17} 1325 128 0 1 0.2 0.2 {}
+minimum size} 1235 128 0 0 0.2 0.2 {}
+T {10.6 uA into M17} 1520 128 0 0 0.2 0.2 {}
 T {aux threshold current,
-40 uA at tt} 2055 128 0 0 0.2 0.2 {}
+40 uA at tt} 1955 128 0 0 0.2 0.2 {}
 T {main replica current, 190 uA at tt
-for 6.3 mA in the 31.7:1 stack} 2315 128 0 0 0.2 0.2 {}
-T {series switch, under 10 mV drop} 2055 288 0 0 0.2 0.2 {}
+for 6.3 mA in the 31.7:1 stack} 2215 128 0 0 0.2 0.2 {}
+T {series switch, under 10 mV drop} 1955 288 0 0 0.2 0.2 {}
 T {Main loop: ibias_main is the high-impedance node and C1 its
 dominant pole. M11 is an lvt follower, so ibias_main sits 1.2 to
 1.45 V: above the main drain plus the cascode replica's saturation
-at ff_hot, and under the M10 compliance at ss_cold.} 2060 -150 0 0 0.25 0.25 {}
+at ff_hot, and under the M10 compliance at ss_cold.} 1960 -150 0 0 0.25 0.25 {}
 T {sleep pull-down,
-minimum size} 2315 428 0 0 0.2 0.2 {}
+minimum size} 2215 428 0 0 0.2 0.2 {}
 T {20 pF: loop crossover
-near 10 MHz} 2455 360 0 0 0.2 0.2 {}
+near 10 MHz} 2355 360 0 0 0.2 0.2 {}
 T {follower, weak inversion
-to keep its Vgs low} 2675 288 0 0 0.2 0.2 {}
-T {follower sink, 1:1 with iref} 2675 428 0 0 0.2 0.2 {}
+to keep its Vgs low} 2575 288 0 0 0.2 0.2 {}
+T {follower sink, 1:1 with iref} 2575 428 0 0 0.2 0.2 {}
 T {Shift current: an lvt gate voltage over a diffusion resistor. R_shift
 in aux_pa is the same diffusion, so the shift is 1.03 times that
 gate voltage whatever the sheet resistance, and it rises at cold.} -100 670 0 0 0.25 0.25 {}
@@ -57,8 +57,7 @@ T {sleep pull-down,
 minimum size} -5 1228 0 0 0.2 0.2 {}
 T {sets v_node at its
 lvt gate voltage} 250 1250 0 0 0.2 0.2 {}
-T {pass device, lvt
-for headroom at 1.62 V} 455 1228 0 0 0.2 0.2 {}
+T {pass device, lvt for headroom at 1.62 V} 455 1228 0 0 0.2 0.2 {}
 T {10.8 kohm: 50 uA
 at tt; same diffusion
 as R_shift} 560 1255 0 0 0.2 0.2 {}
@@ -133,8 +132,8 @@ T {vcas_aux, 50 um} 3170 1775 0 0 0.2 0.2 {}
 T {cas_offset, 20 um} 3350 1775 0 0 0.2 0.2 {}
 T {pre_b, 40 um} 3530 1775 0 0 0.2 0.2 {}
 T {pre_mid, 5 um} 3710 1775 0 0 0.2 0.2 {}
-N -200 0 2760 0 {lab=vdd_bias}
-N -200 520 2760 520 {lab=vss}
+N -200 0 2660 0 {lab=vdd_bias}
+N -200 520 2660 520 {lab=vss}
 N 80 0 80 70 {lab=vdd_bias}
 N 80 100 90 100 {lab=vdd_bias}
 N 90 70 90 100 {lab=vdd_bias}
@@ -163,104 +162,106 @@ N 280 400 300 400 {lab=en_aux}
 N 240 340 280 340 {lab=en_aux}
 N 340 130 340 370 {lab=en_aux_b}
 N 340 260 400 260 {lab=en_aux_b}
-N 540 0 540 70 {lab=vdd_bias}
-N 540 100 550 100 {lab=vdd_bias}
-N 550 70 550 100 {lab=vdd_bias}
-N 540 70 550 70 {lab=vdd_bias}
-N 480 100 500 100 {lab=en_main}
-N 820 0 820 70 {lab=vdd_bias}
-N 820 100 830 100 {lab=vdd_bias}
-N 830 70 830 100 {lab=vdd_bias}
-N 820 70 830 70 {lab=vdd_bias}
-N 760 100 780 100 {lab=en_aux_b}
-N 760 260 780 260 {lab=en_main}
-N 820 430 820 520 {lab=vss}
-N 820 400 830 400 {lab=vss}
-N 830 400 830 430 {lab=vss}
-N 820 430 830 430 {lab=vss}
-N 760 400 780 400 {lab=en_aux_b}
-N 540 130 540 170 {lab=pre_b}
-N 540 170 820 170 {lab=pre_b}
-N 820 130 820 230 {lab=pre_b}
-N 820 290 820 370 {lab=pre_mid}
-N 820 260 870 260 {lab=vss}
-N 820 170 920 170 {lab=pre_b}
-N 1420 430 1420 520 {lab=vss}
-N 1420 400 1430 400 {lab=vss}
-N 1430 400 1430 430 {lab=vss}
-N 1420 430 1430 430 {lab=vss}
-N 1360 400 1380 400 {lab=en_main_b}
-N 1640 430 1640 520 {lab=vss}
-N 1630 400 1640 400 {lab=vss}
-N 1630 400 1630 430 {lab=vss}
-N 1630 430 1640 430 {lab=vss}
-N 1840 430 1840 520 {lab=vss}
-N 1840 400 1850 400 {lab=vss}
-N 1850 400 1850 430 {lab=vss}
-N 1840 430 1850 430 {lab=vss}
-N 1240 260 1640 260 {lab=iref}
-N 1640 260 1640 370 {lab=iref}
-N 1420 260 1420 370 {lab=iref}
-N 1640 340 1720 340 {lab=iref}
-N 1720 340 1720 400 {lab=iref}
-N 1680 400 1800 400 {lab=iref}
-N 1840 0 1840 70 {lab=vdd_bias}
-N 1830 100 1840 100 {lab=vdd_bias}
-N 1830 70 1830 100 {lab=vdd_bias}
-N 1830 70 1840 70 {lab=vdd_bias}
-N 1840 130 1840 370 {lab=pgate}
-N 1580 0 1580 70 {lab=vdd_bias}
-N 1580 100 1590 100 {lab=vdd_bias}
-N 1590 70 1590 100 {lab=vdd_bias}
-N 1580 70 1590 70 {lab=vdd_bias}
-N 1520 100 1540 100 {lab=en_main}
-N 1340 0 1340 70 {lab=vdd_bias}
-N 1330 100 1340 100 {lab=vdd_bias}
-N 1330 70 1330 100 {lab=vdd_bias}
-N 1330 70 1340 70 {lab=vdd_bias}
-N 1400 170 1840 170 {lab=pgate}
-N 1400 100 1400 170 {lab=pgate}
-N 1380 100 1400 100 {lab=pgate}
-N 1840 170 1900 170 {lab=pgate}
-N 1900 100 1900 170 {lab=pgate}
-N 1580 130 1580 170 {lab=pgate}
-N 1340 130 1340 190 {lab=v_drive}
-N 2040 0 2040 70 {lab=vdd_bias}
-N 2040 100 2050 100 {lab=vdd_bias}
-N 2050 70 2050 100 {lab=vdd_bias}
-N 2040 70 2050 70 {lab=vdd_bias}
-N 1880 100 2000 100 {lab=pgate}
-N 2300 0 2300 70 {lab=vdd_bias}
-N 2300 100 2310 100 {lab=vdd_bias}
-N 2310 70 2310 100 {lab=vdd_bias}
-N 2300 70 2310 70 {lab=vdd_bias}
-N 1940 40 1940 100 {lab=pgate}
-N 1940 40 2220 40 {lab=pgate}
-N 2220 40 2220 100 {lab=pgate}
-N 2220 100 2260 100 {lab=pgate}
-N 2040 130 2040 230 {lab=threshold_source}
-N 1980 260 2000 260 {lab=en_aux_b}
-N 2040 260 2090 260 {lab=vdd_bias}
-N 2040 290 2040 330 {lab=ithr_aux}
-N 2300 430 2300 520 {lab=vss}
-N 2300 400 2310 400 {lab=vss}
-N 2310 400 2310 430 {lab=vss}
-N 2300 430 2310 430 {lab=vss}
-N 2240 400 2260 400 {lab=en_main_b}
-N 2300 130 2300 370 {lab=ibias_main}
-N 2300 260 2620 260 {lab=ibias_main}
-N 2440 260 2440 290 {lab=ibias_main}
-N 2440 350 2440 520 {lab=vss}
-N 2660 0 2660 230 {lab=vdd_bias}
-N 2660 430 2660 520 {lab=vss}
-N 2660 400 2670 400 {lab=vss}
-N 2670 400 2670 430 {lab=vss}
-N 2660 430 2670 430 {lab=vss}
-N 2600 400 2620 400 {lab=iref}
-N 2660 290 2660 370 {lab=vbias_main}
-N 2660 260 2710 260 {lab=vss}
-N 2360 200 2360 260 {lab=ibias_main}
-N 2660 330 2800 330 {lab=vbias_main}
+N 600 0 600 70 {lab=vdd_bias}
+N 600 100 610 100 {lab=vdd_bias}
+N 610 70 610 100 {lab=vdd_bias}
+N 600 70 610 70 {lab=vdd_bias}
+N 540 100 560 100 {lab=en_main}
+N 880 0 880 70 {lab=vdd_bias}
+N 880 100 890 100 {lab=vdd_bias}
+N 890 70 890 100 {lab=vdd_bias}
+N 880 70 890 70 {lab=vdd_bias}
+N 820 100 840 100 {lab=en_aux_b}
+N 820 260 840 260 {lab=en_main}
+N 880 430 880 520 {lab=vss}
+N 880 400 890 400 {lab=vss}
+N 890 400 890 430 {lab=vss}
+N 880 430 890 430 {lab=vss}
+N 820 400 840 400 {lab=en_aux_b}
+N 600 130 600 170 {lab=pre_b}
+N 600 170 880 170 {lab=pre_b}
+N 880 130 880 230 {lab=pre_b}
+N 880 290 880 370 {lab=pre_mid}
+N 880 260 890 260 {lab=vss}
+N 890 260 890 400 {lab=vss}
+N 880 170 980 170 {lab=pre_b}
+N 1280 430 1280 520 {lab=vss}
+N 1280 400 1290 400 {lab=vss}
+N 1290 400 1290 430 {lab=vss}
+N 1280 430 1290 430 {lab=vss}
+N 1220 400 1240 400 {lab=en_main_b}
+N 1540 430 1540 520 {lab=vss}
+N 1530 400 1540 400 {lab=vss}
+N 1530 400 1530 430 {lab=vss}
+N 1530 430 1540 430 {lab=vss}
+N 1740 430 1740 520 {lab=vss}
+N 1740 400 1750 400 {lab=vss}
+N 1750 400 1750 430 {lab=vss}
+N 1740 430 1750 430 {lab=vss}
+N 1140 260 1540 260 {lab=iref}
+N 1540 260 1540 370 {lab=iref}
+N 1280 260 1280 370 {lab=iref}
+N 1540 340 1620 340 {lab=iref}
+N 1620 340 1620 400 {lab=iref}
+N 1580 400 1700 400 {lab=iref}
+N 1740 0 1740 70 {lab=vdd_bias}
+N 1730 100 1740 100 {lab=vdd_bias}
+N 1730 70 1730 100 {lab=vdd_bias}
+N 1730 70 1740 70 {lab=vdd_bias}
+N 1740 130 1740 370 {lab=pgate}
+N 1220 0 1220 70 {lab=vdd_bias}
+N 1220 100 1230 100 {lab=vdd_bias}
+N 1230 70 1230 100 {lab=vdd_bias}
+N 1220 70 1230 70 {lab=vdd_bias}
+N 1160 100 1180 100 {lab=en_main}
+N 1440 0 1440 70 {lab=vdd_bias}
+N 1430 100 1440 100 {lab=vdd_bias}
+N 1430 70 1430 100 {lab=vdd_bias}
+N 1430 70 1440 70 {lab=vdd_bias}
+N 1500 170 1740 170 {lab=pgate}
+N 1500 100 1500 170 {lab=pgate}
+N 1480 100 1500 100 {lab=pgate}
+N 1220 170 1500 170 {lab=pgate}
+N 1740 170 1800 170 {lab=pgate}
+N 1800 100 1800 170 {lab=pgate}
+N 1220 130 1220 170 {lab=pgate}
+N 1440 130 1440 150 {lab=v_drive}
+N 1940 0 1940 70 {lab=vdd_bias}
+N 1940 100 1950 100 {lab=vdd_bias}
+N 1950 70 1950 100 {lab=vdd_bias}
+N 1940 70 1950 70 {lab=vdd_bias}
+N 1780 100 1900 100 {lab=pgate}
+N 2200 0 2200 70 {lab=vdd_bias}
+N 2200 100 2210 100 {lab=vdd_bias}
+N 2210 70 2210 100 {lab=vdd_bias}
+N 2200 70 2210 70 {lab=vdd_bias}
+N 1840 40 1840 100 {lab=pgate}
+N 1840 40 2120 40 {lab=pgate}
+N 2120 40 2120 100 {lab=pgate}
+N 2120 100 2160 100 {lab=pgate}
+N 1940 130 1940 230 {lab=threshold_source}
+N 1880 260 1900 260 {lab=en_aux_b}
+N 1940 260 1990 260 {lab=vdd_bias}
+N 1940 290 1940 330 {lab=ithr_aux}
+N 2200 430 2200 520 {lab=vss}
+N 2200 400 2210 400 {lab=vss}
+N 2210 400 2210 430 {lab=vss}
+N 2200 430 2210 430 {lab=vss}
+N 2140 400 2160 400 {lab=en_main_b}
+N 2200 130 2200 370 {lab=ibias_main}
+N 2200 260 2520 260 {lab=ibias_main}
+N 2340 260 2340 290 {lab=ibias_main}
+N 2340 350 2340 520 {lab=vss}
+N 2560 0 2560 230 {lab=vdd_bias}
+N 2560 430 2560 520 {lab=vss}
+N 2560 400 2570 400 {lab=vss}
+N 2570 400 2570 430 {lab=vss}
+N 2560 430 2570 430 {lab=vss}
+N 2500 400 2520 400 {lab=iref}
+N 2560 290 2560 370 {lab=vbias_main}
+N 2560 260 2610 260 {lab=vss}
+N 2260 200 2260 260 {lab=ibias_main}
+N 2560 330 2700 330 {lab=vbias_main}
 N -200 800 3500 800 {lab=vdd_bias}
 N -200 1320 3500 1320 {lab=vss}
 N -20 1230 -20 1320 {lab=vss}
@@ -324,8 +325,9 @@ N 1600 1230 1600 1320 {lab=vss}
 N 1600 1200 1610 1200 {lab=vss}
 N 1610 1200 1610 1230 {lab=vss}
 N 1600 1230 1610 1230 {lab=vss}
-N 700 1090 1400 1090 {lab=shift_gate}
-N 1400 1090 1400 1170 {lab=shift_gate}
+N 700 1090 700 1110 {lab=shift_gate}
+N 700 1110 1400 1110 {lab=shift_gate}
+N 1400 1110 1400 1170 {lab=shift_gate}
 N 980 1150 1400 1150 {lab=shift_gate}
 N 980 1150 980 1200 {lab=shift_gate}
 N 940 1200 980 1200 {lab=shift_gate}
@@ -333,7 +335,7 @@ N 1160 1150 1160 1170 {lab=shift_gate}
 N 1400 1150 1460 1150 {lab=shift_gate}
 N 1460 1150 1460 1200 {lab=shift_gate}
 N 1440 1200 1560 1200 {lab=shift_gate}
-N 900 1120 900 1170 {lab=ishift_aux}
+N 900 1130 900 1170 {lab=ishift_aux}
 N 1500 800 1500 1030 {lab=vdd_bias}
 N 1500 1060 1510 1060 {lab=vdd_bias}
 N 1510 1030 1510 1060 {lab=vdd_bias}
@@ -478,140 +480,139 @@ C {ipin.sym} 240 340 0 0 {name=p5 lab=en_aux sim_pinnumber=5}
 C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 260 0 1 {name=l2 sig_type=std_logic lab=en_aux_b}
-C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 100 0 0 {name=l3 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 100 0 0 {name=l4 sig_type=std_logic lab=en_aux_b}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 260 0 0 {name=l5 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 400 0 0 {name=l6 sig_type=std_logic lab=en_aux_b}
-C {lab_pin.sym} 870 260 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 820 310 0 0 {name=l8 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} 920 170 0 1 {name=l9 sig_type=std_logic lab=pre_b}
-C {iopin.sym} 1240 260 0 1 {name=p6 lab=iref sim_pinnumber=6}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 400 0 0 {name=l10 sig_type=std_logic lab=en_main_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 1 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 400 0 0 {name=M7 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 100 0 1 {name=M8 L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 100 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 100 0 0 {name=l11 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 100 0 1 {name=M16 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 190 0 0 {name=l12 sig_type=std_logic lab=v_drive}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=M14 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 100 0 0 {name=M10 L=1 W=288 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 1990 100 0 0 {name=l13 sig_type=std_logic lab=pgate}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 260 0 0 {name=M15 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 2040 215 0 1 {name=l14 sig_type=std_logic lab=threshold_source}
-C {lab_pin.sym} 1980 260 0 0 {name=l15 sig_type=std_logic lab=en_aux_b}
-C {lab_pin.sym} 2090 260 0 1 {name=l16 sig_type=std_logic lab=vdd_bias}
-C {lab_pin.sym} 2040 330 0 1 {name=l17 sig_type=std_logic lab=ithr_aux}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 400 0 0 {name=l18 sig_type=std_logic lab=en_main_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 320 0 0 {name=C1 W=70 L=70 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 260 0 0 {name=M11 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 400 0 0 {name=M12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 400 0 0 {name=l19 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2710 260 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {iopin.sym} 2360 200 0 0 {name=p7 lab=ibias_main sim_pinnumber=7}
-C {opin.sym} 2800 330 0 0 {name=p8 lab=vbias_main sim_pinnumber=8}
-C {lab_pin.sym} -200 800 0 0 {name=l21 sig_type=std_logic lab=vdd_bias}
-C {lab_pin.sym} -200 1320 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 580 100 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 100 0 0 {name=l3 sig_type=std_logic lab=en_main}
+C {sky130_fd_pr/pfet_01v8.sym} 860 100 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 100 0 0 {name=l4 sig_type=std_logic lab=en_aux_b}
+C {sky130_fd_pr/nfet_01v8.sym} 860 260 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 260 0 0 {name=l5 sig_type=std_logic lab=en_main}
+C {sky130_fd_pr/nfet_01v8.sym} 860 400 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 400 0 0 {name=l6 sig_type=std_logic lab=en_aux_b}
+C {lab_wire.sym} 880 310 0 0 {name=l7 sig_type=std_logic lab=pre_mid}
+C {lab_pin.sym} 980 170 0 1 {name=l8 sig_type=std_logic lab=pre_b}
+C {iopin.sym} 1140 260 0 1 {name=p6 lab=iref sim_pinnumber=6}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 400 0 0 {name=l9 sig_type=std_logic lab=en_main_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 1 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 400 0 0 {name=M7 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 1 {name=M8 L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 100 0 0 {name=l10 sig_type=std_logic lab=en_main}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 1 {name=M16 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 150 0 0 {name=l11 sig_type=std_logic lab=v_drive}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=M14 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=288 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1890 100 0 0 {name=l12 sig_type=std_logic lab=pgate}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 260 0 0 {name=M15 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1940 215 0 1 {name=l13 sig_type=std_logic lab=threshold_source}
+C {lab_pin.sym} 1880 260 0 0 {name=l14 sig_type=std_logic lab=en_aux_b}
+C {lab_pin.sym} 1990 260 0 1 {name=l15 sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} 1940 330 0 1 {name=l16 sig_type=std_logic lab=ithr_aux}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 400 0 0 {name=l17 sig_type=std_logic lab=en_main_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 320 0 0 {name=C1 W=70 L=70 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 260 0 0 {name=M11 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=M12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 400 0 0 {name=l18 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2610 260 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {iopin.sym} 2260 200 0 0 {name=p7 lab=ibias_main sim_pinnumber=7}
+C {opin.sym} 2700 330 0 0 {name=p8 lab=vbias_main sim_pinnumber=8}
+C {lab_pin.sym} -200 800 0 0 {name=l20 sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} -200 1320 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -40 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 1200 0 0 {name=l23 sig_type=std_logic lab=en_main_b}
+C {lab_pin.sym} -80 1200 0 0 {name=l22 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1200 0 1 {name=M17 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1200 0 0 {name=M18 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_generic_nd.sym} 440 1280 0 0 {name=R1 W=1 L=90 model=res_generic_nd spiceprefix=X mult=1}
-C {lab_pin.sym} 180 970 0 0 {name=l24 sig_type=std_logic lab=v_drive}
-C {lab_wire.sym} 320 1240 0 1 {name=l25 sig_type=std_logic lab=v_node}
-C {lab_pin.sym} 490 1200 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 970 0 0 {name=l23 sig_type=std_logic lab=v_drive}
+C {lab_wire.sym} 320 1240 0 1 {name=l24 sig_type=std_logic lab=v_node}
+C {lab_pin.sym} 490 1200 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 900 0 0 {name=l27 sig_type=std_logic lab=en_main}
+C {lab_pin.sym} 160 900 0 0 {name=l26 sig_type=std_logic lab=en_main}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 900 0 1 {name=M19 L=2 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 900 0 0 {name=M22 L=2 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_wire.sym} 440 1020 0 1 {name=l28 sig_type=std_logic lab=v_copy}
+C {lab_wire.sym} 440 1020 0 1 {name=l27 sig_type=std_logic lab=v_copy}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1060 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 700 1015 0 1 {name=l29 sig_type=std_logic lab=cold_source}
-C {lab_pin.sym} 640 1060 0 0 {name=l30 sig_type=std_logic lab=en_aux_b}
-C {lab_pin.sym} 750 1060 0 1 {name=l31 sig_type=std_logic lab=vdd_bias}
+C {lab_wire.sym} 700 1015 0 1 {name=l28 sig_type=std_logic lab=cold_source}
+C {lab_pin.sym} 640 1060 0 0 {name=l29 sig_type=std_logic lab=en_aux_b}
+C {lab_pin.sym} 750 1060 0 1 {name=l30 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1200 0 1 {name=M25 L=1 W=480 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1200 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1200 0 0 {name=l32 sig_type=std_logic lab=en_aux_b}
+C {lab_pin.sym} 1100 1200 0 0 {name=l31 sig_type=std_logic lab=en_aux_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1200 0 1 {name=M24 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 1200 0 0 {name=M27 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_wire.sym} 1100 1090 0 0 {name=l33 sig_type=std_logic lab=shift_gate}
-C {iopin.sym} 900 1120 0 0 {name=p10 lab=ishift_aux sim_pinnumber=10}
+C {lab_wire.sym} 1100 1110 0 0 {name=l32 sig_type=std_logic lab=shift_gate}
+C {iopin.sym} 900 1130 0 0 {name=p10 lab=ishift_aux sim_pinnumber=10}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1060 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 1060 0 0 {name=l34 sig_type=std_logic lab=en_aux}
+C {lab_pin.sym} 1440 1060 0 0 {name=l33 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 900 0 1 {name=M28 L=2 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 900 0 0 {name=M29 L=2 W=480 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 1600 1010 0 1 {name=l35 sig_type=std_logic lab=shift_copy}
+C {lab_wire.sym} 1600 1010 0 1 {name=l34 sig_type=std_logic lab=shift_copy}
 C {opin.sym} 1960 990 0 0 {name=p9 lab=ithr_aux sim_pinnumber=9}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 900 0 0 {name=M31 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2220 900 0 0 {name=l36 sig_type=std_logic lab=en_main_b}
+C {lab_pin.sym} 2220 900 0 0 {name=l35 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/res_high_po.sym} 2280 1060 0 0 {name=R2 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
-C {lab_wire.sym} 2280 970 0 0 {name=l37 sig_type=std_logic lab=vcas_feed}
+C {lab_wire.sym} 2280 970 0 0 {name=l36 sig_type=std_logic lab=vcas_feed}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1200 0 0 {name=M32 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2360 1200 0 0 {name=l38 sig_type=std_logic lab=en_main_b}
+C {lab_pin.sym} 2360 1200 0 0 {name=l37 sig_type=std_logic lab=en_main_b}
 C {opin.sym} 2520 1120 0 0 {name=p11 lab=vcas sim_pinnumber=11}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 900 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 900 0 0 {name=l39 sig_type=std_logic lab=en_aux}
+C {lab_pin.sym} 2460 900 0 0 {name=l38 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 1200 0 0 {name=M33 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 1200 0 0 {name=l40 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2720 1200 0 0 {name=l39 sig_type=std_logic lab=iref}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 900 0 1 {name=M34 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_wire.sym} 2780 1060 0 1 {name=l41 sig_type=std_logic lab=cas_pgate}
+C {lab_wire.sym} 2780 1060 0 1 {name=l40 sig_type=std_logic lab=cas_pgate}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=50 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_wire.sym} 3020 1110 0 0 {name=l42 sig_type=std_logic lab=cas_offset}
+C {lab_wire.sym} 3020 1110 0 0 {name=l41 sig_type=std_logic lab=cas_offset}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3260 900 0 0 {name=l43 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 3260 900 0 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 1060 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3260 1060 0 0 {name=l44 sig_type=std_logic lab=en_main_b}
+C {lab_pin.sym} 3260 1060 0 0 {name=l43 sig_type=std_logic lab=en_main_b}
 C {opin.sym} 3460 970 0 0 {name=p12 lab=vcas_aux sim_pinnumber=12}
 C {capa.sym} -40 1700 0 0 {name=C2 m=1 value=15f}
-C {lab_pin.sym} -40 1650 0 0 {name=l45 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} -40 1650 0 0 {name=l44 sig_type=std_logic lab=pgate}
 C {capa.sym} 140 1700 0 0 {name=C3 m=1 value=6f}
-C {lab_pin.sym} 140 1650 0 0 {name=l46 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 140 1650 0 0 {name=l45 sig_type=std_logic lab=iref}
 C {capa.sym} 320 1700 0 0 {name=C4 m=1 value=10f}
-C {lab_pin.sym} 320 1650 0 0 {name=l47 sig_type=std_logic lab=en_main_b}
+C {lab_pin.sym} 320 1650 0 0 {name=l46 sig_type=std_logic lab=en_main_b}
 C {capa.sym} 500 1700 0 0 {name=C5 m=1 value=12f}
-C {lab_pin.sym} 500 1650 0 0 {name=l48 sig_type=std_logic lab=en_aux_b}
+C {lab_pin.sym} 500 1650 0 0 {name=l47 sig_type=std_logic lab=en_aux_b}
 C {capa.sym} 680 1700 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 680 1650 0 0 {name=l49 sig_type=std_logic lab=ibias_main}
+C {lab_pin.sym} 680 1650 0 0 {name=l48 sig_type=std_logic lab=ibias_main}
 C {capa.sym} 860 1700 0 0 {name=C7 m=1 value=5f}
-C {lab_pin.sym} 860 1650 0 0 {name=l50 sig_type=std_logic lab=vbias_main}
+C {lab_pin.sym} 860 1650 0 0 {name=l49 sig_type=std_logic lab=vbias_main}
 C {capa.sym} 1040 1700 0 0 {name=C8 m=1 value=2f}
-C {lab_pin.sym} 1040 1650 0 0 {name=l51 sig_type=std_logic lab=threshold_source}
+C {lab_pin.sym} 1040 1650 0 0 {name=l50 sig_type=std_logic lab=threshold_source}
 C {capa.sym} 1220 1700 0 0 {name=C9 m=1 value=5f}
-C {lab_pin.sym} 1220 1650 0 0 {name=l52 sig_type=std_logic lab=ithr_aux}
+C {lab_pin.sym} 1220 1650 0 0 {name=l51 sig_type=std_logic lab=ithr_aux}
 C {capa.sym} 1400 1700 0 0 {name=C10 m=1 value=5f}
-C {lab_pin.sym} 1400 1650 0 0 {name=l53 sig_type=std_logic lab=ishift_aux}
+C {lab_pin.sym} 1400 1650 0 0 {name=l52 sig_type=std_logic lab=ishift_aux}
 C {capa.sym} 1580 1700 0 0 {name=C11 m=1 value=2f}
-C {lab_pin.sym} 1580 1650 0 0 {name=l54 sig_type=std_logic lab=v_drive}
+C {lab_pin.sym} 1580 1650 0 0 {name=l53 sig_type=std_logic lab=v_drive}
 C {capa.sym} 1760 1700 0 0 {name=C12 m=1 value=3f}
-C {lab_pin.sym} 1760 1650 0 0 {name=l55 sig_type=std_logic lab=v_node}
+C {lab_pin.sym} 1760 1650 0 0 {name=l54 sig_type=std_logic lab=v_node}
 C {capa.sym} 1940 1700 0 0 {name=C13 m=1 value=4f}
-C {lab_pin.sym} 1940 1650 0 0 {name=l56 sig_type=std_logic lab=v_copy}
+C {lab_pin.sym} 1940 1650 0 0 {name=l55 sig_type=std_logic lab=v_copy}
 C {capa.sym} 2120 1700 0 0 {name=C14 m=1 value=2f}
-C {lab_pin.sym} 2120 1650 0 0 {name=l57 sig_type=std_logic lab=cold_source}
+C {lab_pin.sym} 2120 1650 0 0 {name=l56 sig_type=std_logic lab=cold_source}
 C {capa.sym} 2300 1700 0 0 {name=C15 m=1 value=8f}
-C {lab_pin.sym} 2300 1650 0 0 {name=l58 sig_type=std_logic lab=shift_gate}
+C {lab_pin.sym} 2300 1650 0 0 {name=l57 sig_type=std_logic lab=shift_gate}
 C {capa.sym} 2480 1700 0 0 {name=C16 m=1 value=6f}
-C {lab_pin.sym} 2480 1650 0 0 {name=l59 sig_type=std_logic lab=shift_copy}
+C {lab_pin.sym} 2480 1650 0 0 {name=l58 sig_type=std_logic lab=shift_copy}
 C {capa.sym} 2660 1700 0 0 {name=C17 m=1 value=2f}
-C {lab_pin.sym} 2660 1650 0 0 {name=l60 sig_type=std_logic lab=vcas_feed}
+C {lab_pin.sym} 2660 1650 0 0 {name=l59 sig_type=std_logic lab=vcas_feed}
 C {capa.sym} 2840 1700 0 0 {name=C18 m=1 value=3f}
-C {lab_pin.sym} 2840 1650 0 0 {name=l61 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2840 1650 0 0 {name=l60 sig_type=std_logic lab=vcas}
 C {capa.sym} 3020 1700 0 0 {name=C19 m=1 value=4f}
-C {lab_pin.sym} 3020 1650 0 0 {name=l62 sig_type=std_logic lab=cas_pgate}
+C {lab_pin.sym} 3020 1650 0 0 {name=l61 sig_type=std_logic lab=cas_pgate}
 C {capa.sym} 3200 1700 0 0 {name=C20 m=1 value=5f}
-C {lab_pin.sym} 3200 1650 0 0 {name=l63 sig_type=std_logic lab=vcas_aux}
+C {lab_pin.sym} 3200 1650 0 0 {name=l62 sig_type=std_logic lab=vcas_aux}
 C {capa.sym} 3380 1700 0 0 {name=C21 m=1 value=2f}
-C {lab_pin.sym} 3380 1650 0 0 {name=l64 sig_type=std_logic lab=cas_offset}
+C {lab_pin.sym} 3380 1650 0 0 {name=l63 sig_type=std_logic lab=cas_offset}
 C {capa.sym} 3560 1700 0 0 {name=C22 m=1 value=4f}
-C {lab_pin.sym} 3560 1650 0 0 {name=l65 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 3560 1650 0 0 {name=l64 sig_type=std_logic lab=pre_b}
 C {capa.sym} 3740 1700 0 0 {name=C23 m=1 value=0.5f}
-C {lab_pin.sym} 3740 1650 0 0 {name=l66 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} 3800 1760 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3740 1650 0 0 {name=l65 sig_type=std_logic lab=pre_mid}
+C {lab_pin.sym} 3800 1760 0 1 {name=l66 sig_type=std_logic lab=vss}
