@@ -15,15 +15,16 @@ efficiency is the main's own times the output hybrid's through share (0.68).
 A beta-multiplier reference and a threshold-tracking replica bias set both
 gates, and a wake-up sequencer steps the bias enables and raises ``ready``.
 
-The features below are the worst or typical figures of the sign-off run of
-section 4, on transistors with the sub-PAs extracted, and the model's figure
-comes from the model bench of that run.
+The features below are the specification's limits, each met at every
+sign-off corner with the sub-PAs extracted. The measured figures are in
+section 4.
 
-* 15.7 dBm saturated output power at 3.0 V, worst corner
-* 23.7 % drain efficiency at 6 dB back-off, worst corner
-* 7.4 mA quiescent current at tt, and 1.2 uA in sleep at ff_hot
-* ``ready`` 1.32 us after ``wake``, gate biases settled 0.6 us before it
-* Python behavioural model within 1.1 percentage points of the transistors
+* At least 15 dBm saturated output power at a 3.0 V drain supply
+* At least 17 % drain efficiency at 6 dB back-off, and at least 0.8 of the
+  peak efficiency there
+* At most 10 mA enabled at every corner, at most 10 uA in sleep at ff_hot
+* Bias and cascode-gate lines settled within 1 us of wake, before ``ready``
+* Python behavioural model within 3 percentage points of the transistors
 
 The block diagram below shows the signal path and the bias.
 
@@ -36,17 +37,20 @@ The block diagram below shows the signal path and the bias.
             |                                                                |
            50 ohm (isolated)                                   50 ohm (isolated)
 
-    beta_reference --> tracking_bias --> ibias_main, ithr_aux, ishift_aux, vcas, vcas_aux
+    beta_reference --> tracking_bias --> ibias_main, vbias_main, ithr_aux, ishift_aux, vcas, vcas_aux
     wake_sequencer --> en_ref, en_main, en_aux, ready
 
 Both sub-PAs are an ``nfet_01v8`` common-source device under an
 ``nfet_g5v0d10v5`` cascode. The main is 450 um wide under a 1.3 mm cascode,
-the aux 1.62 mm under a 4.8 mm cascode. The main gate is held at a fixed
-current density by a 1/30 replica, so the quiescent current tracks threshold.
-The aux gate is held a set distance below threshold by a replica less a shift
-that follows ``vdd_pa``, so the aux turns on where the main saturates. The
-hybrids are lumped coupled-inductor couplers with ``cap_mim_m3_1``, and their
-inductors are Q-10 models outside the drawn core.
+the aux 1.62 mm under a 4.8 mm cascode. The reference current is PTAT over an
+n-diffusion resistance, and the main carries a fixed multiple of it: a 1/30
+replica sits under a replica of the main cascode, and a follower loop holds
+the replica's drain at the main's drain voltage. The main's gain therefore
+holds over temperature and process. The aux gate is held a set distance
+below threshold by a replica less a shift, an lvt gate voltage scaled by two
+resistors of one diffusion, which rises at cold, so the aux turns on where
+the main saturates. The hybrids are lumped coupled-inductor couplers with
+``cap_mim_m3_1``, and their inductors are Q-10 models outside the drawn core.
 
 2. Pin description
 ==================
@@ -96,7 +100,7 @@ The macro's pins are listed below.
    * - ready
      - output
      - vdd_bias
-     - high once both gate biases have settled
+     - high 40 clk cycles after en_ref, a fixed count that exceeds the settling of every bias line
 
 3. Operating conditions
 =======================
@@ -611,14 +615,18 @@ every output.
      - 1,250 ns
 
 When ``wake`` falls, ``ready`` and ``en_aux`` drop at once, ``en_main`` one
-cycle later and ``en_ref`` one after that. ``doc/wake.png`` shows both gate
-biases and ``ready`` after ``wake`` at the four corners (burst bench, whole
-macro from sleep with the sequencer at transistor level). In the sign-off run
-of section 4 (sub-PAs extracted), ``ready`` rises 1,317 ns after ``wake`` at
-every corner (burst bench), and the later gate settles within 1 % at most
-712 ns after its enable (wake bench, ss_hot). The sequencer is routed by the
-kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``), and its timing
-is in section 4.4.
+cycle later and ``en_ref`` one after that. ``ready`` is a fixed count and
+senses no bias line. The settling of both gate biases and both cascode-gate
+lines, and the time from the last of them to ``ready``, are in section 4.3.
+While ``en_main`` is high and ``en_aux`` low, ``vcas_aux`` is precharged from
+``vdd_bias`` through a 5 V switch, so that its 200 pF bypass settles in time.
+
+``doc/wake.png`` shows both gate biases and ``ready`` after ``wake`` at the
+four corners (burst bench). The wake and burst benches run the sequencer in
+ngspice's d_cosim, and each enable leaves it through a kit buffer cell at
+transistor level; only the sleep bench runs the sequencer's routed gates at
+transistor level. The sequencer is routed by the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (``make flow``), and its timing is in section 4.4.
 
 .. image:: wake.png
 
@@ -630,8 +638,8 @@ With every enable low the bias lines rest at their rails: nfet gate lines at
 ``vss``, and a series switch opens every DC path from a supply. The
 sequencer's counter clock is gated, and only the two ``wake`` synchroniser
 flops see ``clk``. The power-down current in section 4 is taken from both
-supplies at ff_hot with the 32 MHz clock running and the sequencer at
-transistor level, averaged over 32 cycles.
+supplies at ff_hot with the 32 MHz clock running and the sequencer's routed
+gates at transistor level, averaged over 32 cycles.
 
 7. Layout
 =========
