@@ -23,7 +23,7 @@ Rld_main  out_main  0    50
 * The loop is broken where ibias_main leaves tracking_bias: Vinject in series
 * and Iinject into the tracking_bias side, the side that feeds the follower.
 Xreference vdd_bias 0 en_ref iref beta_reference
-Xbias      vdd_pa vdd_bias 0 en_main en_aux iref bias_side vbias_main ithr_aux ishift_aux
+Xbias      vdd_bias 0 en_main en_aux iref bias_side vbias_main ithr_aux ishift_aux
 +          vcas vcas_aux tracking_bias
 Xmain_net  in_main main_g main_d out_main vdd_pa 0 main_match
 Xmain      main_g main_d stack_side vbias_main vcas en_main vdd_bias 0 main_pa

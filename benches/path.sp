@@ -46,7 +46,7 @@ Rld_aux   out_aux  0 50
 * DUT
 * -----------------------------------------------------------------------------
 Xreference vdd_bias 0 en_ref iref beta_reference
-Xbias      vdd_pa vdd_bias 0 en_main en_aux iref ibias_main vbias_main ithr_aux ishift_aux
+Xbias      vdd_bias 0 en_main en_aux iref ibias_main vbias_main ithr_aux ishift_aux
 +          vcas vcas_aux tracking_bias
 Xmain_net  in_main main_g main_d out_main vdd_pa 0 main_match
 Xmain      main_g main_dev ibias_main vbias_main vcas en_main vdd_bias 0 main_pa

@@ -17,7 +17,7 @@ startup.sp : reference start-up after an enable edge and a slow supply ramp
 * The reference's real next stage: tracking_bias with both sub-PAs, their
 * matches and 50 ohm ports, with no RF.
 .subckt reference_load vdd_pa vdd_bias vss en_main en_aux iref
-Xbias      vdd_pa vdd_bias vss en_main en_aux iref ibias_main vbias_main ithr_aux
+Xbias      vdd_bias vss en_main en_aux iref ibias_main vbias_main ithr_aux
 +          ishift_aux vcas vcas_aux tracking_bias
 Xmain_net  main_in main_g main_d main_out vdd_pa vss main_match
 Xmain      main_g main_d ibias_main vbias_main vcas en_main vdd_bias vss main_pa

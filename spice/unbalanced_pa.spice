@@ -67,7 +67,7 @@ Cvcas_aux    vcas_aux    vss  40f
 
 .subckt unbalanced_pa_core rf_in rf_out vdd_pa vdd_bias vss en_ref en_main en_aux
 Xreference  vdd_bias vss en_ref iref                         beta_reference
-Xbias       vdd_pa vdd_bias vss en_main en_aux iref ibias_main vbias_main
+Xbias       vdd_bias vss en_main en_aux iref ibias_main vbias_main
 +           ithr_aux ishift_aux vcas vcas_aux                tracking_bias
 Xsplit      rf_in aux_in main_in vss                         input_hybrid
 Xmain_net   main_in main_g main_d main_out vdd_pa vss        main_match

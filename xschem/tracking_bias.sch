@@ -469,14 +469,13 @@ N 3560 1730 3560 1760 {lab=vss}
 N 3740 1650 3740 1670 {lab=pre_mid}
 N 3740 1730 3740 1760 {lab=vss}
 N -40 1760 3800 1760 {lab=vss}
-C {iopin.sym} -200 -60 0 1 {name=p1 lab=vdd_pa sim_pinnumber=1}
-C {iopin.sym} -200 0 0 1 {name=p2 lab=vdd_bias sim_pinnumber=2}
-C {iopin.sym} -200 520 0 1 {name=p3 lab=vss sim_pinnumber=3}
-C {ipin.sym} -100 180 0 0 {name=p4 lab=en_main sim_pinnumber=4}
+C {iopin.sym} -200 0 0 1 {name=p2 lab=vdd_bias sim_pinnumber=1}
+C {iopin.sym} -200 520 0 1 {name=p3 lab=vss sim_pinnumber=2}
+C {ipin.sym} -100 180 0 0 {name=p4 lab=en_main sim_pinnumber=3}
 C {sky130_fd_pr/pfet_01v8.sym} 60 100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 60 400 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 260 0 1 {name=l1 sig_type=std_logic lab=en_main_b}
-C {ipin.sym} 240 340 0 0 {name=p5 lab=en_aux sim_pinnumber=5}
+C {ipin.sym} 240 340 0 0 {name=p5 lab=en_aux sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 260 0 1 {name=l2 sig_type=std_logic lab=en_aux_b}
@@ -490,7 +489,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 860 400 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="
 C {lab_pin.sym} 820 400 0 0 {name=l6 sig_type=std_logic lab=en_aux_b}
 C {lab_wire.sym} 880 310 0 0 {name=l7 sig_type=std_logic lab=pre_mid}
 C {lab_pin.sym} 980 170 0 1 {name=l8 sig_type=std_logic lab=pre_b}
-C {iopin.sym} 1140 260 0 1 {name=p6 lab=iref sim_pinnumber=6}
+C {iopin.sym} 1140 260 0 1 {name=p6 lab=iref sim_pinnumber=5}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 400 0 0 {name=l9 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 1 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -515,8 +514,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 260 0 0 {name=M11 L=0.5 W=200 nf=20 mult
 C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=M12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 400 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2610 260 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {iopin.sym} 2260 200 0 0 {name=p7 lab=ibias_main sim_pinnumber=7}
-C {opin.sym} 2700 330 0 0 {name=p8 lab=vbias_main sim_pinnumber=8}
+C {iopin.sym} 2260 200 0 0 {name=p7 lab=ibias_main sim_pinnumber=6}
+C {opin.sym} 2700 330 0 0 {name=p8 lab=vbias_main sim_pinnumber=7}
 C {lab_pin.sym} -200 800 0 0 {name=l20 sig_type=std_logic lab=vdd_bias}
 C {lab_pin.sym} -200 1320 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -40 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -542,20 +541,20 @@ C {lab_pin.sym} 1100 1200 0 0 {name=l31 sig_type=std_logic lab=en_aux_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1200 0 1 {name=M24 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 1200 0 0 {name=M27 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 1100 1110 0 0 {name=l32 sig_type=std_logic lab=shift_gate}
-C {iopin.sym} 900 1130 0 0 {name=p10 lab=ishift_aux sim_pinnumber=10}
+C {iopin.sym} 900 1130 0 0 {name=p10 lab=ishift_aux sim_pinnumber=9}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1060 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 1060 0 0 {name=l33 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 900 0 1 {name=M28 L=2 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 900 0 0 {name=M29 L=2 W=480 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1600 1010 0 1 {name=l34 sig_type=std_logic lab=shift_copy}
-C {opin.sym} 1960 990 0 0 {name=p9 lab=ithr_aux sim_pinnumber=9}
+C {opin.sym} 1960 990 0 0 {name=p9 lab=ithr_aux sim_pinnumber=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 900 0 0 {name=M31 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 900 0 0 {name=l35 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/res_high_po.sym} 2280 1060 0 0 {name=R2 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_wire.sym} 2280 970 0 0 {name=l36 sig_type=std_logic lab=vcas_feed}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1200 0 0 {name=M32 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2360 1200 0 0 {name=l37 sig_type=std_logic lab=en_main_b}
-C {opin.sym} 2520 1120 0 0 {name=p11 lab=vcas sim_pinnumber=11}
+C {opin.sym} 2520 1120 0 0 {name=p11 lab=vcas sim_pinnumber=10}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 900 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 900 0 0 {name=l38 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 1200 0 0 {name=M33 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -570,7 +569,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=400 nf=40 mul
 C {lab_pin.sym} 3260 900 0 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 1060 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3260 1060 0 0 {name=l43 sig_type=std_logic lab=en_main_b}
-C {opin.sym} 3460 970 0 0 {name=p12 lab=vcas_aux sim_pinnumber=12}
+C {opin.sym} 3460 970 0 0 {name=p12 lab=vcas_aux sim_pinnumber=11}
 C {capa.sym} -40 1700 0 0 {name=C2 m=1 value=15f}
 C {lab_pin.sym} -40 1650 0 0 {name=l44 sig_type=std_logic lab=pgate}
 C {capa.sym} 140 1700 0 0 {name=C3 m=1 value=6f}

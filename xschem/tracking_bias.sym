@@ -11,7 +11,6 @@ L 4 -120 -130 120 -130 {}
 L 4 -120 170 120 170 {}
 L 4 -120 -130 -120 170 {}
 L 4 120 -130 120 170 {}
-B 5 -142.5 -102.5 -137.5 -97.5 {name=vdd_pa dir=inout}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=vdd_bias dir=inout}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=vss dir=inout}
 B 5 -142.5 17.5 -137.5 22.5 {name=en_main dir=in}
@@ -23,8 +22,6 @@ B 5 137.5 -22.5 142.5 -17.5 {name=ithr_aux dir=out}
 B 5 137.5 17.5 142.5 22.5 {name=ishift_aux dir=inout}
 B 5 137.5 57.5 142.5 62.5 {name=vcas dir=out}
 B 5 137.5 97.5 142.5 102.5 {name=vcas_aux dir=out}
-L 4 -140 -100 -120 -100 {}
-T {vdd_pa} -115 -106 0 0 0.2 0.2 {}
 L 4 -140 -60 -120 -60 {}
 T {vdd_bias} -115 -66 0 0 0.2 0.2 {}
 L 4 -140 -20 -120 -20 {}
