@@ -8,8 +8,7 @@
 set cs_nf       648     ;# M1 fingers
 set cs_w        2.5     ;# M1 and M3 finger width
 set cs_l        0.15
-set rep_nf      4       ;# M3 fingers, in two groups
-set dummy_nf    2       ;# at each end of the M1 row
+set rep_nf      2       ;# M3 fingers in each of two groups
 set cas_nf      480     ;# M2 fingers
 set cas_w       10
 set cas_l       0.5
@@ -17,37 +16,61 @@ set shift_l     6.0     ;# R1
 set feed_l      3.1     ;# R2
 set res_w       0.69
 set shift_cap   10      ;# C1 side
-set cas_cap     61      ;# C2 unit side
-set cas_units   2       ;# C2 is units x units
+set mim_w       28.5    ;# C2 unit; C3 units are 0.4 um narrower
+set mim_l       146.5
+set mim_units   12
 set switch_w    1       ;# M4
 set inv_p_w     1       ;# M5
 set inv_n_w     0.5     ;# M6
 set logic_l     0.15
-set group_max   40      ;# fingers in one generator instance
+set group_max   40      ;# fingers in one cascode group
 
 # -----------------------------------------------------------------------------
-# Straps
+# Straps and their currents
 # -----------------------------------------------------------------------------
-# Each bus carries the drain peak along its length, 126 mA at tt on the
-# +12 dBm step (path bench, drawn), rated here at 200 mA for margin. It is
-# rated on its metal3 alone at 6.8 mA/um, the average-current limit of met3
-# at Tj = 90 C in the SKY130 HD technology LEF, so 200 / 6.8 = 29.4 um. The
-# metal2 under it adds margin.
-set vss_bus     30.0
+# Currents are the worst of the four corners on the +12 dBm step of the path
+# bench, run on the previous extracted layout with the bypasses of the
+# present schematic. Ratings are the kit's technology LEF at Tj = 90 C
+# derated by 0.56 for 105 C: Black's law with Ea = 0.9 eV and n = 2 gives
+# that factor for an equal lifetime. Metal1 and metal2 then carry 3.4 mA/um
+# rms and 1.57 mA/um average, metal3 and metal4 8.3 and 3.8, metal5 12.5 and
+# 5.7. The LEF rates cuts for average current only, so each cut is held to
+# that figure in rms: 0.16 mA a via1, 0.27 mA a via2 or via3, 1.39 mA a via4.
+#
+# rf_out bus, 118.8 mA rms (ss_cold) and 42.7 mA average (ss_cold) in the
+# drain, whose peak is 205.9 mA at tt: metal3 alone needs 14.3 um for the
+# rms and 11.2 um for the average. It stays 30 um wide, as the output match
+# was tuned with its capacitance.
 set out_bus     30.0
-# A finger strip carries two half fingers, one finger's share of the 200 mA:
-# 0.31 mA on 0.32 um of metal2 (1.0 mA/um against 2.8 mA/um) through three
-# via1 cuts of 0.29 mA, and 0.42 mA on 0.5 um in the cascode.
+# Finger strips: two half fingers share a strip, 0.37 mA rms and 0.13 mA
+# average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
+# via1 cuts (0.48 mA); 0.50 mA rms on 0.5 um in the cascode, ten cuts.
 set cs_strip    0.32
 set cas_strip   0.50
-set mid_band    2.0     ;# metal2 between the rows; current crosses it
-set cs_strap    0.3     ;# metal1 gate straps
-set cas_strap   0.8
-set rf_width    0.7     ;# metal3 over the M1 row, above the replica line
-set rep_width   0.5
-set vcas_width  3.0     ;# metal3 over the cascode, between its strips
 set cs_split    0.2     ;# half gap between source and drain vias
 set cas_split   1.7
+set mid_band    2.0     ;# metal2 between the rows; current crosses it
+set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
+# Cascode gate, 67.1 mA rms into M2 (tt). A group of 40 fingers takes
+# 5.6 mA; each metal1 strap segment from a bar carries a quarter, 1.4 mA on
+# 0.8 um (2.7 mA allowed). A bar shared by two groups carries 5.6 mA
+# through over 100 via1 and 60 via2 cuts (16 mA allowed).
+set cas_strap   0.8
+set bar_width   0.8
+# vcas_aux line, metal3 over the cascode between its strips: under 10 mA
+# rms between straps on 3 um (25 mA allowed).
+set vcas_width  3.0
+# Bypass straps, one from each of twelve units to the vcas_aux line:
+# 78.3 mA rms leaves the bypass in all (tt), 6.5 mA a strap, on 4 um of
+# metal4 (33 mA allowed), 14.8 um long, so 0.17 ohm; 63 via3 cuts on the
+# line (17 mA allowed).
+set strap_width 4.0
+# rf_in, 23.1 mA rms at the port (ss_cold). The metal5 trunk over the CS
+# row carries half of it each way on 5.1 um (64 mA allowed); each of its
+# taps takes under 2 mA through 4 via4 and 28 via3 cuts.
+set tap_width   3.0
+set tap_pitch   16.0    ;# most distance between trunk taps
+set gap_clear   2.5     ;# rf_in lines stop this far from a replica group
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -56,9 +79,39 @@ set top         aux_pa
 source [file join [file dirname [info script]] draw.tcl]
 
 # -----------------------------------------------------------------------------
-# Floor plan and the two finger rows
+# CS row: M1 and M3 in one diffusion
 # -----------------------------------------------------------------------------
+# Each M3 group lies inside the M1 diffusion at a quarter and three quarters
+# of the row, so its fingers see the array's diffusion stress.
+set quarter [expr {$cs_nf / 4}]
+proc repeat {kind count} {
+    return [lrepeat $count $kind]
+}
+set cs_diffusions [list [concat [repeat dv 2] [repeat a $quarter] [repeat r $rep_nf] \
+    [repeat a [expr {$cs_nf - 2 * $quarter}]] [repeat r $rep_nf] [repeat a $quarter] [repeat dv 2]]]
+set cs_gap      2.0
+set rep_dir     down
+set rep_gate    diode
+
 source [file join [file dirname [info script]] rows.tcl]
+draw_cs_row
+
+# -----------------------------------------------------------------------------
+# Cascode row, centred on the CS row
+# -----------------------------------------------------------------------------
+set cas_gap 2.2
+set groups  [expr {($cas_nf + $group_max - 1) / $group_max}]
+set cas_span [expr {$cas_nf * $cas_pitch + ($groups - 1) * $cas_gap}]
+set x [expr {($cs_width - $cas_span) / 2.0}]
+set cas_groups {}
+for {set i 0} {$i < $groups} {incr i} {
+    set nf [expr {$cas_nf * ($i + 1) / $groups - $cas_nf * $i / $groups}]
+    lappend cas_groups [list cas $nf $x]
+    set x [expr {$x + $nf * $cas_pitch + $cas_gap}]
+}
+set bars [draw_cas_row]
+set cas_x     [expr {($cs_width - $cas_span) / 2.0 - 0.55 - $bar_width}]
+set cas_right [expr {$cs_width - $cas_x}]
 
 # -----------------------------------------------------------------------------
 # Feed resistor R2 from rf_in to ishift, shift resistor R1 on to ithr
@@ -66,70 +119,70 @@ source [file join [file dirname [info script]] rows.tcl]
 set res [string map {. p} $res_w]
 set feed [device sky130_fd_pr__res_high_po_$res l $feed_l guard 0]
 set feed_half [expr {[cell_width $feed 90] / 2.0}]
-set feed_x [expr {-1.85 - $feed_half}]
+set feed_x [expr {-2.5 - $feed_half}]
 place $feed $feed_x 0 90
 set east [expr {$feed_x + $feed_half}]
-rect metal1 [expr {$east - 2.0}] -0.2 [expr {$east - 0.1}] [lindex $rf_line 1]
-drop [expr {$east - 2.0}] [lindex $rf_line 0] [expr {$east - 0.1}] [lindex $rf_line 1]
+rect metal1 [expr {$east - 2.0}] -0.2 [expr {$east - 0.1}] [lindex $rf_top 1]
+drop [expr {$east - 2.0}] [lindex $rf_top 0] [expr {$east - 0.1}] [lindex $rf_top 1]
 
+set ishift_x [expr {$feed_x - $feed_half - 0.5}]
 set shift [device sky130_fd_pr__res_high_po_$res l $shift_l guard 0]
 set shift_half [expr {[cell_width $shift 90] / 2.0}]
-set shift_x [expr {$feed_x - $feed_half - 1.0 - $shift_half}]
+set shift_x [expr {$ishift_x - 0.5 - $shift_half}]
 place $shift $shift_x 0 90
 set west [expr {$shift_x - $shift_half}]
 rect metal1 [expr {$west + 0.1}] [lindex $rep_line 0] [expr {$west + 2.0}] 0.2
 drop [expr {$west + 0.1}] [lindex $rep_line 0] [expr {$west + 2.0}] [lindex $rep_line 1]
 
-# ishift joins the two resistors and rises to metal4 for C1
-set ishift_x [expr {$feed_x - $feed_half - 0.5}]
-rect metal1 [expr {$ishift_x - 1.5}] -0.3 [expr {$ishift_x + 1.5}] [lindex $rf_line 1]
-drop [expr {$ishift_x - 0.8}] [lindex $rf_line 0] [expr {$ishift_x + 0.8}] [lindex $rf_line 1]
-rect metal3 [expr {$ishift_x - 1.2}] [lindex $rf_line 0] [expr {$ishift_x + 1.2}] [lindex $rf_line 1]
-rect via3 [expr {$ishift_x - 0.6}] [expr {[lindex $rf_line 0] + 0.1}] [expr {$ishift_x + 0.6}] [expr {[lindex $rf_line 1] - 0.1}]
+# ishift joins the two resistors and runs left in metal3 to C1
+rect metal1 [expr {$ishift_x - 1.5}] -0.3 [expr {$ishift_x + 1.5}] 0.5
+drop [expr {$ishift_x - 0.8}] -0.3 [expr {$ishift_x + 0.8}] 0.5
 
 # -----------------------------------------------------------------------------
-# Buses, gate lines and taps
+# Left end: C1 and the enable cluster, with the bypass row under all
 # -----------------------------------------------------------------------------
-set cluster_x [expr {min($left, $west - 2) - 20}]
-set cluster_y 6
+set left      [expr {min($cas_x, $west) - 1.5}]
+set right     [expr {$cas_right + 1.5}]
+set cluster_x [expr {$left - 7.5}]
+set cluster_y 0
+set shift_cx  [expr {$cluster_x - 1.5 - 3.0 - $shift_cap / 2.0 - 0.93}]
+set row_left  [expr {$shift_cx - $shift_cap / 2.0 - 0.93 - 1.0}]
+lassign [place_end_cap $shift_cap $shift_cx] line_start plate_right
+rect metal3 $line_start -0.3 [expr {$ishift_x + 1.2}] 0.5
+rect metal4 [expr {$plate_right - 1.0}] -0.25 [expr {$line_start + 1.2}] 0.45
+rect via3 [expr {$line_start + 0.1}] -0.21 [expr {$line_start + 1.1}] 0.41
 
-rect metal2 [expr {$cluster_x - 3.5}] $vss_bot [expr {$cs_width + 1.5}] $vss_top
-bus [expr {$cluster_x - 3.5}] $vss_bot [expr {$cs_width + 1.5}] [expr {$vss_top - 1.5}]
-rect metal2 $left $mid_bot $right $mid_top
-bus [expr {$cas_x - 1.5}] $out_bot [expr {$cas_x + $cas_width + 1.5}] $out_top
+set rf_spans [draw_rf_lines [expr {$east - 2.0}] [expr {$cs_width + 0.5}] $gap_clear]
+draw_array_gates $rf_spans
 
-rect metal3 [expr {$east - 2.0}] [lindex $rf_line 0] [expr {$cs_width + 1}] [lindex $rf_line 1]
-# The replica line runs over the vss bus, away from the rf_in line, so that
-# the gate swing does not couple into the replica.
-rect metal3 [expr {$cluster_x + 6.2}] [lindex $rep_line 0] [expr {$west + 2.0}] [lindex $rep_line 1]
-rect metal3 [expr {$west + 0.1}] [lindex $slot_y 0] [expr {$west + 2.0}] [lindex $rep_line 1]
-rect metal3 [expr {$west + 0.1}] [lindex $slot_y 0] [expr {$cs_width + 1}] [lindex $slot_y 1]
-rect metal3 [expr {$cas_x - 1.5}] [lindex $vcas_y 0] [expr {$cas_x + $cas_width + 1.5}] [lindex $vcas_y 1]
-
-set tap_y [expr {$vss_top - 0.7}]
-tap psubdiff psc [expr {$west - 1}] [expr {$cs_width + 1.5}] $tap_y
-rect via1 [expr {$west - 0.8}] [expr {$tap_y - 0.13}] [expr {$cs_width + 1.3}] [expr {$tap_y + 0.13}]
-
-# Taps between the rows keep the cascode within 15 um of the substrate
-# contact. They reach vss through the dummies' metal1.
-set tap_y [expr {($mid_bot + $mid_top) / 2.0}]
-tap psubdiff psc $left $right $tap_y
-foreach x [list 0 [expr {$cs_width - $dummy_nf * $cs_pitch}]] {
-    rect metal1 [expr {$x + 0.2}] 1.0 [expr {$x + $dummy_nf * $cs_pitch - 0.2}] $tap_y
+# -----------------------------------------------------------------------------
+# Bypass row: C2 and C3 stacked, one strap from each unit to vcas_aux
+# -----------------------------------------------------------------------------
+draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
+set zones [list [list [expr {$row_left - 1.0}] [expr {$line_start + 1.2}]]]
+foreach zone [merge_zones $keepout $gap_clear] {
+    lappend zones [list [expr {[lindex $zone 0] - 1.0}] [expr {[lindex $zone 1] + 1.0}]]
 }
+lassign [draw_bypass_row $row_left $mim_units $mim_w $mim_l $strap_width $zones] \
+    row_right straps vss_straps
+foreach xc $straps {
+    lappend zones [list [expr {$xc - $strap_width / 2.0}] [expr {$xc + $strap_width / 2.0}]]
+}
+set zones [concat $zones $vss_straps]
+set trunk_x [draw_trunk $rf_spans $zones]
 
 # -----------------------------------------------------------------------------
-# Bypass capacitors under the vss bus
+# Buses, lines and taps
 # -----------------------------------------------------------------------------
-set cap_top [expr {$vss_bot - 1.0}]
-lassign [mim_array $cas_cap $cas_units 1.0 $cap_top $vss_bot] strap_x strap_y
-rect metal4 [expr {$strap_x - 1}] $strap_y [expr {$strap_x + 1}] [lindex $vcas_y 1]
-rect via3 [expr {$strap_x - 0.9}] [expr {[lindex $vcas_y 0] + 0.2}] [expr {$strap_x + 0.9}] [expr {[lindex $vcas_y 1] - 0.2}]
-
-set size [cell_width [device sky130_fd_pr__cap_mim_m3_1 w $shift_cap l $shift_cap]]
-# C1 sits with its top plate under the ishift node
-lassign [mim_array $shift_cap 1 [expr {$ishift_x - $size / 2.0 + 0.73}] $cap_top $vss_bot] strap_x strap_y
-rect metal4 [expr {$strap_x - 1}] $strap_y [expr {$strap_x + 1}] [lindex $rf_line 1]
+set vcas_left [expr {min($cas_x, [lindex $straps 0] - $strap_width / 2.0)}]
+draw_shield $rf_spans
+set rep_right [expr {[lindex $rep_fingers end 0] + 1.5}]
+rect metal3 [expr {$cluster_x + 6.2}] [lindex $rep_line 0] $rep_right [lindex $rep_line 1]
+bus $cas_x $out_bot $cas_right $out_top
+rect metal3 $vcas_left [lindex $vcas_y 0] $cas_right [lindex $vcas_y 1]
+foreach zone [merge_zones $keepout $gap_clear] {
+    draw_patch [expr {[lindex $zone 0] - 1.0}] [expr {[lindex $zone 1] + 1.0}]
+}
 
 # -----------------------------------------------------------------------------
 # Enable inverter M5, M6 and power-down switch M4
@@ -139,14 +192,15 @@ source [file join [file dirname [info script]] switch.tcl]
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
-port_label rf_in    metal3 [expr {$east - 1.5}] [lindex $rf_line 0] [expr {$east - 0.5}] [lindex $rf_line 1]
-port_label rf_out   metal3 [expr {$cas_x}] $out_bot [expr {$cas_x + 2}] $out_top
-port_label ithr     metal3 [expr {$west - 1}] [lindex $rep_line 0] $west [lindex $rep_line 1]
-port_label ishift   metal3 [expr {$ishift_x - 0.8}] [lindex $rf_line 0] [expr {$ishift_x + 0.8}] [lindex $rf_line 1]
-port_label vcas_aux metal3 [expr {$cas_x - 1.5}] [lindex $vcas_y 0] [expr {$cas_x - 0.5}] [lindex $vcas_y 1]
+set trunk_mid [expr {([lindex $trunk_x 0] + [lindex $trunk_x 1]) / 2.0}]
+port_label rf_in    metal5 [expr {$trunk_mid - 1}] [lindex $trunk_y 0] [expr {$trunk_mid + 1}] [lindex $trunk_y 1]
+port_label rf_out   metal3 $cas_x $out_bot [expr {$cas_x + 2}] $out_top
+port_label ithr     metal3 [expr {$cluster_x + 8}] [lindex $rep_line 0] [expr {$cluster_x + 9}] [lindex $rep_line 1]
+port_label ishift   metal3 [expr {$ishift_x - 1.2}] -0.3 [expr {$ishift_x + 1.2}] 0.5
+port_label vcas_aux metal3 $vcas_left [lindex $vcas_y 0] [expr {$vcas_left + 1}] [lindex $vcas_y 1]
 port_label en       metal1 [expr {$x + 1}] [expr {$y - 1.6}] [expr {$x + 2}] [expr {$y - 1.3}]
 port_label vdd_bias metal1 [expr {$x - 0.6}] [expr {$y + 1.7}] [expr {$x + 0.6}] [expr {$y + 2.1}]
-port_label vss      metal3 0 $vss_bot 2 [expr {$vss_top - 1.5}]
+port_label vss      metal3 $row_left [expr {$vss_bot - 2}] [expr {$row_left + 2}] $vss_bot
 
 select top cell
 gds write $top

@@ -65,10 +65,10 @@ C {lab_pin.sym} 1020 70 0 1 {name=l29 lab=en_b}
 C {lab_pin.sym} 980 100 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 1020 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=C2 W=30 L=30 MF=55 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=C2 W=28.5 L=146.5 MF=12 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -480 0 1 {name=l33 lab=vcas_aux}
 C {lab_pin.sym} 600 -420 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -450 0 0 {name=C3 W=30 L=30 MF=55 model=cap_mim_m3_2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -450 2 0 {name=C3 W=28.1 L=146.5 MF=12 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 800 -480 0 1 {name=l35 lab=vcas_aux}
 C {lab_pin.sym} 800 -420 0 1 {name=l36 lab=vss}
 T {cascode-gate bypass, 200 pF in two stacked MIM layers

@@ -60,10 +60,10 @@ C {lab_pin.sym} 1020 70 0 1 {name=l26 lab=en_b}
 C {lab_pin.sym} 980 100 0 0 {name=l27 lab=en}
 C {lab_pin.sym} 1020 130 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=C2 W=28.5 L=28.5 MF=10 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=C2 W=34.5 L=60 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=l30 lab=vcas}
 C {lab_pin.sym} 600 -220 0 1 {name=l31 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -250 0 0 {name=C3 W=28.5 L=28.5 MF=10 model=cap_mim_m3_2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -250 2 0 {name=C3 W=34.1 L=60 MF=4 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 1 {name=l36 lab=vcas}
 C {lab_pin.sym} 800 -220 0 1 {name=l37 lab=vss}
 T {cascode-gate bypass, 33 pF in two stacked MIM
