@@ -67,8 +67,8 @@ set strap_width 3.0
 # carries half of it each way on 5.1 um (64 mA allowed); each of its taps
 # takes under 1 mA through 4 via4 and 28 via3 cuts.
 set tap_width   3.0
-set tap_pitch   16.0    ;# most distance between trunk taps
-set gap_clear   2.5     ;# rf_in lines stop this far from a replica group
+set tap_pitch   12.0    ;# most distance between trunk taps
+set gap_clear   1.5     ;# rf_in lines stop this far from a replica group
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -324,13 +324,13 @@ source [file join [file dirname [info script]] switch.tcl]
 # -----------------------------------------------------------------------------
 set trunk_mid [expr {([lindex $trunk_x 0] + [lindex $trunk_x 1]) / 2.0}]
 port_label rf_in    metal5 [expr {$trunk_mid - 1}] [lindex $trunk_y 0] [expr {$trunk_mid + 1}] [lindex $trunk_y 1]
-port_label rf_out   metal3 $cas_x $out_bot [expr {$cas_x + 2}] $out_top
+port_label rf_out   metal3 [expr {$cas_right - 2}] $out_bot $cas_right $out_top
 port_label ibias    metal4 $centre_a [lindex $ibias_y 0] [expr {$centre_a + 1}] [lindex $ibias_y 1]
 port_label vbias    metal3 [expr {$rep_start + 1.5}] [lindex $rep_line 0] [expr {$rep_start + 2.5}] [lindex $rep_line 1]
-port_label vcas     metal3 $vcas_left [lindex $vcas_y 0] [expr {$vcas_left + 1}] [lindex $vcas_y 1]
+port_label vcas     metal3 [expr {$cas_right - 1}] [lindex $vcas_y 0] $cas_right [lindex $vcas_y 1]
 port_label en       metal1 [expr {$x + 1}] [expr {$y - 1.6}] [expr {$x + 2}] [expr {$y - 1.3}]
 port_label vdd_bias metal1 [expr {$x - 0.6}] [expr {$y + 1.7}] [expr {$x + 0.6}] [expr {$y + 2.1}]
-port_label vss      metal3 $row_left [expr {$vss_bot - 2}] [expr {$row_left + 2}] $vss_bot
+port_label vss      metal3 $row_left [expr {$vss_bot - $mim_l}] [expr {$row_left + 2}] $vss_bot
 
 select top cell
 gds write $top
