@@ -125,10 +125,12 @@ def replica_centre(layout):
     layer = layout.find_layer(*METAL3)
     band = db.DBox(0, LINE_Y[0], top.dbbox().right, LINE_Y[1])
     region = db.Region(top.begin_shapes_rec(layer)).merged() & db.Region(band.to_itype(layout.dbu))
+    # Pieces under 1.5 um wide are the replica's own gate line, not rf_in.
     spans = sorted((box.left * layout.dbu, box.right * layout.dbu)
-                   for box in (polygon.bbox() for polygon in region.merged().each()))
+                   for box in (polygon.bbox() for polygon in region.merged().each())
+                   if box.width() * layout.dbu > 1.5)
     for (_, left_end), (right_start, _) in zip(spans, spans[1:]):
-        if right_start - left_end > 4.0:
+        if right_start - left_end > 2.0:
             return (left_end + right_start) / 2.0
     raise SystemExit("no replica gap found in the rf_in line")
 
