@@ -9,8 +9,8 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-FULL_WIDTH_PX = 900
-INSET_WIDTH_PX = 300
+FULL_WIDTH_PX = 800
+INSET_WIDTH_PX = 280
 GAP_PX = 12
 ROW_PX = 16             # height of one row of port names above the layout
 CHAR_PX = 8             # width of one character of a port name
