@@ -29,18 +29,20 @@ set group_max   40      ;# fingers in one cascode group
 # Straps and their currents
 # -----------------------------------------------------------------------------
 # Currents are the worst of the four corners on the +12 dBm step of the path
-# bench, run on the previous extracted layout with the bypasses of the
-# present schematic. Ratings are the kit's technology LEF at Tj = 90 C
-# derated by 0.56 for 105 C: Black's law with Ea = 0.9 eV and n = 2 gives
-# that factor for an equal lifetime. Metal1 and metal2 then carry 3.4 mA/um
-# rms and 1.57 mA/um average, metal3 and metal4 8.3 and 3.8, metal5 12.5 and
-# 5.7. The LEF rates cuts for average current only, so each cut is held to
-# that figure in rms: 0.16 mA a via1, 0.27 mA a via2 or via3, 1.39 mA a via4.
+# bench, run on the previous extracted layout both as it was and with the
+# bypasses of the present schematic. Ratings are the kit's technology LEF at
+# Tj = 90 C derated by 0.56 for 105 C, the factor that Black's law with
+# Ea = 0.9 eV and n = 2 gives for an equal lifetime. Metal1 and metal2 then
+# carry 3.4 mA/um rms and 1.57 mA/um average, metal3 and metal4 8.3 and 3.8,
+# metal5 12.5 and 5.7. The LEF rates cuts for average current only, so each
+# cut is held to that figure in rms: 0.16 mA a via1, 0.27 mA a via2 or via3,
+# 1.39 mA a via4.
 #
-# rf_out bus, 118.8 mA rms (ss_cold) and 42.7 mA average (ss_cold) in the
-# drain, whose peak is 205.9 mA at tt: metal3 alone needs 14.3 um for the
-# rms and 11.2 um for the average. It stays 30 um wide, as the output match
-# was tuned with its capacitance.
+# rf_out bus, 118.8 mA rms and 42.7 mA average in the drain (ss_cold),
+# whose peak is 205.9 mA at tt with the present bypass (176.5 mA at tt and
+# 183.6 mA at ss_cold on the previous layout as it was): metal3 alone needs
+# 14.3 um for the rms and 11.2 um for the average. It stays 30 um wide, as
+# the output match was tuned with its capacitance.
 set out_bus     30.0
 # Finger strips: two half fingers share a strip, 0.37 mA rms and 0.13 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
@@ -54,20 +56,24 @@ set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
 # Cascode gate, 67.1 mA rms into M2 (tt). A group of 40 fingers takes
 # 5.6 mA; each metal1 strap segment from a bar carries a quarter, 1.4 mA on
 # 0.8 um (2.7 mA allowed). A bar shared by two groups carries 5.6 mA
-# through over 100 via1 and 60 via2 cuts (16 mA allowed).
+# through 111 via1 and 58 via2 cuts (15.7 mA allowed).
 set cas_strap   0.8
 set bar_width   0.8
-# vcas_aux line, metal3 over the cascode between its strips: under 10 mA
-# rms between straps on 3 um (25 mA allowed).
+# vcas_aux line, metal3 over the cascode between its strips: at most one
+# strap's current, 6.5 mA rms, on 3 um (25 mA allowed).
 set vcas_width  3.0
 # Bypass straps, one from each of twelve units to the vcas_aux line:
 # 78.3 mA rms leaves the bypass in all (tt), 6.5 mA a strap, on 4 um of
-# metal4 (33 mA allowed), 14.8 um long, so 0.17 ohm; 63 via3 cuts on the
-# line (17 mA allowed).
+# metal4 (33 mA allowed). Each is 14.4 um long to the line, 0.17 ohm, and
+# lands on it through 63 via3 cuts (17 mA allowed).
 set strap_width 4.0
 # rf_in, 23.1 mA rms at the port (ss_cold). The metal5 trunk over the CS
-# row carries half of it each way on 5.1 um (64 mA allowed); each of its
-# taps takes under 2 mA through 4 via4 and 28 via3 cuts.
+# row carries half of it each way on 4.9 um (61 mA allowed). Each tap takes
+# about 1 mA through 2 via4 cuts and 7 via3 cuts on each line. From the
+# port to the farthest finger, the one beside a replica group at
+# x = 236.4 um, the metal adds to 1.59 ohm by sheet resistance: 87.6 um of
+# trunk (0.51 ohm), 3.2 um of line (0.19 ohm) and 2.2 um of strap under the
+# line's gap (0.90 ohm).
 set tap_width   3.0
 set tap_pitch   12.0    ;# most distance between trunk taps
 set gap_clear   1.5     ;# rf_in lines stop this far from a replica group
@@ -109,7 +115,7 @@ for {set i 0} {$i < $groups} {incr i} {
     lappend cas_groups [list cas $nf $x]
     set x [expr {$x + $nf * $cas_pitch + $cas_gap}]
 }
-set bars [draw_cas_row]
+draw_cas_row
 set cas_x     [expr {($cs_width - $cas_span) / 2.0 - 0.55 - $bar_width}]
 set cas_right [expr {$cs_width - $cas_x}]
 
@@ -134,7 +140,7 @@ set west [expr {$shift_x - $shift_half}]
 rect metal1 [expr {$west + 0.1}] [lindex $rep_line 0] [expr {$west + 2.0}] 0.2
 drop [expr {$west + 0.1}] [lindex $rep_line 0] [expr {$west + 2.0}] [lindex $rep_line 1]
 
-# ishift joins the two resistors and runs left in metal3 to C1
+# ishift joins the two resistors, and a metal3 line takes it left to C1.
 rect metal1 [expr {$ishift_x - 1.5}] -0.3 [expr {$ishift_x + 1.5}] 0.5
 drop [expr {$ishift_x - 0.8}] -0.3 [expr {$ishift_x + 0.8}] 0.5
 
@@ -152,12 +158,17 @@ rect metal3 $line_start -0.3 [expr {$ishift_x + 1.2}] 0.5
 rect metal4 [expr {$plate_right - 1.0}] -0.25 [expr {$line_start + 1.2}] 0.45
 rect via3 [expr {$line_start + 0.1}] -0.21 [expr {$line_start + 1.1}] 0.41
 
+# -----------------------------------------------------------------------------
+# rf_in: lines over the straps, gate drops, trunk and taps
+# -----------------------------------------------------------------------------
 set rf_spans [draw_rf_lines [expr {$east - 2.0}] [expr {$cs_width + 0.5}] $gap_clear]
 draw_array_gates $rf_spans
 
 # -----------------------------------------------------------------------------
 # Bypass row: C2 and C3 stacked, one strap from each unit to vcas_aux
 # -----------------------------------------------------------------------------
+# Straps keep clear of C1's line and of the replica groups; trunk taps keep
+# clear of every strap.
 draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
 set zones [list [list [expr {$row_left - 1.0}] [expr {$line_start + 1.2}]]]
 foreach zone [merge_zones $keepout $gap_clear] {

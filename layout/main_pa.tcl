@@ -29,17 +29,19 @@ set group_max   40      ;# fingers in one cascode group
 # Straps and their currents
 # -----------------------------------------------------------------------------
 # Currents are the worst of the four corners on the +12 dBm step of the path
-# bench, run on the previous extracted layout with the bypasses of the
-# present schematic. Ratings are the kit's technology LEF at Tj = 90 C
-# derated by 0.56 for 105 C: Black's law with Ea = 0.9 eV and n = 2 gives
-# that factor for an equal lifetime. Metal1 and metal2 then carry 3.4 mA/um
-# rms and 1.57 mA/um average, metal3 and metal4 8.3 and 3.8, metal5 12.5 and
-# 5.7. The LEF rates cuts for average current only, so each cut is held to
-# that figure in rms: 0.16 mA a via1, 0.27 mA a via2 or via3, 1.39 mA a via4.
+# bench, run on the previous extracted layout both as it was and with the
+# bypasses of the present schematic. Ratings are the kit's technology LEF at
+# Tj = 90 C derated by 0.56 for 105 C, the factor that Black's law with
+# Ea = 0.9 eV and n = 2 gives for an equal lifetime. Metal1 and metal2 then
+# carry 3.4 mA/um rms and 1.57 mA/um average, metal3 and metal4 8.3 and 3.8,
+# metal5 12.5 and 5.7. The LEF rates cuts for average current only, so each
+# cut is held to that figure in rms: 0.16 mA a via1, 0.27 mA a via2 or via3,
+# 1.39 mA a via4.
 #
-# rf_out bus, 41.4 mA rms and 24.0 mA average in the drain (ff_hot): metal3
-# alone needs 5.0 um for the rms and 6.3 um for the average. It stays 13 um
-# wide, as the output match was tuned with its capacitance.
+# rf_out bus, 41.4 mA rms and 24.0 mA average in the drain (ff_hot), whose
+# peak is 74.4 mA: metal3 alone needs 5.0 um for the rms and 6.3 um for the
+# average. It stays 13 um wide, as the output match was tuned with its
+# capacitance.
 set out_bus     13.0
 # Finger strips: two half fingers share a strip, 0.46 mA rms and 0.27 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
@@ -50,22 +52,27 @@ set cs_split    0.2     ;# half gap between source and drain vias
 set cas_split   1.7
 set mid_band    2.0     ;# metal2 between the rows; current crosses it
 set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
-# Cascode gate, 28.7 mA rms into M2 (ff_hot). A group of up to 40 fingers
-# takes 7.2 mA; each metal1 strap segment from a bar carries a quarter,
-# 1.8 mA on 0.8 um (2.7 mA allowed). A bar shared by two groups carries
-# 7.2 mA through over 100 via1 and 60 via2 cuts (16 mA allowed).
+# Cascode gate, 28.7 mA rms into M2 (ff_hot). A group of 39 fingers takes
+# 8.6 mA; each metal1 strap segment from a bar carries a quarter, 2.2 mA on
+# 0.8 um (2.7 mA allowed). A bar carries at most 5.7 mA, through at least
+# 74 via1 and 58 via2 cuts (11.8 mA allowed).
 set cas_strap   0.8
 set bar_width   0.8
-# vcas line, metal3 over the cascode between its strips: under 10 mA rms
-# between straps on 3 um (25 mA allowed).
+# vcas line, metal3 over the cascode between its strips: at most one
+# strap's current, 7.2 mA rms, on 3 um (25 mA allowed).
 set vcas_width  3.0
 # Bypass straps, one from each of four units to the vcas line: 7.2 mA rms
-# each (28.7 / 4) on 3 um of metal4 (25 mA allowed), 14.8 um long, so
-# 0.23 ohm; 49 via3 cuts on the line (13 mA allowed).
+# each (28.7 / 4) on 3 um of metal4 (25 mA allowed). Each is 14.4 um long
+# to the line, 0.23 ohm, and lands on it through 49 via3 cuts (13 mA
+# allowed).
 set strap_width 3.0
 # rf_in, 8.0 mA rms at the port (ss_hot). The metal5 trunk over the CS row
-# carries half of it each way on 5.1 um (64 mA allowed); each of its taps
-# takes under 1 mA through 4 via4 and 28 via3 cuts.
+# carries half of it each way on 4.9 um (61 mA allowed). Each tap takes
+# about 1 mA through 2 via4 cuts and 7 via3 cuts on each line. From the
+# port to the farthest finger, the one beside a replica group at
+# x = 77.2 um, the metal adds to 1.11 ohm by sheet resistance: 36.7 um of
+# trunk (0.21 ohm), 3.3 um of line (0.20 ohm) and 1.7 um of strap under the
+# line's gap (0.70 ohm).
 set tap_width   3.0
 set tap_pitch   12.0    ;# most distance between trunk taps
 set gap_clear   1.5     ;# rf_in lines stop this far from a replica group
@@ -219,22 +226,23 @@ set m7_nf   [expr {$cas_rep_nf + 4}]
 set m7_a    [expr {$centre_a - 3 * $cas_pitch}]
 set m7_b    [expr {$centre_b - 3 * $cas_pitch}]
 set cas_gap 2.2
-set middle_nf [expr {$cas_nf - 2 * 39}]
+set side_cas  39        ;# M2 fingers beyond each M7 group
+set middle_nf [expr {$cas_nf - 2 * $side_cas}]
 set middle_w  [expr {$middle_nf * $cas_pitch + $cas_gap}]
 set slack     [expr {($m7_b - $m7_a - $m7_nf * $cas_pitch - $middle_w) / 2.0}]
 set middle_x  [expr {$m7_a + $m7_nf * $cas_pitch + $slack}]
 set half_nf   [expr {$middle_nf / 2}]
-set side_x    [expr {$m7_a - $slack - 39 * $cas_pitch}]
+set side_x    [expr {$m7_a - $slack - $side_cas * $cas_pitch}]
 set cas_groups [list \
-    [list cas 39 $side_x] \
+    [list cas $side_cas $side_x] \
     [list m7 $m7_nf $m7_a] \
     [list cas $half_nf $middle_x] \
     [list cas $half_nf [expr {$middle_x + $half_nf * $cas_pitch + $cas_gap}]] \
     [list m7 $m7_nf $m7_b] \
-    [list cas 39 [expr {$m7_b + $m7_nf * $cas_pitch + $slack}]]]
-set bars [draw_cas_row]
+    [list cas $side_cas [expr {$m7_b + $m7_nf * $cas_pitch + $slack}]]]
+draw_cas_row
 set cas_x     [expr {$side_x - 0.55 - $bar_width}]
-set cas_right [expr {$m7_b + $m7_nf * $cas_pitch + $slack + 39 * $cas_pitch + 0.55 + $bar_width}]
+set cas_right [expr {$m7_b + $m7_nf * $cas_pitch + $slack + $side_cas * $cas_pitch + 0.55 + $bar_width}]
 
 # -----------------------------------------------------------------------------
 # Feed resistor R1, from rf_in to vbias
@@ -270,6 +278,8 @@ draw_array_gates $rf_spans
 # -----------------------------------------------------------------------------
 # Bypass row: C2 and C3 stacked, one strap from each unit to vcas
 # -----------------------------------------------------------------------------
+# Straps keep clear of C1 and of the replica groups; trunk taps keep clear
+# of every strap.
 draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
 set zones [list [list [expr {$row_left - 1.0}] [expr {$rep_start + 1.2}]]]
 foreach zone [merge_zones $keepout $gap_clear] {
