@@ -23,7 +23,6 @@ set switch_w    1       ;# M4
 set inv_p_w     1       ;# M5
 set inv_n_w     0.5     ;# M6
 set logic_l     0.15
-set group_max   40      ;# fingers in one cascode group
 
 # -----------------------------------------------------------------------------
 # Straps and their currents
@@ -137,13 +136,13 @@ proc draw_replica_drain {centre m7 side} {
     for {set k 0} {$k <= $nf} {incr k} {
         set c [expr {$m7 + $k * $cas_pitch}]
         if {$k == 3} {
-            strip_via $c $cas_y $cas_w [expr {$cas_y + $cas_split}] [expr {$cas_y + $yin}]
+            strip_via $c [expr {$cas_y + $cas_split}] [expr {$cas_y + $yin}]
             rect metal2 [expr {$c - 0.25}] [expr {$cas_y + $cas_split}] [expr {$c + 0.25}] [expr {$out_bot - 0.4}]
             rect via2 [expr {$c - 0.14}] [expr {[lindex $ibias_y 0] + 0.1}] [expr {$c + 0.14}] [expr {[lindex $ibias_y 1] - 0.1}]
             rect metal3 [expr {$c - 0.35}] [lindex $ibias_y 0] [expr {$c + 0.35}] [lindex $ibias_y 1]
             rect via3 [expr {$c - 0.2}] [expr {[lindex $ibias_y 0] + 0.1}] [expr {$c + 0.2}] [expr {[lindex $ibias_y 1] - 0.1}]
         } else {
-            strip_via $c $cas_y $cas_w [expr {$cas_y - $yin}] [expr {$cas_y - $cas_split}]
+            strip_via $c [expr {$cas_y - $yin}] [expr {$cas_y - $cas_split}]
             rect metal2 [expr {$c - 0.25}] [expr {$mid_top - 0.55}] [expr {$c + 0.25}] [expr {$cas_y - $cas_split}]
         }
     }

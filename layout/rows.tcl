@@ -14,7 +14,8 @@
 # Each diffusion is one generated device, so its gate pads alternate from the
 # bottom. Array gates are fed through a via stack at every free strip
 # position of their metal1 straps, from an rf_in metal3 line over each strap,
-# so a gate sees no more than half a finger pitch of strap.
+# so that away from the replica groups a gate sees at most one finger pitch
+# of strap.
 
 load $top
 units microns
@@ -44,7 +45,8 @@ set vss_bot   [expr {$vss_top - 1.5}]
 set tap_low   [expr {$vss_top - 0.75}]
 set mim_top   [expr {$vss_bot - 0.35}]
 
-# The rf_in trunk stays clear of the replica line below the row.
+# The rf_in trunk stays clear of the replica line below the row and of the
+# replica's metal4 riser above it.
 set trunk_y   [list [expr {[lindex $rf_bot 0] + 0.15}] [expr {$mid_top - 1.0}]]
 set notch     0.7     ;# depth of the replica's notches in the mid band
 
@@ -76,7 +78,7 @@ proc strip_nets {kinds} {
 # Via1 on part of a contact strip, whose metal1 is widened there to enclose
 # it. The rest of the strip keeps the generator's width, so that metal1 can
 # pass over a gate beside it.
-proc strip_via {xs yc w y1 y2} {
+proc strip_via {xs y1 y2} {
     rect metal1 [expr {$xs - 0.16}] [expr {$y1 - 0.05}] [expr {$xs + 0.16}] [expr {$y2 + 0.05}]
     rect via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
 }
@@ -108,8 +110,10 @@ proc pad_stub {xs xf side yc w} {
 # -----------------------------------------------------------------------------
 # CS row
 # -----------------------------------------------------------------------------
-# Draws every diffusion from x = 0 with cs_gap between them. Returns nothing;
-# sets cs_width, cs_strips (x net kind-left kind-right) and rep_fingers.
+# Draws every diffusion from x = 0 with cs_gap between them, and sets
+# cs_width, cs_strips (x and net of each strip), rep_fingers (pad x, pad
+# side, nets of the left and right strips, left strip x), array_runs and
+# keepout (the x spans of replica fingers and their dummies).
 proc draw_cs_row {} {
     global cs_diffusions cs_pitch cs_gap cs_w cs_l cs_strap cs_split cs_strip \
         yt drop_y mid_bot vss_top rep_dir rep_gate rep_line notch \
@@ -137,19 +141,19 @@ proc draw_cs_row {} {
             }
             switch $net {
                 vss {
-                    strip_via $xs 0 $cs_w -$yin -$cs_split
+                    strip_via $xs -$yin -$cs_split
                     rect metal2 $x1 $vss_top $x2 -$cs_split
                 }
                 mid {
-                    strip_via $xs 0 $cs_w $cs_split $yin
+                    strip_via $xs $cs_split $yin
                     rect metal2 $x1 $cs_split $x2 $mid_bot
                 }
                 rep_up {
-                    strip_via $xs 0 $cs_w $cs_split $yin
+                    strip_via $xs $cs_split $yin
                     rect metal2 $x1 $cs_split $x2 [expr {$mid_bot + 0.4}]
                 }
                 rep_down {
-                    strip_via $xs 0 $cs_w -$yin -$cs_split
+                    strip_via $xs -$yin -$cs_split
                     rect metal2 $x1 [lindex $rep_line 0] $x2 -$cs_split
                     rect via2 [expr {$xs - 0.14}] [expr {[lindex $rep_line 0] + 0.1}] \
                         [expr {$xs + 0.14}] [expr {[lindex $rep_line 1] - 0.1}]
@@ -349,10 +353,10 @@ proc draw_cas_row {} {
             set x1 [expr {$xs - $cas_strip / 2.0}]
             set x2 [expr {$xs + $cas_strip / 2.0}]
             if {$k % 2 == 0} {
-                strip_via $xs $cas_y $cas_w [expr {$cas_y - $yin}] [expr {$cas_y - $cas_split}]
+                strip_via $xs [expr {$cas_y - $yin}] [expr {$cas_y - $cas_split}]
                 rect metal2 $x1 $mid_top $x2 [expr {$cas_y - $cas_split}]
             } else {
-                strip_via $xs $cas_y $cas_w [expr {$cas_y + $cas_split}] [expr {$cas_y + $yin}]
+                strip_via $xs [expr {$cas_y + $cas_split}] [expr {$cas_y + $yin}]
                 rect metal2 $x1 [expr {$cas_y + $cas_split}] $x2 $out_bot
             }
         }
