@@ -68,14 +68,15 @@ set vcas_width  3.0
 # lands on it through 63 via3 cuts (17 mA allowed).
 set strap_width 4.0
 # rf_in, 23.1 mA rms at the port (ss_cold). The metal5 trunk over the CS
-# row carries half of it each way on 4.9 um (61 mA allowed). Each tap takes
-# about 1 mA through 2 via4 cuts and 7 via3 cuts on each line. From the
-# port to the farthest finger, the one beside a replica group at
-# x = 236.4 um, the metal adds to 1.59 ohm by sheet resistance: 87.6 um of
-# trunk (0.51 ohm), 3.2 um of line (0.19 ohm) and 2.2 um of strap under the
-# line's gap (0.90 ohm).
+# row carries half of it each way on 4.9 um (61 mA allowed). Each of its 34
+# taps takes about 1 mA through 2 via4 cuts and 7 via3 cuts on each line.
+# From the port to the farthest finger, the one beside a replica group at
+# x = 235.0 um, the metal adds to 1.43 ohm by sheet resistance: 70.0 um of
+# trunk (0.41 ohm), 5.6 um of line (0.33 ohm) and 1.7 um of strap under the
+# line's gap (0.70 ohm). The line of the previous layout had 24.4 ohm end
+# to end.
 set tap_width   3.0
-set tap_pitch   12.0    ;# most distance between trunk taps
+set tap_pitch   10.0    ;# most distance between trunk taps
 set gap_clear   1.5     ;# rf_in lines stop this far from a replica group
 
 # -----------------------------------------------------------------------------
@@ -167,8 +168,8 @@ draw_array_gates $rf_spans
 # -----------------------------------------------------------------------------
 # Bypass row: C2 and C3 stacked, one strap from each unit to vcas_aux
 # -----------------------------------------------------------------------------
-# Straps keep clear of C1's line and of the replica groups; trunk taps keep
-# clear of every strap.
+# Straps keep clear of C1's line and of the replica groups, trunk taps of
+# every strap, and the tap strip's added straps of all of them.
 draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
 set zones [list [list [expr {$row_left - 1.0}] [expr {$line_start + 1.2}]]]
 foreach zone [merge_zones $keepout $gap_clear] {
@@ -181,6 +182,13 @@ foreach xc $straps {
 }
 set zones [concat $zones $vss_straps]
 set trunk_x [draw_trunk $rf_spans $zones]
+foreach x [lindex $trunk_x 2] {
+    lappend zones [list [expr {$x - $tap_width / 2.0}] [expr {$x + $tap_width / 2.0}]]
+}
+# The tap strip's straps end up at most 27.4 um apart, so its 0.4 um of
+# metal1 has 4.3 ohm to its farthest point, where the previous layout had
+# 28 ohm from the row ends.
+draw_band_straps [expr {$left + 1.0}] [expr {$right - 1.0}] $vss_straps $zones 18.0
 
 # -----------------------------------------------------------------------------
 # Buses, lines and taps

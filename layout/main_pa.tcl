@@ -66,14 +66,14 @@ set vcas_width  3.0
 # allowed).
 set strap_width 3.0
 # rf_in, 8.0 mA rms at the port (ss_hot). The metal5 trunk over the CS row
-# carries half of it each way on 4.9 um (61 mA allowed). Each tap takes
-# about 1 mA through 2 via4 cuts and 7 via3 cuts on each line. From the
-# port to the farthest finger, the one beside a replica group at
-# x = 77.2 um, the metal adds to 1.11 ohm by sheet resistance: 36.7 um of
-# trunk (0.21 ohm), 3.3 um of line (0.20 ohm) and 1.7 um of strap under the
+# carries half of it each way on 4.9 um (61 mA allowed). Each of its 11
+# taps takes under 1 mA through 2 via4 cuts and 7 via3 cuts on each line.
+# From the port to the farthest finger, the one beside a replica group at
+# x = 77.2 um, the metal adds to 0.96 ohm by sheet resistance: 33.9 um of
+# trunk (0.20 ohm), 1.1 um of line (0.06 ohm) and 1.7 um of strap under the
 # line's gap (0.70 ohm).
 set tap_width   3.0
-set tap_pitch   12.0    ;# most distance between trunk taps
+set tap_pitch   10.0    ;# most distance between trunk taps
 set gap_clear   1.5     ;# rf_in lines stop this far from a replica group
 
 # -----------------------------------------------------------------------------
@@ -277,8 +277,8 @@ draw_array_gates $rf_spans
 # -----------------------------------------------------------------------------
 # Bypass row: C2 and C3 stacked, one strap from each unit to vcas
 # -----------------------------------------------------------------------------
-# Straps keep clear of C1 and of the replica groups; trunk taps keep clear
-# of every strap.
+# Straps keep clear of C1 and of the replica groups, trunk taps of every
+# strap, and the tap strip's added straps of all of them.
 draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
 set zones [list [list [expr {$row_left - 1.0}] [expr {$rep_start + 1.2}]]]
 foreach zone [merge_zones $keepout $gap_clear] {
@@ -291,6 +291,12 @@ foreach xc $straps {
 }
 set zones [concat $zones $vss_straps]
 set trunk_x [draw_trunk $rf_spans $zones]
+foreach x [lindex $trunk_x 2] {
+    lappend zones [list [expr {$x - $tap_width / 2.0}] [expr {$x + $tap_width / 2.0}]]
+}
+# The tap strip's straps end up at most 24.2 um apart, so its 0.4 um of
+# metal1 has 3.8 ohm to its farthest point.
+draw_band_straps [expr {$left + 1.0}] [expr {$right - 1.0}] $vss_straps $zones 18.0
 
 # -----------------------------------------------------------------------------
 # Buses, lines and taps

@@ -378,7 +378,7 @@ proc draw_cas_row {} {
 # rf_in trunk
 # -----------------------------------------------------------------------------
 # A metal5 trunk over the CS row, tapped down to both rf_in lines through a
-# metal4 pad. Each span of the lines gets taps at most tap_pitch apart,
+# metal4 pad. Each span of the lines gets taps about tap_pitch apart,
 # placed clear of the metal4 zones given. Returns the trunk's ends and the
 # taps.
 proc draw_trunk {spans zones} {
@@ -392,10 +392,15 @@ proc draw_trunk {spans zones} {
         if {$hi < $lo} {
             error "rf_in span $s1 to $s2 is too short for a tap"
         }
-        set count [expr {int(ceil(($s2 - $s1) / $tap_pitch))}]
-        for {set i 0} {$i < $count} {incr i} {
-            set target [expr {$s1 + ($i + 0.5) * ($s2 - $s1) / $count}]
-            lappend kept [free_x [expr {min(max($target, $lo), $hi)}] $half $zones $lo $hi]
+        # One tap as near each end of the span as the zones allow, and
+        # evenly spaced ones between
+        set count [expr {max(1, int(ceil(($hi - $lo) / $tap_pitch)))}]
+        for {set i 0} {$i <= $count} {incr i} {
+            set x [free_x [expr {$lo + $i * ($hi - $lo) / $count}] $half $zones $lo $hi]
+            if {![llength $kept] || abs($x - [lindex $kept end]) > $tap_width + 0.8} {
+                lappend kept $x
+                lappend zones [list [expr {$x - $tap_width / 2.0}] [expr {$x + $tap_width / 2.0}]]
+            }
         }
     }
     foreach x $kept {
@@ -464,6 +469,27 @@ proc draw_tap_straps {straps ybottom zones} {
         rect via2 [expr {$s1 + 0.2}] [expr {$tap_mid - 0.2}] [expr {$s2 - 0.2}] [expr {$tap_mid + 0.2}]
         rect via3 [expr {$s1 + 0.1}] [expr {$tap_mid - 0.25}] [expr {$s2 - 0.1}] [expr {$tap_mid + 0.25}]
     }
+}
+
+# More vss straps for the tap strip, rising from the vss band wherever the
+# straps from the bypass row leave more than spacing between them
+proc draw_band_straps {left right straps zones spacing} {
+    global vss_bot vss_top
+    set xs [lsort -real [concat $left $right [lmap strap $straps {expr {[lindex $strap 0]}}]]]
+    set added {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        set count [expr {int(ceil(($b - $a) / $spacing)) - 1}]
+        for {set i 1} {$i <= $count} {incr i} {
+            set x [free_x [expr {$a + $i * ($b - $a) / ($count + 1)}] 1.0 $zones $a $b]
+            set strap [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
+            lappend added $strap
+            lappend zones [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
+            rect via3 [expr {$x - 0.5}] [expr {$vss_bot + 1.1}] [expr {$x + 0.5}] [expr {$vss_top - 0.1}]
+        }
+    }
+    # They start 1.05 um into the band, 1.34 um clear of the bypass row's
+    # capm2, as metal4 unrelated to a MIM must be.
+    draw_tap_straps $added [expr {$vss_bot + 1.05}] {}
 }
 
 # Metal4 vss patch under the trunk over a replica group, tied to the shield
