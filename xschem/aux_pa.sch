@@ -72,6 +72,7 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -450 2 0 {name=C3 W=28.1 L=146.5 MF=12 mod
 C {lab_pin.sym} 800 -480 0 1 {name=l35 lab=vcas_aux}
 C {lab_pin.sym} 800 -420 0 1 {name=l36 lab=vss}
 T {cascode-gate bypass, 200 pF in two stacked MIM layers
-along the vss bus. The 4.8 mm cascode's source impedance is
+along the vss bus, C3 turned so that its top plate is on vss.
+The 4.8 mm cascode's source impedance is
 under 1 ohm at peak, so 31 pF cost 1.9 dB of aux power
 and 200 pF costs 0.29 dB against an ideal bypass (ss_hot, path)} 650 -530 0 0 0.2 0.2 {}

@@ -67,8 +67,9 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -250 2 0 {name=C3 W=34.1 L=60 MF=4 model=c
 C {lab_pin.sym} 800 -280 0 1 {name=l36 lab=vcas}
 C {lab_pin.sym} 800 -220 0 1 {name=l37 lab=vss}
 T {cascode-gate bypass, 33 pF in two stacked MIM
-layers along M2: 0.09 dB of main power against an
-ideal bypass at ss_hot (path)} 650 -330 0 0 0.2 0.2 {}
+layers along M2, C3 turned so that its top plate
+is on vss: 0.09 dB of main power against an
+ideal bypass at ss_hot (path)} 650 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -400 0 0 {name=M7 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l32 lab=ibias}
 C {lab_pin.sym} 380 -400 0 0 {name=l33 lab=vcas}
