@@ -12,7 +12,8 @@ set rep_nf      2       ;# M3 fingers in each of two groups
 set cas_nf      480     ;# M2 fingers
 set cas_w       10
 set cas_l       0.5
-set shift_l     6.0     ;# R1
+set shift_l     31      ;# R1, n-diffusion
+set shift_w     1
 set feed_l      3.1     ;# R2
 set res_w       0.69
 set shift_cap   10      ;# C1 side
@@ -133,7 +134,7 @@ rect metal1 [expr {$east - 2.0}] -0.2 [expr {$east - 0.1}] [lindex $rf_top 1]
 drop [expr {$east - 2.0}] [lindex $rf_top 0] [expr {$east - 0.1}] [lindex $rf_top 1]
 
 set ishift_x [expr {$feed_x - $feed_half - 0.5}]
-set shift [device sky130_fd_pr__res_high_po_$res l $shift_l guard 0]
+set shift [device sky130_fd_pr__res_generic_nd w $shift_w l $shift_l guard 0]
 set shift_half [expr {[cell_width $shift 90] / 2.0}]
 set shift_x [expr {$ishift_x - 0.5 - $shift_half}]
 place $shift $shift_x 0 90
