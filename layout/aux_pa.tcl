@@ -12,13 +12,13 @@ set rep_nf      2       ;# M3 fingers in each of two groups
 set cas_nf      480     ;# M2 fingers
 set cas_w       10
 set cas_l       0.5
-set shift_l     31      ;# R1, n-diffusion
+set shift_l     26      ;# R1, n-diffusion
 set shift_w     1
 set feed_l      3.1     ;# R2
 set res_w       0.69
 set shift_cap   10      ;# C1 side
 set mim_w       28.5    ;# C2 unit; C3 units are 0.4 um narrower
-set mim_l       146.5
+set mim_l       322
 set mim_units   12
 set switch_w    1       ;# M4
 set inv_p_w     1       ;# M5

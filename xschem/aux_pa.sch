@@ -32,7 +32,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ithr}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {threshold replica: four 2.5 um fingers near 4 uA/um} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 400 -200 0 0 {name=R1 W=1 L=31 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 400 -200 0 0 {name=R1 W=1 L=26 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -230 0 1 {name=l13 lab=ithr}
 C {lab_pin.sym} 400 -170 0 1 {name=l14 lab=ishift}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=vss}
@@ -66,14 +66,14 @@ C {lab_pin.sym} 1020 70 0 1 {name=l29 lab=en_b}
 C {lab_pin.sym} 980 100 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 1020 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=C2 W=28.5 L=146.5 MF=12 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=C2 W=28.5 L=322 MF=12 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -480 0 1 {name=l33 lab=vcas_aux}
 C {lab_pin.sym} 600 -420 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -450 2 0 {name=C3 W=28.1 L=146.5 MF=12 model=cap_mim_m3_2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -450 2 0 {name=C3 W=28.1 L=322 MF=12 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 800 -480 0 1 {name=l35 lab=vcas_aux}
 C {lab_pin.sym} 800 -420 0 1 {name=l36 lab=vss}
-T {cascode-gate bypass, 200 pF in two stacked MIM layers
+T {cascode-gate bypass, 440 pF in two stacked MIM layers
 along the vss bus, C3 turned so that its top plate is on vss.
-The 4.8 mm cascode's source impedance is
-under 1 ohm at peak, so 31 pF cost 1.9 dB of aux power
-and 200 pF costs 0.29 dB against an ideal bypass (ss_hot, path)} 650 -530 0 0 0.2 0.2 {}
+The 4.8 mm cascode's source impedance is under 1 ohm at peak,
+so 200 pF cost 0.25 dB of aux power against an ideal bypass
+and 440 pF costs 0.075 dB (ss_hot, scratch path runs)} 650 -530 0 0 0.2 0.2 {}

@@ -74,7 +74,7 @@ C {inductor_q10.sym} -360 -30 0 0 {name=L1 l=5.3n spiceprefix=X}
 C {lab_wire.sym} -560 -60 2 0 {name=l1 sig_type=std_logic lab=in_block}
 C {iopin.sym} 40 0 0 0 {name=p2 lab=gate sim_pinnumber=2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -320 150 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} -180 60 0 0 {name=R1 W=2 L=9.4 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} -180 60 0 0 {name=R1 W=2 L=10.0 model=res_generic_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -180 150 0 0 {name=C3 W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_wire.sym} -180 105 0 1 {name=l2 sig_type=std_logic lab=stab}
 C {iopin.sym} 200 -240 0 1 {name=p5 lab=vdd_pa sim_pinnumber=5}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tracking_bias.sch : sub-PA bias currents and cascode gates} -160 -460 0 0 0.4 0.4 {}
-T {The main replica current is 18 times iref, which the weak-inversion
+T {The main replica current is 20 times iref, which the weak-inversion
 reference makes PTAT over diffusion resistance, so the main gm holds
 over the corners. M11 closes a loop that holds the replica under
 its cascode replica in main_pa, so its drain sits at the main drain.} -160 -400 0 0 0.25 0.25 {}
@@ -95,14 +95,16 @@ T {sleep pull-up,
 minimum size} 2535 928 0 0 0.2 0.2 {}
 T {2:1 with iref} 2795 1228 0 0 0.2 0.2 {}
 T {5 V diode} 2765 928 0 1 0.2 0.2 {}
-T {10:1, 210 uA into
-the cascode replica} 3035 928 0 0 0.2 0.2 {}
+T {16:1, 336 uA into the cascode
+replica: its tau with the 440 pF
+bypass sets the line's settling} 3035 928 0 0 0.2 0.2 {}
 T {aux cascode replica,
 2.1 uA/um} 3035 1088 0 0 0.2 0.2 {}
 T {lvt offset: with M37 puts
 vcas_aux near 1.6 V at tt} 3035 1228 0 0 0.2 0.2 {}
-T {precharge switch,
-about 0.2 kohm at ss_cold} 3335 928 0 0 0.2 0.2 {}
+T {precharge switch, about 80 ohm
+at ss_cold: 440 pF near vdd_bias
+in the 125 ns before en_aux} 3335 928 0 0 0.2 0.2 {}
 T {sleep pull-down, held off
 while the line precharges} 3335 1088 0 0 0.2 0.2 {}
 T {Wire estimates: 0.1 fF per um of route, a 1 um line of metal1 to
@@ -500,7 +502,7 @@ C {lab_pin.sym} 1160 100 0 0 {name=l10 sig_type=std_logic lab=en_main}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 1 {name=M16 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 150 0 0 {name=l11 sig_type=std_logic lab=v_drive}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=M14 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=288 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=320 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1890 100 0 0 {name=l12 sig_type=std_logic lab=pgate}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 260 0 0 {name=M15 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1940 215 0 1 {name=l13 sig_type=std_logic lab=threshold_source}
@@ -560,12 +562,12 @@ C {lab_pin.sym} 2460 900 0 0 {name=l38 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 1200 0 0 {name=M33 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1200 0 0 {name=l39 sig_type=std_logic lab=iref}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 900 0 1 {name=M34 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 2780 1060 0 1 {name=l40 sig_type=std_logic lab=cas_pgate}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=50 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=80 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 3020 1110 0 0 {name=l41 sig_type=std_logic lab=cas_offset}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3260 900 0 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 1060 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3260 1060 0 0 {name=l43 sig_type=std_logic lab=en_main_b}
