@@ -61,10 +61,12 @@ set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
 set cas_strap   0.8
 set bar_width   0.8
 # vcas_aux line, metal3 over the cascode between its strips: at most one
-# strap's current, 6.5 mA rms, on 3 um (25 mA allowed).
+# strap's current, 5.2 mA rms, on 3 um (25 mA allowed).
 set vcas_width  3.0
 # Bypass straps, one from each of twelve units to the vcas_aux line:
-# 78.3 mA rms leaves the bypass in all (tt), 6.5 mA a strap, on 4 um of
+# 62.6 mA rms leaves the 440 pF bypass in all (tt; 59.1 at ff_hot, 59.0 at
+# ss_cold, from a scratch copy of the path run on this layout with a probe
+# in series with the bypass), 5.2 mA a strap, on 4 um of
 # metal4 (33 mA allowed). Each is 14.4 um long to the line, 0.17 ohm, and
 # lands on it through 63 via3 cuts (17 mA allowed).
 set strap_width 4.0

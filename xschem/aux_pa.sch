@@ -18,14 +18,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rf_in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {W 1.62 mm, 1.8 times the first cut: 126 mA peak at +12 dBm
-with a 157 degree conduction angle (path, tt, drawn)} 50 -20 0 0 0.2 0.2 {}
+T {W 1.62 mm, 1.8 times the first cut: 128 mA of fundamental
+drain current at +12 dBm (path, tt, drawn)} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M2 L=0.5 W=4800 nf=480 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=rf_out}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=vcas_aux}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=mid}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-T {W 4.8 mm: knee at ss_hot with vcas_aux at 1.49 V} 50 -220 0 0 0.2 0.2 {}
+T {W 4.8 mm: knee at ss_hot with vcas_aux at 1.53 V (wake)} 50 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=ithr}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ithr}
@@ -37,13 +37,13 @@ C {lab_pin.sym} 400 -230 0 1 {name=l13 lab=ithr}
 C {lab_pin.sym} 400 -170 0 1 {name=l14 lab=ishift}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=vss}
 T {shift resistor, the n-diffusion of the shift current's own
-resistor in tracking_bias: 3.7 kohm takes the gate 0.6 V
-below the replica at 160 uA (tt)} 450 -220 0 0 0.2 0.2 {}
+resistor in tracking_bias: 3.1 kohm takes the gate 0.47 V
+below the replica (sweep, tt)} 450 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=R2 W=0.69 L=3.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -230 0 1 {name=l16 lab=ishift}
 C {lab_pin.sym} 600 -170 0 1 {name=l17 lab=rf_in}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=vss}
-T {2 kohm feed: ten times the 200 ohm stabiliser,
+T {2 kohm feed: five times the 400 ohm stabiliser,
 and a short wake-up time constant} 650 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=ishift}

@@ -9,9 +9,9 @@ T {input DC block, 3 pF} -580 -160 0 0 0.2 0.2 {}
 T {5.3 nH series: with the drawn 450 um gate,
 a 50 to 200 ohm step-up} -340 -110 0 0 0.2 0.2 {}
 T {0.1 pF trim} -300 200 0 0 0.2 0.2 {}
-T {225 ohm series-RC stabiliser: holds mu above 1
-and the gate peak near 1.9 V on the +12 dBm step,
-for 0.25 dB more main gain than 200 ohm} -290 -50 0 0 0.2 0.2 {}
+T {240 ohm series-RC stabiliser: holds mu above 1
+and the thin-oxide peak at 1.91 V (ss_cold) on the
++12 dBm step, for more main gain than 200 ohm} -290 -50 0 0 0.2 0.2 {}
 T {stabiliser return, 3 pF} -160 200 0 0 0.2 0.2 {}
 T {choke return, 10 pF} 300 200 0 0 0.2 0.2 {}
 T {10 nH choke: 15 ohm DC, 0.35 V drop at full power} 580 -215 0 0 0.2 0.2 {}

@@ -18,15 +18,16 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rf_in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {W 450 um in 2.5 um fingers at 14 uA/um quiescent: 75 mA peak
-at +12 dBm and a 210 degree conduction angle (path, tt, drawn)} 50 -20 0 0 0.2 0.2 {}
+T {W 450 um in 2.5 um fingers at about 15 uA/um quiescent (6.8 mA,
+wake, tt): 41 mA of fundamental drain current at +12 dBm (path, tt, drawn)} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M2 L=0.5 W=1300 nf=130 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=rf_out}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=mid}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-T {W 1.3 mm: carries the 75 mA peak with vcas at 1.62 V;
-thick oxide takes the 7.3 V drain peak (ff_hot)} 50 -220 0 0 0.2 0.2 {}
+T {W 1.3 mm: keeps its knee below the drain swing with vcas at
+vdd_bias (1.62 V at ss); thick oxide takes the 3.5 V drain swing
+about vdd_pa (path, tt, drawn)} 50 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=rep_mid}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vbias}
@@ -38,7 +39,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=R1 W=0.69 L=10 model=res_hig
 C {lab_pin.sym} 400 -230 0 1 {name=l13 lab=vbias}
 C {lab_pin.sym} 400 -170 0 1 {name=l14 lab=rf_in}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=vss}
-T {5.2 kohm feed: 26 times the 200 ohm stabiliser} 450 -220 0 0 0.2 0.2 {}
+T {5.2 kohm feed: 22 times the 240 ohm stabiliser} 450 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l16 lab=vbias}
 C {lab_pin.sym} 600 30 0 1 {name=l17 lab=vss}

@@ -36,8 +36,8 @@ minimum size} 1235 128 0 0 0.2 0.2 {}
 T {10.6 uA into M17} 1520 128 0 0 0.2 0.2 {}
 T {aux threshold current,
 40 uA at tt} 1955 128 0 0 0.2 0.2 {}
-T {main replica current, 190 uA at tt
-for 6.3 mA in the 31.7:1 stack} 2215 128 0 0 0.2 0.2 {}
+T {main replica current, 20 times iref,
+for 6.8 mA in the 31:1 stack (tt)} 2215 128 0 0 0.2 0.2 {}
 T {series switch, under 10 mV drop} 1955 288 0 0 0.2 0.2 {}
 T {Main loop: ibias_main is the high-impedance node and C1 its
 dominant pole. M11 is an lvt follower, so ibias_main sits 1.2 to
