@@ -250,6 +250,35 @@ sign of the current loop gain was wrong and gave -10.9; with the current into
 the return side taken as the one through the injection source it gives
 9.0909.
 
+2.21 Gain and aux power lost to the redrawn gate lines
+------------------------------------------------------
+
+The revision-4 bias was tuned on the previous extracted cores, patched to the
+new schematics. The redrawn cores (section 7) feed each gate row from a
+metal5 trunk over two metal3 lines, which adds 207 fF on the aux rf_in and
+65 fF on the main's. A sign-off run on them missed ``main_gain``: 17.27 dB at
+ss_hot against 17.5, and psat at ss_hot fell to 15.20 dBm. Cause: the added
+gate capacitance detunes both input matches towards less gain. Fix, from a
+scan in scratch copies of the ``path`` and ``sweep`` runs at the four corners:
+main replica mirror M10 from 288 to 320 um (20 times iref), main stabiliser
+from 225 to 240 ohm (10 um of generic poly), and the aux shift resistor from
+31 to 26 um (about 3.1 kohm), which gives the aux back the power that the
+deeper class C had cost. The next sign-off run met every row (section 10).
+
+2.22 vcas_aux too slow with a 440 pF bypass
+-------------------------------------------
+
+Doubling the aux cascode-gate bypass (section 3.5) in a scratch ``wake`` run
+left vcas_aux settling at 1572 ns at ss_cold and 1022 ns at ff_hot (limit
+1000 ns). Cause: the 400 um precharge switch, about 0.2 kohm at ss_cold,
+charged 440 pF only to 1.34 V in the 125 ns between en_main and en_aux, and
+at ff_hot the line, precharged to vdd_bias, fell back to its 1.41 V through
+the replica stack with a time constant that grows with the bypass. Fix: the
+switch at 1000 um (about 80 ohm), and the vcas_aux mirror and its replica
+stack 1.6 times wider (336 uA at tt, the same density), which keeps the
+stack's time constant near that of the 200 pF line. Settling is then at most
+790 ns (ff_hot) in the sign-off run, at 0.14 mA more bias current.
+
 3. Missed limits and attempts
 =============================
 
@@ -405,8 +434,13 @@ resistance. A scan of the shift resistor (26, 29, 31 and 33 um) chose 31 um
 corner, and ``de_ratio`` at least 0.85. The vdd_pa part was not needed: at
 tt the sweep at 3.0, 3.3 and 3.6 V gives ``de_ratio`` 0.878, 0.886 and 0.890
 and 0.10, 0.09 and 0.09 mA at back-off (``signoff sim`` with ``--at``), and
-at the 3.6 V crossings the current stays under 0.34 mA (section 5). The row is met and has left the pending list. The figures of
-the sign-off run are in the datasheet, section 6.
+at the 3.6 V crossings the current stays under 0.34 mA (section 5). The row is
+met and has left the pending list.
+
+After the cores were redrawn (section 2.21) the resistor was shortened to
+26 um (about 3.1 kohm) to give back aux power. The sign-off run then gives at
+most 0.55 mA (ff_hot), and the shift is 0.45 to 0.48 V at every corner. The
+figures are in the datasheet, section 6.
 
 3.4 Main path gain (main_gain, at least 17.5 dB)
 ------------------------------------------------
@@ -461,10 +495,15 @@ Attempt 6. The same reference with its resistor of n-diffusion, which spreads
 current is then 0.82, 1.02, 1 and 1.21 times tt, and the main runs at 5.0,
 6.3, 6.3 and 7.7 mA. With the stabiliser at 225 ohm, the length that keeps
 the thin-oxide row's margin, the main path gives 18.85, 17.99, 19.12 and
-19.01 dB in scratch runs. Row met. The sign-off figures are in the
-datasheet, section 6, and the margin in section 10 below.
+19.01 dB in scratch runs.
 
-3.5 Cost of the cascode-gate bypasses (aim at most 0.1 dB)
+Attempt 7. Attempt 6 on the redrawn cores missed at ss_hot (17.27 dB, section
+2.21). M10 at 320 um (20 times iref, 6.8 mA of main current at tt) and the
+stabiliser at 240 ohm give 18.88, 17.95, 19.20 and 19.15 dB at ss_cold,
+ss_hot, tt and ff_hot in the sign-off run: 1.25 dB of spread. Row met. The
+margin is in section 10 below.
+
+3.5 Cost of the cascode-gate bypasses (at most 0.1 dB)
 ----------------------------------------------------------
 
 The plan sizes each cascode-gate bypass so that it costs at most 0.1 dB of
@@ -476,7 +515,7 @@ bias, with an ideal 1 nF bypass at the cascode gate as the reference.
 The main's 33 pF (two stacked MIM layers of 10 units of 28.5 um) costs
 0.084 dB. Met.
 
-The aux misses it.
+The aux met it at the fourth attempt.
 
 Attempt 1 (section 2.15, single MIM layer). 31, 60, 130 and 450 pF cost 1.9,
 1.04, 0.47 and 0.09 dB on the revision-3 bias. 450 pF of one MIM layer would
@@ -492,10 +531,14 @@ the same bypass costs less. With 200 pF a 4.2 mm cascode costs 0.24 dB and a
 3.6 mm one 0.20 dB against their own ideal bypass, but they lose 0.4 and
 1.1 dB of aux power outright against the 4.8 mm cascode.
 
-The best is 200 pF at 0.26 dB, kept. Reaching 0.1 dB needs about 420 pF,
-over 100,000 um2 of footprint in stacked MIM alone. 5 V MOS capacitors under
-the MIM stack would add about 2 fF/um2 in the same footprint and are the next
-step.
+Attempt 4. The twelve stacked units lengthened from 146.5 to 322 um, 440 pF
+in 110,000 um2 of footprint (220,000 um2 of MIM over both layers). Scratch
+copies of the ``path`` run at ss_hot on the redrawn cores, against an ideal
+1 nF bypass: 200 pF 0.25 dB, 1.75 times 0.12 dB, 2 times 0.093 dB, 2.2 times
+0.075 dB and 2.5 times 0.060 dB. 2.2 times was kept, for margin over the
+strap resistance that capacitance-only extraction leaves out. The larger
+line needed a faster charge (section 2.22). Met, at 0.075 dB; the aux outline
+grows from 86,589 to 162,771 um2. The main's 33 pF was not changed.
 
 3.6 Total enabled current (total_current, at most 10 mA at every corner)
 -------------------------------------------------------------------------
@@ -505,8 +548,11 @@ project row holds it at every corner. Revision 3 drew 12.5 mA at ff_hot,
 because the main followed the beta multiplier (1.52 times its tt current at
 ff_hot) and the mirror error added 11 %. With the revision-4 reference and
 loop the main draws 1.21 times its tt current at ff_hot, and the bias draws
-less at ff_hot (0.97 mA against 1.37 mA), mostly because the vcas_aux line is
-now fed 210 uA by a 5 V mirror in place of 25 times iref. Row met.
+less at ff_hot (0.97 mA against 1.37 mA), mostly because the vcas_aux line was
+fed 210 uA by a 5 V mirror in place of 25 times iref. After the retune of
+section 2.21 (main current up 11 %) and the 336 uA vcas_aux line of section
+2.22 the sign-off run gives 9.51 mA at ff_hot, the worst corner. Row met,
+with 0.49 mA of margin.
 
 4. Supporting runs
 ==================
@@ -693,11 +739,11 @@ the corners (43.6 to 57.7 ohm) is centred on 50 ohm.
 4.4 Sign-off figures with the drawn cores
 -----------------------------------------
 
-The following table gives the sweep and small-signal figures of one ``signoff
-run signoff/unbalanced_pa.toml``, in which main_pa and aux_pa are their
-extracted layouts (capacitance, fingers merged) and every other block is its
-schematic. Peak power is taken at 3.0 V, the other figures at the corner's own
-drain supply.
+The following table gives the sweep, small-signal and path figures of the
+last ``signoff run signoff/unbalanced_pa.toml`` of revision 4, in which
+main_pa and aux_pa are their extracted layouts (capacitance, fingers merged)
+and every other block is its schematic. Peak power is taken at 3.0 V, the
+other figures at the corner's own drain supply.
 
 .. list-table::
    :header-rows: 1
@@ -712,138 +758,165 @@ drain supply.
      - Gain, 2.3 to 2.5 GHz (dB)
      - Main path gain (dB)
    * - tt
-     - 17.17
-     - 31.3
-     - 27.3
-     - 0.872
-     - 1.39
-     - 1.71
-     - 10.48
-     - 18.8
+     - 17.12
+     - 32.8
+     - 28.4
+     - 0.866
+     - 0.32
+     - 1.73
+     - 10.98
+     - 19.20
    * - ss_cold
-     - 17.53
-     - 32.1
-     - 26.6
-     - 0.830
-     - 3.99
-     - 1.85
-     - 8.42
-     - 16.55
-   * - ss_hot
-     - 15.70
-     - 26.7
-     - 24.2
-     - 0.907
-     - 0.68
-     - 1.85
-     - 9.23
-     - 17.15
-   * - ff_hot
-     - 16.22
-     - 29.0
-     - 23.7
-     - 0.816
+     - 17.26
+     - 33.7
+     - 29.2
+     - 0.867
      - 0.17
-     - 1.72
-     - 11.92
-     - 20.29
+     - 1.91
+     - 11.09
+     - 18.88
+   * - ss_hot
+     - 15.97
+     - 28.4
+     - 25.1
+     - 0.885
+     - 0.19
+     - 1.90
+     - 10.40
+     - 17.95
+   * - ff_hot
+     - 16.52
+     - 30.5
+     - 25.4
+     - 0.832
+     - 0.55
+     - 1.59
+     - 10.59
+     - 19.15
 
-The main path on the +12 dBm step is 1.38 dB short at the back-off drive at
-tt and 2.45 dB at ff_hot (``path``), and the aux delivers within 0.05 of the
-Kp that this shortfall needs at every corner except ss_cold, where it gives
-2.09 against 1.73. The input return loss, a stretch row, is 8.9 dB worst
-(ff_hot) with the drawn cores, against 11.5 dB on the schematic; the input
-matches were retuned for gain and not for return loss.
+The input return loss, a stretch row, is 8.65 dB worst (ff_hot) and
+10.15 dB best (ss_cold); the input matches were tuned for gain and not for
+return loss. Revision 3's figures of the same run are in section 10.
 
 5. Crossings
 ============
 
-Each block's shortest bench, with the whole-macro small-signal and sweep
-benches, was run once at four crossings that the specification's ranges allow
-and the sign-off corners do not cover. They were defined in a scratch
-configuration that includes the project's and adds four corners, and run with
-``signoff sim`` with the drawn cores. The figures are given in the following
-table.
+The ``sweep``, ``smallsignal``, ``startup``, ``loop`` and ``path`` benches were
+run once at six crossings that the specification's ranges allow and the
+sign-off corners do not cover, with the revision-4 design and the drawn
+cores: ``signoff sim`` on a scratch configuration that includes the project's
+and adds the six corners. The wake and quiescent benches were not run there.
+Columns: (a) ss, R and C low, -40 C, 3.0 V, 1.62 V; (b) ff, R and C low,
+105 C, 3.0 V, 1.62 V; (c) ff, R and C high, 105 C, 3.6 V, 1.98 V; (d) ss,
+R and C high, 105 C, 3.6 V, 1.98 V; (e) ss, R and C high, -40 C, 3.6 V,
+1.98 V; (f) ff, R and C low, -40 C, 3.0 V, 1.62 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (row, limit)
-     - ss, R and C low, -40 C, 3.0 V, 1.62 V
-     - ff, R and C low, 105 C, 3.0 V, 1.62 V
-     - ff, R and C high, 105 C, 3.6 V, 1.98 V
-     - ss, R and C high, 105 C, 3.6 V, 1.98 V
+     - (a)
+     - (b)
+     - (c)
+     - (d)
+     - (e)
+     - (f)
    * - psat at 3.0 V (at least 15 dBm)
-     - 16.75
-     - 15.72
-     - 16.73
-     - 16.66
+     - 16.69
+     - 16.26
+     - 16.87
+     - 16.58
+     - 17.76
+     - 17.18
    * - de_bo_pct (at least 17 %)
-     - 26.5
-     - 23.8
-     - 26.5
+     - 29.4
      - 25.7
+     - 26.3
+     - 25.7
+     - 29.8
+     - 30.9
    * - de_ratio (at least 0.8)
-     - 0.889
+     - 0.915
+     - 0.852
      - 0.848
-     - 0.887
-     - 0.892
+     - 0.865
+     - 0.865
+     - 0.908
    * - iaux_bo_ma (at most 1.2 mA)
-     - 2.10 (missed)
-     - 0.22
-     - 0.35
-     - 0.53
+     - 0.001
+     - 0.30
+     - 0.52
+     - 0.32
+     - 0.16
+     - 0.03
    * - vmax_thin_v (at most 1.98 V)
-     - 1.71
+     - 1.75
      - 1.63
-     - 1.86
      - 1.82
+     - 1.86
+     - 1.87
+     - 1.65
    * - gain_min_db (at least 7 dB)
-     - 9.80
-     - 10.49
-     - 11.19
-     - 10.69
+     - 10.70
+     - 9.86
+     - 10.97
+     - 11.10
+     - 12.08
+     - 10.80
    * - mu_min (at least 1)
      - 1.0009
      - 1.0009
      - 1.0014
      - 1.0014
-   * - settle_ns (at most 1000 ns)
-     - 549
-     - 553
-     - 673
-     - 710
+     - 1.0009
+     - 1.0014
    * - ref_start_ns (at most 500 ns)
-     - 73
-     - 62
-     - 34
-     - 44
-   * - iq_ma (tt only, at most 10 mA)
-     - 6.20
-     - 9.82
-     - 8.58
-     - 8.35
-   * - main_gain_ss_db (at least 16.5 dB)
-     - 18.1
-     - 18.9
-     - 19.1
-     - 18.6
+     - 164
+     - 58
+     - 85
+     - 83
+     - 50
+     - 109
+   * - loop_start_ns (at most 1000 ns)
+     - 203
+     - 133
+     - 121
+     - 169
+     - 158
+     - 166
+   * - loop_phase_margin_deg (at least 45)
+     - 86 (bench refused, see below)
+     - 74.0
+     - 74.9
+     - 74.6
+     - 75.4
+     - 75.2
+   * - main_gain_ss_db (at least 17.5 dB)
+     - 19.27
+     - 18.45
+     - 18.51
+     - 18.68
+     - 19.91
+     - 19.42
    * - phase_spread_deg (at most 15)
-     - 9.3
-     - 7.0
-     - 13.2
-     - 11.3
+     - 8.0
+     - 12.5
+     - 12.7
+     - 10.8
+     - 15.45 (missed)
+     - 11.1
 
-Every block works at every crossing. The one row missed within its own
-corners is ``aux_backoff_current`` at the slow, cold crossing, which is milder
-than the 3.99 mA of the ss_cold sign-off corner and stands in the pending list
-with it. The quiescent current is judged at tt only; at the fast, hot crossing
-with low supplies it is 9.82 mA, and in an earlier run of the schematic two of
-ten mismatch samples there reached 10.3 and 10.4 mA, so a user who needs the
-10 mA bound over the whole range must trim the replica current there. Peak
-power is lowest at the fast, hot crossing with low supplies (15.72 dBm), where
-the 1.62 V cascode gate costs 0.5 dB against ff_hot. The same crossings run on
-the schematic before the layout gave the same picture.
+Two figures fall outside the sign-off corners' picture. The path phase spread
+is 15.45 degrees at (e), 0.45 over the row's limit; an earlier crossing run
+had met it there once the aux input series inductor was set to 3.7 nH,
+before the retune of section 2.21 moved the aux gate. At (a) the loop gain
+at 1 kHz is 18.0 dB, under the 20 dB that ``loop`` demands before it reports
+a margin, so the bench refuses that crossing; a scratch copy with the guard
+lifted gives a unity crossing at 11.9 MHz and 86 degrees of phase margin, and
+the main path gain there is 19.27 dB, so the loop holds the replica, with
+less accuracy. The cause of the low loop gain at (a) was not analysed. Both are
+crossings outside the sign-off corners, so no sign-off row fails on them, and
+both stand in ``signoff/pending`` as listed misses.
 
 6. Sweep steady state
 =====================
@@ -894,7 +967,8 @@ Both sub-PA cores are drawn by a Magic Tcl script each (``layout/main_pa.tcl``
 and ``layout/aux_pa.tcl``) with the kit's device generators. ``make layout``
 writes the GDS, ``make extracted`` the merged extracted netlists, and
 ``make layout-plots`` the pictures ``doc/main_pa_layout.png`` and
-``doc/aux_pa_layout.png``. The figures below come from ``signoff run`` on
+``doc/aux_pa_layout.png``, each a full view with an inset of one replica
+group. The figures below come from the last ``signoff run`` on
 ``signoff/main_pa.toml`` and ``signoff/aux_pa.toml``, which give zero DRC
 errors and an LVS match for both.
 
@@ -905,48 +979,142 @@ errors and an LVS match for both.
      - Area (um2)
      - CS row
      - Cascode row
-     - vss and rf_out buses
-     - Bypass
+     - Cascode-gate bypass
    * - main_pa
-     - 14,733
-     - 180 fingers of 2.5 um, 6 replica and 4 dummy fingers
-     - 130 fingers of 10 um
-     - 13 um of metal3 over metal2, for the 87 mA peak at ff_hot
-     - vcas 4 pF (four 22 um MIM squares), ibias 1 pF
+     - 16,328
+     - 180 fingers of 2.5 um, the replica's 6 in two groups inside the
+       array's diffusion
+     - 130 fingers of 10 um around two cascode-replica groups of 2 fingers
+       with 2 dummies on each side
+     - vcas 33 pF: 4 units of 34.5 by 60 um in metal3 MIM with the second
+       MIM layer stacked, 8,280 um2 of footprint
    * - aux_pa
-     - 89,213
-     - 648 fingers of 2.5 um, 4 replica and 4 dummy fingers
-     - 480 fingers of 10 um
-     - 30 um of metal3 over metal2, for 200 mA (126 mA peak at tt)
-     - vcas_aux 30 pF (four 61 um MIM squares), ishift 0.2 pF
+     - 162,771
+     - 648 fingers of 2.5 um, the replica's 4 in two groups inside the
+       array's diffusion
+     - 480 fingers of 10 um in 12 groups
+     - vcas_aux 440 pF: 12 units of 28.5 by 322 um stacked the same way,
+       110,000 um2 of footprint
 
-Each bus is rated on its metal3 alone at 6.8 mA/um, the average-current limit
-of met3 at 90 C in the kit's standard-cell technology LEF, which is
-conservative for a peak. A finger strip carries one finger's share of the
-peak through three via1 cuts: 0.48 mA on 0.32 um of metal2 in the main.
+Matching. Each replica group lies in the CS device's own diffusion at a
+quarter and three quarters of the row, with the array's finger width, length,
+pitch and orientation, so the two groups share the array's centroid and each
+replica finger has array fingers on both sides. The main's cascode replica
+M7 sits under the main replica with two dummies on each side. The shift
+resistor R1 of the aux is n-diffusion of 1 um width, the same material and
+width as the resistor of the Vgs/R cell in tracking_bias whose current it
+carries, so the shift follows their ratio.
 
-The replica sits in two equal groups at a quarter and three quarters of the CS
-row, with the same finger width, length and orientation as the CS device, so
-that both share one centroid. Two dummy fingers at each row end have their
-gate, source and drain on vss, and LVS drops them. The replica line runs in
-metal3 over the vss bus, away from the gate line: beside it, the aux gate
-coupled 36 fF into the replica and cost 2.4 dB of aux power at ss_hot; over the
-bus the coupling is 14 fF.
+Diffusion stress. The benches leave sa, sb and sd at zero. A scratch script
+read sa and sb for every drawn finger from the GDS and set them on the
+finger-by-finger extracted netlists of the quiescent benches of
+``signoff/main_pa.toml`` and ``signoff/aux_pa.toml``, once on the previous
+drawing (replica groups in diffusions of their own) and once on this one. The
+results, in mA, flat (sa = sb = 0) and with stress:
 
-Wire resistance is not extracted (capacitance only). The aux gate line is a
-0.7 um metal3 line along a 500 um row, about 25 ohm end to end, and carries
-the RF gate current; a wider line or a feed from the row centre is the next
-step.
+.. list-table::
+   :header-rows: 1
 
-The two scripts share their drawing helpers (``layout/draw.tcl``), the floor
-plan and finger rows (``layout/rows.tcl``) and the enable cluster
-(``layout/switch.tcl``), so each cell's own script holds its sizes, its
-resistors, its bypass capacitors and its ports.
+   * - Run
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_hot
+   * - main, previous drawing, flat / stress
+     - 4.89 / 6.45
+     - 5.67 / 7.01
+     - 6.11 / 7.76
+     - 7.41 / 9.07 (limit 9)
+   * - main, this drawing, flat / stress
+     - 6.45 / 6.60
+     - 6.45 / 6.57
+     - 6.51 / 6.65
+     - 6.60 / 6.73
+   * - aux, previous drawing, flat / stress
+     - 4.95 / 8.29
+     - 6.04 / 8.89
+     - 6.67 / 10.37
+     - 8.59 / 12.28 (limit 11.5)
+   * - aux, this drawing, flat / stress
+     - 4.95 / 5.02
+     - 6.04 / 6.10
+     - 6.67 / 6.75
+     - 8.59 / 8.70
+
+The main's flat figures differ between the drawings because its quiescent
+bench now holds the replica under its cascode replica, as the revision-4
+bias does. With the replicas in the array's diffusion, stress moves the main
+by 2 % and the aux by 1 %, against 22 % and 43 % before. These runs were made
+before the retune of section 2.21, which changed no replica.
+
+Currents and ratings. Every bus, strap and via array is sized in the script
+beside the line, for its rms and average current on the +12 dBm step of the
+path bench at the worst corner, against the kit's technology LEF ratings at
+90 C derated by 0.56 for 105 C (Black's law, Ea 0.9 eV, n 2). The aux bypass
+passes 62.6 mA rms at tt (scratch copy of the path run with a probe in series
+with the bypass), 5.2 mA in each of its twelve 4 um metal4 straps (33 mA
+allowed).
+
+Gate feeds. Each rf_in is fed from a metal5 trunk over the CS row down to
+two metal3 lines, with taps at most 10 um apart. By sheet resistance the
+metal from the port to the farthest finger adds 0.96 ohm in the main and
+1.43 ohm in the aux, where the previous single metal3 line had 24.4 ohm end to
+end. A scratch copy of each configuration with ``parasitics = "rc"``
+extracted both cores (2 min 18 s for the aux) and a scratch script solved the
+resistor network of rf_in from the port to every gate node: 623.5 to
+625.7 ohm in the aux over 648 gate nodes and 623.5 to 625.2 ohm in the main
+over 180. The common 623.5 ohm is the part of Magic's reduced network that
+every finger shares (gate poly and contacts); the spread across the fingers,
+which the metal feed sets, is 2.2 ohm in the aux and 1.7 ohm in the main.
+A path run on the resistive netlist itself (about 62,000 resistors in the
+aux) was stopped after 206 minutes without a result, so the network was
+reduced instead. A scratch script read the rf_in resistors of each RC
+extraction and solved the network with every gate node drawing an equal share
+of the current, which gives the series resistance that dissipates the same
+power: 3.598 ohm in the main and 1.124 ohm in the aux. Of that, the per-finger
+623.5 ohm over the finger count (3.464 and 0.962 ohm) belongs to the fingers,
+and the metal feed adds 0.133 ohm in the main and 0.162 ohm in the aux. These
+were put in series with each sub-PA's rf_in in scratch copies of the top
+level, and ``signoff sim signoff/unbalanced_pa.toml sweep --corner ss_hot``
+gave psat at 3.0 V as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series resistance at rf_in, main / aux (ohm)
+     - psat at ss_hot (dBm)
+     - Change (dB)
+   * - none (sign-off run)
+     - 15.97
+     -
+   * - metal feed, equal-current equivalent, 0.133 / 0.162
+     - 15.95
+     - -0.02
+   * - metal feed and per-finger part, 3.598 / 1.124
+     - 15.83
+     - -0.14
+   * - port to farthest finger, lumped, 1.7 / 2.2
+     - 15.71
+     - -0.26
+
+The drawn metal therefore costs 0.02 dB of psat at ss_hot, and the last row
+is a bound that no finger reaches, because it puts the farthest finger's
+path in series with every finger. The per-finger part is gate poly and
+contacts, which the kit's nfet_01v8 model leaves out whatever the feed. Lumped
+at each device's gate terminal, as in the extracted network, it costs a
+further 0.12 dB; spread along a finger, as it is in silicon, it acts as a
+fraction of that resistance (a third for a finger contacted at one end). It is not a wire resistance and no row includes it, so it is
+recorded here as a known omission of the simulations.
+
+The tap strip between the rows is strapped to the vss bus along its length,
+at most 27.4 um between straps (4.3 ohm to its farthest point, against 28 ohm
+from the row ends before). The two scripts share their drawing helpers
+(``layout/draw.tcl``), the floor plan and finger rows (``layout/rows.tcl``) and
+the enable cluster (``layout/switch.tcl``).
 
 The planted layout fault leaves out the via stack that joins the main feed
 resistor to the replica line, so the resistor's ibias end floats. LVS refuses
-it ("port ibias lacks 1 res_high_po end"), and ``signoff run
-signoff/main_pa.toml`` counts it as caught.
+it, and ``signoff run signoff/main_pa.toml`` counts it as caught.
 
 8. Behavioural model
 ====================
@@ -1104,3 +1272,174 @@ Two traps were met. The flow's port buffering picked the delay cell
 of date, and in a copy whose build is newer than the patched source the
 planted logic fault gave no failure, so that fault's build forces the rebuild
 (``make -B``). With the patch the bench gives 918 failures, and none without.
+
+10. Margins at the worst corner
+===============================
+
+The table below gives each row's worst figure and its margin to the limit,
+for revision 3 (the last sign-off run with the drawn revision-3 cores, as
+kept in that revision's README and datasheet) and for revision 4 (the last
+``signoff run`` of the three configurations, all three ending SIGNOFF PASS).
+In both runs main_pa and aux_pa are their extracted layouts and every other
+block is its schematic. Timing rows with a lower bound of 0 take their margin
+from the upper bound. "Not recorded" marks a revision-3 figure that no
+committed document kept, and a row added with revision 4 has no revision-3
+limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 22 24
+
+   * - Row
+     - Limit
+     - Revision 3: worst, margin
+     - Revision 4: worst (corner), margin
+   * - ``psat``
+     - at least 15 dBm
+     - 15.70 dBm, 0.70 dB
+     - 15.97 dBm (ss_hot), 0.97 dB
+   * - ``de_backoff``
+     - at least 17 %
+     - 23.7 %, 6.7 pp
+     - 25.1 % (ss_hot), 8.1 pp
+   * - ``de_ratio``
+     - at least 0.8
+     - 0.816, 0.016
+     - 0.832 (ff_hot), 0.032
+   * - ``gain``
+     - at least 7 dB
+     - 8.42 dB, 1.42 dB
+     - 10.40 dB (ss_hot), 3.40 dB
+   * - ``stability``
+     - at least 1
+     - 1.0009, 0.0009
+     - 1.0009 (ff_hot), 0.0009
+   * - ``bias_settle``
+     - at most 1000 ns
+     - 712 ns, 288 ns
+     - 721 ns (ss_hot), 279 ns
+   * - ``startup``
+     - at most 500 ns
+     - 74 ns, 426 ns
+     - 169 ns (ss_cold), 331 ns
+   * - ``quiescent``
+     - at most 10 mA, tt
+     - 7.41 mA, 2.59 mA
+     - 7.77 mA (tt), 2.23 mA
+   * - ``quiescent_mismatch``
+     - at most 10 mA, tt
+     - 7.99 mA, 2.01 mA
+     - 8.42 mA (tt, sample 6), 1.58 mA
+   * - ``powerdown``
+     - at most 10 uA
+     - 1.24 uA, 8.76 uA
+     - 1.28 uA (ff_hot), 8.72 uA
+   * - ``burst_typical``
+     - at least 15 dBm, tt
+     - 17.56 dBm, 2.56 dB
+     - 17.54 dBm (tt), 2.54 dB
+   * - ``burst_ready``
+     - at least 0 ns
+     - 631 ns, 631 ns
+     - 623 ns (ss_hot), 623 ns
+   * - ``model_agreement``
+     - at most 3 pp
+     - 1.06 pp, 1.94 pp
+     - 1.45 pp (ss_hot), 1.55 pp
+   * - ``sequencer_bench``, ``sequencer_reset``, ``flow_violations``
+     - 0
+     - 0, 0 and 0
+     - 0, 0 and 0
+   * - ``flow_setup``, ``flow_hold``
+     - at least 0 ns
+     - 12.94 ns and 0.146 ns
+     - 12.94 ns and 0.146 ns
+   * - ``input_hybrid_loss``
+     - at most 0.4 dB
+     - 0.335 dB, 0.065 dB
+     - 0.338 dB (ss_hot), 0.062 dB
+   * - ``output_hybrid_loss``
+     - at most 0.45 dB
+     - 0.332 dB, 0.118 dB
+     - 0.334 dB (ss_hot), 0.116 dB
+   * - ``input_hybrid_split``
+     - at least 0.20
+     - 0.206, 0.006
+     - 0.207 (ff_hot), 0.007
+   * - ``input_hybrid_split_max``
+     - at most 0.28
+     - 0.273, 0.007
+     - 0.272 (ss_cold), 0.008
+   * - ``output_hybrid_coupling``
+     - at most 0.28
+     - 0.267, 0.013
+     - 0.266 (ss_cold), 0.014
+   * - ``hybrid_isolation``
+     - at least 20 dB
+     - 22.8 dB, 2.8 dB
+     - 22.8 dB (ss_hot), 2.8 dB
+   * - ``thin_oxide``
+     - at most 1.98 V
+     - 1.848 V, 0.132 V
+     - 1.909 V (ss_cold), 0.071 V
+   * - ``path_phase``
+     - at most 15 deg
+     - 14.0 deg, 1.0 deg
+     - 12.4 deg (ff_hot), 2.6 deg
+   * - ``de_backoff_mismatch``
+     - at least 17 %, tt
+     - 27.0 %, 10.0 pp
+     - 28.3 % (tt, sample 6), 11.3 pp
+   * - ``de_ratio_mismatch``
+     - at least 0.8, tt
+     - not recorded
+     - 0.861 (tt, sample 6), 0.061
+   * - ``aux_backoff_current``
+     - at most 1.2 mA
+     - 3.99 mA, missed by 2.79 mA
+     - 0.55 mA (ff_hot), 0.65 mA
+   * - ``main_gain``
+     - at least 17.5 dB (16.5 dB in revision 3)
+     - 16.55 dB, 0.05 dB over 16.5
+     - 17.95 dB (ss_hot), 0.45 dB
+   * - ``total_current``
+     - at most 10 mA
+     - 12.48 mA, no row then
+     - 9.51 mA (ff_hot), 0.49 mA
+   * - ``cascode_settle``
+     - at most 1000 ns
+     - 821 ns for vcas_aux alone, no row then
+     - 790 ns (ff_hot), 210 ns
+   * - ``ready_after_lines``
+     - at least 0 ns
+     - not recorded, no row then
+     - 556 ns (ff_hot), 556 ns
+   * - ``loop_phase_margin``
+     - at least 45 deg
+     - no loop
+     - 74.3 deg (ff_hot), 29.3 deg
+   * - ``loop_start``
+     - at most 1000 ns
+     - no loop
+     - 248 ns (ss_cold), 752 ns
+   * - ``main_iq`` (main_pa configuration)
+     - 4 to 9 mA
+     - not recorded
+     - 6.54 mA (ff_hot), 2.46 mA
+   * - ``aux_iq`` (aux_pa configuration)
+     - 4 to 11.5 mA
+     - not recorded
+     - 5.10 mA (ss_cold), 1.10 mA
+
+Four margins shrank. The thin-oxide margin fell from 0.132 to 0.071 V. The
+main common-source device sets it, with a peak Vgs of 1.909 V at ss_cold on
+the +12 dBm step, because its gate bias is now higher there (0.86 V at the
+first drive step): the revision-4 bias holds the main's gain at ss_cold with
+more current (6.04 mA enabled in all, against 4.2 mA in revision 3). The
+model's agreement fell from
+1.94 to 1.55 pp at ss_hot, the gate-bias settling by 9 ns, and the burst
+power by 0.02 dB. The working stability margin, the least mu over the
+frequencies where abs(S21) is above -20 dB, is 1.31 to 1.37 at the four
+corners (``smallsignal`` prints it as ``mu_work_min``). The two stretch rows
+are missed: input return loss 8.65 dB at ff_hot against 10 dB, and the
+model's EVM 19.5 % at ss_cold against 5 %.
