@@ -99,8 +99,15 @@ def test_results_take_worst_and_where_from_the_table(tmp_path, monkeypatch):
     block = datasheet.results_block("table.md", "main.toml", "test", SHOWN).splitlines()
     assert block[0] == datasheet.RESULTS_BEGIN and block[-1] == datasheet.RESULTS_END
     assert block[5] == ("| Saturated output power | at least 15 dBm | 15.9 dBm | "
-                        "ss_hot vdd=3.0 | every corner | met |")
-    assert block[6] == "| Quiescent current | at most 10 mA | 6.9 mA | tt | tt | met |"
+                        "ss_hot vdd=3.0 | 15.9 to 17.2 | every corner | met |")
+    assert block[6] == "| Quiescent current | at most 10 mA | 6.9 mA | tt | 6.9 | tt | met |"
+
+
+def test_results_put_mismatch_rows_at_typical(tmp_path, monkeypatch):
+    write_config(tmp_path, monkeypatch)
+    (tmp_path / "limits.toml").write_text(LIMITS + "samples = 10\n")
+    block = datasheet.results_block("table.md", "main.toml", "test", SHOWN).splitlines()
+    assert "| 15.9 to 17.2 | tt | met |" in block[5]
 
 
 def test_results_fail_on_a_missing_row(tmp_path, monkeypatch):
