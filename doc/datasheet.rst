@@ -195,93 +195,100 @@ The drive sweep gives the large-signal figures below.
      - Bench, source
    * - Saturated output power
      - vdd_pa = 3.0 V
-     - 15.70
-     - 17.17
-     - 17.53
+     - 15.97
+     - 17.12
+     - 17.26
      - dBm
      - sweep, extracted
    * - Saturated output power
      - corner supply
-     - 15.70
-     - 17.70
-     - 17.70
+     - 15.97
+     - 17.73
+     - 17.73
      - dBm
      - sweep, extracted
    * - Peak drain efficiency
      - corner supply
-     - 26.7
-     - 31.3
-     - 32.1
+     - 28.4
+     - 32.8
+     - 33.7
      - %
      - sweep, extracted
    * - Drain efficiency at 6 dB back-off
      - corner supply
-     - 23.7
-     - 27.3
-     - 27.3
+     - 25.1
+     - 28.4
+     - 29.2
      - %
      - sweep, extracted
    * - Drain efficiency at 6 dB back-off
      - 10 mismatch samples, tt
-     - 27.0
+     - 28.3
      -
-     - 27.7
+     - 28.5
      - %
      - sweep, extracted
    * - Back-off over peak drain efficiency
      - corner supply
-     - 0.816
-     - 0.872
-     - 0.907
+     - 0.832
+     - 0.866
+     - 0.885
      -
      - sweep, extracted
    * - Power gain at peak output
      - corner supply
-     - 3.71
-     - 5.71
-     - 5.71
+     - 3.97
+     - 5.74
+     - 5.74
      - dB
      - sweep, extracted
    * - Power-added efficiency at peak output
      - corner supply
-     - 15.3
-     - 22.9
-     - 23.1
+     - 17.0
+     - 24.0
+     - 24.0
      - %
      - sweep, extracted
    * - Power gain at back-off
      - corner supply
-     - 7.09
-     - 8.31
-     - 10.61
+     - 7.11
+     - 8.48
+     - 9.03
      - dB
      - sweep, extracted
    * - Input power at back-off
      - corner supply
-     - 0.69
-     - 3.40
-     - 4.44
+     - 2.00
+     - 3.25
+     - 4.15
      - dBm
      - sweep, extracted
    * - AM-PM, -20 to +12 dBm drive
      - corner supply
-     - 5.0
-     - 9.5
-     - 13.6
+     - 5.3
+     - 9.9
+     - 13.1
      - deg
      - sweep, extracted
    * - Aux DC current at back-off
      - corner supply
      - 0.17
-     - 1.39
-     - 3.99
+     - 0.32
+     - 0.55
      - mA
+     - sweep, extracted
+   * - Class-C shift below the aux replica
+     - quiescent point
+     - 0.448
+     - 0.468
+     - 0.476
+     - V
      - sweep, extracted
    * - Largest thin-oxide terminal voltage
      - drive sweep
-     - 1.705
-     - 1.705
-     - 1.848
+     - 1.588
+     - 1.729
+     - 1.909
      - V
      - sweep, extracted
 
@@ -303,23 +310,23 @@ The small-signal, path and hybrid benches give the figures below.
      - Bench, source
    * - Small-signal gain, least
      - 2.3 to 2.5 GHz
-     - 8.42
-     - 10.48
-     - 11.92
+     - 10.40
+     - 10.98
+     - 11.09
      - dB
      - smallsignal, extracted
    * - Small-signal gain, most
      - 2.3 to 2.5 GHz
-     - 9.00
-     - 10.83
-     - 12.07
+     - 10.79
+     - 11.20
+     - 11.47
      - dB
      - smallsignal, extracted
    * - Input return loss, least
      - 2.3 to 2.5 GHz
-     - 8.86
-     - 9.13
-     - 9.38
+     - 8.65
+     - 9.44
+     - 10.15
      - dB
      - smallsignal, extracted
    * - Stability factor mu, least
@@ -330,59 +337,59 @@ The small-signal, path and hybrid benches give the figures below.
      -
      - smallsignal, extracted
    * - Stability factor mu, least
-     - 0.3 to 10 GHz
-     - 1.103
-     - 1.165
-     - 1.276
+     - where S21 is above -20 dB
+     - 1.307
+     - 1.338
+     - 1.368
      -
      - smallsignal, extracted
    * - Main path small-signal gain
      - path alone, -26 dBm
-     - 16.55
-     - 18.80
-     - 20.29
+     - 17.95
+     - 19.20
+     - 19.20
      - dB
      - path, extracted
    * - Path insertion-phase spread
      - back-off to peak
-     - 10.1
-     - 12.6
-     - 14.0
+     - 5.1
+     - 11.0
+     - 12.4
      - deg
      - path, extracted
    * - Input hybrid loss, most
      - 2.3 to 2.5 GHz
-     - 0.316
-     - 0.322
-     - 0.335
+     - 0.318
+     - 0.325
+     - 0.338
      - dB
      - hybrid, schematic
    * - Input hybrid main share
      - 2.3 to 2.5 GHz, least
-     - 0.206
+     - 0.207
      - 0.226
      - 0.245
      -
      - hybrid, schematic
    * - Output hybrid loss, most
      - 2.3 to 2.5 GHz
-     - 0.312
-     - 0.319
-     - 0.332
+     - 0.314
+     - 0.321
+     - 0.334
      - dB
      - hybrid, schematic
    * - Output hybrid coupling Co^2, most
      - 2.3 to 2.5 GHz
      - 0.225
      - 0.246
-     - 0.267
+     - 0.266
      -
      - hybrid, schematic
    * - Output hybrid port isolation
      - 2.3 to 2.5 GHz
      - 22.8
-     - 40.6
-     - 40.6
+     - 43.1
+     - 43.1
      - dB
      - hybrid, schematic
 
@@ -404,44 +411,65 @@ The wake, start-up, sleep and burst benches give the figures below.
      - Bench, source
    * - Quiescent current
      - enabled, no drive
-     - 4.18
-     - 7.41
-     - 12.48
+     - 6.04
+     - 7.77
+     - 9.51
      - mA
      - wake, extracted
    * - Quiescent current
      - 10 mismatch samples, tt
-     - 6.97
+     - 7.44
      -
-     - 7.99
+     - 8.42
      - mA
      - wake, extracted
    * - Gate-bias settling, later of both
      - from one enable edge, 1 %
-     - 558
-     - 654
-     - 712
+     - 635
+     - 635
+     - 721
      - ns
      - wake, extracted
-   * - vcas_aux settling
+   * - Cascode-gate settling, later of both
      - from one enable edge, 1 %
-     - 489
-     - 595
-     - 821
+     - 407
+     - 727
+     - 790
      - ns
      - wake, extracted
    * - Reference start-up
      - enable edge or supply ramp, 5 %
-     - 44
-     - 50
-     - 74
+     - 56
+     - 56
+     - 169
      - ns
-     - startup, schematic
+     - startup, extracted
+   * - Main gate loop start-up
+     - enable edge or supply ramp, 1 %
+     - 128
+     - 168
+     - 248
+     - ns
+     - startup, extracted
+   * - Main gate loop phase margin
+     - double injection
+     - 74.3
+     - 74.8
+     - 79.7
+     - deg
+     - loop, extracted
+   * - Main gate loop unity-gain frequency
+     - double injection
+     - 8.3
+     - 10.9
+     - 12.0
+     - MHz
+     - loop, extracted
    * - Power-down current
      - every enable low, clock running
      -
      -
-     - 1.24
+     - 1.28
      - uA
      - sleep, extracted
    * - Ready after wake
@@ -453,16 +481,23 @@ The wake, start-up, sleep and burst benches give the figures below.
      - burst, extracted
    * - Ready after the later gate settles
      - 32 MHz clock
-     - 631
-     - 690
-     - 786
+     - 623
+     - 709
+     - 709
+     - ns
+     - burst, extracted
+   * - Ready after the last of four lines settles
+     - gates and cascode gates
+     - 556
+     - 620
+     - 683
      - ns
      - burst, extracted
    * - Burst output power from sleep
      - +12 dBm burst after ready
-     - 15.50
-     - 17.56
-     - 17.56
+     - 15.80
+     - 17.54
+     - 17.54
      - dBm
      - burst, extracted
 
@@ -536,44 +571,44 @@ The model bench gives the figures below, beside the transistors of the same comm
      - Bench, source
    * - Back-off efficiency, model against transistors
      - same corner
-     - 0.09
-     - 0.09
-     - 1.06
+     - 0.22
+     - 0.22
+     - 1.45
      - pp
      - model, behavioural model
    * - Saturated output power
      - corner supply
-     - 15.46
-     - 17.62
-     - 17.62
+     - 15.64
+     - 17.64
+     - 17.86
      - dBm
      - model, behavioural model
    * - Drain efficiency at 6 dB back-off
      - corner supply
-     - 23.1
-     - 27.2
-     - 27.2
+     - 23.6
+     - 28.2
+     - 28.2
      - %
      - model, behavioural model
    * - Small-signal gain
      - 2.4 GHz
-     - 8.98
-     - 11.04
-     - 12.26
+     - 10.35
+     - 11.42
+     - 11.42
      - dB
      - model, behavioural model
    * - EVM, 256-QAM OFDM
      - 7.2 dB below peak, no predistortion
-     - 8.5
-     - 12.8
-     - 15.3
+     - 14.5
+     - 16.6
+     - 19.5
      - %
      - model, behavioural model
    * - Mean drain efficiency of that signal
      - 7.2 dB below peak
-     - 19.3
-     - 23.7
-     - 24.3
+     - 19.5
+     - 24.0
+     - 24.5
      - %
      - model, behavioural model
    * - PAPR of that signal
@@ -619,7 +654,7 @@ cycle later and ``en_ref`` one after that. ``ready`` is a fixed count and
 senses no bias line. The settling of both gate biases and both cascode-gate
 lines, and the time from the last of them to ``ready``, are in section 4.3.
 While ``en_main`` is high and ``en_aux`` low, ``vcas_aux`` is precharged from
-``vdd_bias`` through a 5 V switch, so that its 200 pF bypass settles in time.
+``vdd_bias`` through a 5 V switch, so that its 440 pF bypass settles in time.
 
 ``doc/wake.png`` shows both gate biases and ``ready`` after ``wake`` at the
 four corners (burst bench). The wake and burst benches run the sequencer in
@@ -659,11 +694,11 @@ those that ``signoff run`` reports on ``signoff/main_pa.toml`` and
      - Area
      - Content
    * - main_pa
-     - 14,733 um2
-     - 450 um common-source row with its 1/30 replica at a common centroid, 1.3 mm cascode, vcas switch and 4 pF bypass
+     - 16,328 um2
+     - 450 um common-source row with its 1/30 replica at a common centroid in the array's diffusion, 1.3 mm cascode with its cascode replica, vcas switch and 33 pF vcas bypass in two stacked MIM layers
    * - aux_pa
-     - 89,213 um2
-     - 1.62 mm common-source row with its replica, 4.8 mm cascode, enable switches and 30 pF vcas_aux bypass
+     - 162,771 um2
+     - 1.62 mm common-source row with its replica at a common centroid in the array's diffusion, 4.8 mm cascode, shift resistor, enable switches and 440 pF vcas_aux bypass in two stacked MIM layers
 
 .. image:: main_pa_layout.png
 
@@ -691,11 +726,13 @@ The EVM figure uses an OFDM signal with 256-QAM on 52 of 64 bins, 64 symbols
 from a fixed seed, clipped and filtered in band to a 7.2 dB PAPR, at a mean
 output 7.2 dB below the model's peak. EVM is taken on the demodulated bins
 after one least-squares complex gain, with no predistortion. The stretch limit
-of 5 % is missed at every corner, because the gain falls by 3.4 to 6.8 dB
-from small signal to peak (sweep bench of the sign-off run, sub-PAs
-extracted). ``make records`` runs a 1,024-symbol record on the
-model at each corner, from which the table below is taken. A predistortion
-table fitted from the model is later work.
+of 5 % is missed at every corner, because the gain falls by 5.1 to 6.8 dB
+from small signal to peak (sweep bench of the last sign-off run, sub-PAs
+extracted). ``make records`` runs a 1,024-symbol record on the model at each
+corner. The table below was taken from it on revision 3's model, whose EVM
+was 8.5 to 15.3 %; on the current design ``make records`` stops at its
+parameter files, so the table has not been remade (section 10). A
+predistortion table fitted from the model is later work.
 
 .. list-table::
    :header-rows: 1
@@ -748,10 +785,16 @@ to a copy),
 and ``en_aux`` raised on the main's count in the sequencer
 (``sequencer_bench``).
 
-The following figures are not met and stand as written:
+Every locked and project row is met at the four corners. The following
+figures are not met and stand as written:
 
-* Aux DC current at back-off, a project row of 1.2 mA at most for the class-C
-  depth: 3.99 mA at ss_cold and 1.39 mA at tt. It is listed in
-  ``signoff/pending`` with its attempts in the design notes.
-* Input return loss, a stretch row of 10 dB: 8.9 dB at ff_hot.
-* EVM on the model, a stretch row of 5 %: 8.5 to 15.3 %.
+* Input return loss, a stretch row of 10 dB: 8.65 dB at ff_hot.
+* EVM on the model, a stretch row of 5 %: 14.5 to 19.5 %.
+* Two crossings outside the sign-off corners, listed in ``signoff/pending``:
+  the path phase spread is 15.45 degrees against 15 at ss, R and C high,
+  -40 C, 3.6 V and 1.98 V, and the main gate loop bench refuses ss, R and C
+  low, -40 C, 3.0 V and 1.62 V, where the loop gain at 1 kHz is under the
+  20 dB that the bench asks for.
+* ``make records`` stops on the current model, because the model bench
+  writes an idle current of about -0.1 uA and the model refuses a negative
+  current, so the 1,024-symbol records of section 8 are revision 3's.

@@ -322,8 +322,10 @@ and are not repeated here.
      - serious
      - Every gate feed at most 2 ohm from its port to the farthest finger by
        sheet resistance.
-     - One ``parasitics = "rc"`` run of each drawn core outside CI (design
-       notes, section 7). Not in CI.
+     - One ``parasitics = "rc"`` extraction of each drawn core outside CI,
+       reduced to the equal-current series resistance of each feed and run
+       in the sweep at ss_hot: the metal costs 0.02 dB of psat (design notes,
+       section 7). Not in CI.
    * - 24
      - A sweep cut short passed its post script and would have read the
        pending aux current row as met; a test pinned that behaviour.
@@ -384,9 +386,10 @@ and are not repeated here.
        two stacked MIM layers along its row; vcas_aux precharged from
        vdd_bias while en_main is high and en_aux low; the settling of both
        lines and ready after them judged.
-     - Project rows ``cascode_settle`` and ``ready_after_lines``. The main's
-       bypass meets the 0.1 dB aim; the aux's does not (design notes,
-       section 3.5).
+     - Project rows ``cascode_settle`` and ``ready_after_lines``, met at
+       every corner. Both bypasses meet the 0.1 dB aim in scratch ``path``
+       runs at ss_hot (33 pF, 0.084 dB; 440 pF, 0.075 dB), which CI does not
+       repeat (design notes, section 3.5). Covered.
    * - 31
      - The gain spread, the gain floor and the bias current were each
        budgeted twice with different values.

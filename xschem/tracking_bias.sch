@@ -18,7 +18,7 @@ minimum size} 355 128 0 0 0.2 0.2 {}
 T {enable inverter,
 minimum size} 355 428 0 0 0.2 0.2 {}
 T {Precharge: while en_main is high and en_aux low (4 clk cycles), M44
-charges the 200 pF vcas_aux bypass from vdd_bias, so only the
+charges the 440 pF vcas_aux bypass from vdd_bias, so only the
 small-signal tail is left to the replica after en_aux.} 460 -160 0 0 0.25 0.25 {}
 T {precharge NAND} 615 128 0 0 0.2 0.2 {}
 T {precharge NAND} 895 128 0 0 0.2 0.2 {}
