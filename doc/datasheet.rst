@@ -795,6 +795,10 @@ figures are not met and stand as written:
   -40 C, 3.6 V and 1.98 V, and the main gate loop bench refuses ss, R and C
   low, -40 C, 3.0 V and 1.62 V, where the loop gain at 1 kHz is under the
   20 dB that the bench asks for.
+* Two wiring budgets of the drawn cores, listed in ``signoff/pending``: the
+  mid band between the rows carries the source current of the cascode
+  fingers beyond the common-source row at up to twice its derated rating,
+  and 9 of the 24 vcas_aux segments exceed 0.4 ohm.
 * ``make records`` stops on the current model, because the model bench
   writes an idle current of about -0.1 uA and the model refuses a negative
   current, so the 1,024-symbol records of section 8 are revision 3's.
