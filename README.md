@@ -7,7 +7,7 @@ make test
 
 The first command builds the schematic netlists, the sequencer, the sub-PA layouts and their extracted netlists from source, and runs the main bench, the 2.4 GHz drive sweep of the whole analog core at the typical corner with its ten mismatch samples. It prints each run's figures, then one line for each row that the sweep feeds, and ends with a line saying that the run is not a sign-off. It exits 0 when every row it judged is met, 1 when one is missed, and 2 when a run cannot be made. The second runs the tests of the project's own measurement and model code, prints pytest's summary and exits 0 only when every test passes.
 
-The sign-off is `signoff run signoff/unbalanced_pa.toml` (or `make signoff`, which runs every configuration). Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it also exits 0; `SIGNOFF FAIL` exits 1.
+The sign-off is `signoff run signoff/unbalanced_pa.toml` (or `make signoff`, which runs every configuration). Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it also exits 0; `SIGNOFF FAIL` exits 1. On the current design all three configurations end `SIGNOFF PASS`. `signoff/pending` still lists four of the project's own items, which no check of `signoff` judges: two crossings outside the sign-off corners and two wiring budgets of the drawn cores (datasheet, section 10).
 
 ## 1. Design
 
@@ -112,4 +112,4 @@ The RF figures are computed by `model/post.py` from the files that the benches w
 
 ## 5. Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 3 min 28 s and 3 min 54 s of wall time in two runs on an 8-core machine. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
+The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 5 min 12 s of wall time on an 8-core machine. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
