@@ -275,8 +275,13 @@ charged 440 pF only to 1.34 V in the 125 ns between en_main and en_aux, and
 at ff_hot the line, precharged to vdd_bias, fell back to its 1.41 V through
 the replica stack with a time constant that grows with the bypass. Fix: the
 switch at 1000 um (about 80 ohm), and the vcas_aux mirror and its replica
-stack 1.6 times wider (336 uA at tt, the same density), which keeps the
-stack's time constant near that of the 200 pF line. Settling is then at most
+stack 1.6 times wider at the same density, which keeps the stack's time
+constant near that of the 200 pF line. The mirror M35 (16:1) conducts its
+full copy only at ff_hot: a scratch copy of the sign-off ``wake`` runs that
+read its settled operating point gives 371 uA there, with 0.57 V across it
+against a Vdsat of 0.21 V and the line at 1.406 V, and 237, 164 and 18 uA at
+tt, ss_hot and ss_cold, with 197, 92 and 7 mV across it and the line at
+1.602, 1.527 and 1.613 V, close to vdd_bias. Settling is then at most
 790 ns (ff_hot) in the sign-off run, at 0.14 mA more bias current.
 
 3. Missed limits and attempts
@@ -550,7 +555,7 @@ ff_hot) and the mirror error added 11 %. With the revision-4 reference and
 loop the main draws 1.21 times its tt current at ff_hot, and the bias draws
 less at ff_hot (0.97 mA against 1.37 mA), mostly because the vcas_aux line was
 fed 210 uA by a 5 V mirror in place of 25 times iref. After the retune of
-section 2.21 (main current up 11 %) and the 336 uA vcas_aux line of section
+section 2.21 (main current up 11 %) and the wider vcas_aux mirror of section
 2.22 the sign-off run gives 9.51 mA at ff_hot, the worst corner. Row met,
 with 0.49 mA of margin.
 

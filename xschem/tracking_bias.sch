@@ -95,9 +95,10 @@ T {sleep pull-up,
 minimum size} 2535 928 0 0 0.2 0.2 {}
 T {2:1 with iref} 2795 1228 0 0 0.2 0.2 {}
 T {5 V diode} 2765 928 0 1 0.2 0.2 {}
-T {16:1, 336 uA into the cascode
-replica: its tau with the 440 pF
-bypass sets the line's settling} 3035 928 0 0 0.2 0.2 {}
+T {16:1 into the cascode replica:
+371 uA at ff_hot, where the replica
+sets the line; 18 to 237 uA at the
+other corners, line near vdd_bias} 3035 928 0 0 0.2 0.2 {}
 T {aux cascode replica,
 2.1 uA/um} 3035 1088 0 0 0.2 0.2 {}
 T {lvt offset: with M37 puts
