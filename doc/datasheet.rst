@@ -788,8 +788,10 @@ and ``en_aux`` raised on the main's count in the sequencer
 Every locked and project row is met at the four corners. The following
 figures are not met and stand as written:
 
-* Input return loss, a stretch row of 10 dB: 8.65 dB at ff_hot.
-* EVM on the model, a stretch row of 5 %: 14.5 to 19.5 %.
+* Input return loss, a stretch row of 10 dB, missed at three corners
+  (section 4.2).
+* EVM on the model, a stretch row of 5 %, missed at every corner
+  (section 4.5).
 * Two crossings outside the sign-off corners, listed in ``signoff/pending``:
   the path phase spread is 15.45 degrees against 15 at ss, R and C high,
   -40 C, 3.6 V and 1.98 V, and the main gate loop bench refuses ss, R and C

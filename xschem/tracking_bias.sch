@@ -18,8 +18,9 @@ minimum size} 355 128 0 0 0.2 0.2 {}
 T {enable inverter,
 minimum size} 355 428 0 0 0.2 0.2 {}
 T {Precharge: while en_main is high and en_aux low (4 clk cycles), M44
-charges the 440 pF vcas_aux bypass from vdd_bias, so only the
-small-signal tail is left to the replica after en_aux.} 460 -160 0 0 0.25 0.25 {}
+charges the 440 pF vcas_aux bypass from vdd_bias. At the slow corners
+that is near the line's final level; at tt and ff_hot the replica then
+pulls the line down from near the rail (1.93 to 1.41 V at ff_hot).} 460 -160 0 0 0.25 0.25 {}
 T {precharge NAND} 615 128 0 0 0.2 0.2 {}
 T {precharge NAND} 895 128 0 0 0.2 0.2 {}
 T {precharge NAND} 895 288 0 0 0.2 0.2 {}
