@@ -62,7 +62,7 @@ save v(src) v(rf_out) v(vdd_pa) i(vpa) l.xdut.xaux_net.xl2.l1#branch
 save v(xdut.main_g) v(xdut.xmain.mid) v(xdut.vbias_main) v(xdut.xmain.rep_mid)
 save v(xdut.xmain.en_b) v(xdut.aux_g) v(xdut.xaux.mid) v(xdut.ithr_aux)
 save v(xdut.xaux.en_b) v(xdut.ibias_main) v(vdd_bias) v(xdut.iref)
-save v(xdut.xbias.shift_gate) v(xdut.ishift_aux) v(xdut.xbias.shift_copy)
+save v(xdut.xbias.shift_gate) v(xdut.ishift_aux) v(xdut.xbias.return_source)
 save v(xdut.xbias.en_aux_b) v(xdut.xbias.threshold_source)
 tran 2p 192n 0 5p
 
@@ -101,9 +101,9 @@ let tox_follower_sink_s = 0*v(rf_out)
 let tox_shift_sink_g = v(xdut.xbias.shift_gate)
 let tox_shift_sink_d = v(xdut.ishift_aux)
 let tox_shift_sink_s = 0*v(rf_out)
-let tox_shift_return_g = v(xdut.xbias.shift_copy)
-let tox_shift_return_d = v(xdut.ithr_aux)
-let tox_shift_return_s = v(vdd_bias)
+let tox_return_switch_g = v(xdut.xbias.en_aux_b)
+let tox_return_switch_d = v(xdut.ithr_aux)
+let tox_return_switch_s = v(xdut.xbias.return_source)
 let tox_threshold_switch_g = v(xdut.xbias.en_aux_b)
 let tox_threshold_switch_d = v(xdut.ithr_aux)
 let tox_threshold_switch_s = v(xdut.xbias.threshold_source)
@@ -120,7 +120,7 @@ wrdata sweep.dat src out vpa ipa iaux ithr ishift
 + tox_follower_g tox_follower_d tox_follower_s
 + tox_follower_sink_g tox_follower_sink_d tox_follower_sink_s
 + tox_shift_sink_g tox_shift_sink_d tox_shift_sink_s
-+ tox_shift_return_g tox_shift_return_d tox_shift_return_s
++ tox_return_switch_g tox_return_switch_d tox_return_switch_s
 + tox_threshold_switch_g tox_threshold_switch_d tox_threshold_switch_s
 .endc
 .end

@@ -12,7 +12,7 @@ set rep_nf      2       ;# M3 fingers in each of two groups
 set cas_nf      480     ;# M2 fingers
 set cas_w       10
 set cas_l       0.5
-set shift_l     26      ;# R1, n-diffusion
+set shift_l     46      ;# R1, n-diffusion
 set shift_w     1
 set feed_l      3.1     ;# R2
 set res_w       0.69

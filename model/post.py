@@ -373,6 +373,27 @@ def final_window(length, before):
     return stop - length, stop
 
 
+def overshoot_pct(time, signal, reference, final_start, final_stop):
+    """Largest excursion past the final value after the edge, in percent of it."""
+    final = window_mean(time, signal, final_start, final_stop)
+    if final <= 0:
+        raise MeasurementError(f"final value {final:.6g} is not positive")
+    judged = (time >= reference) & (time <= final_stop)
+    return max(0.0, 100.0 * float(np.max(signal[judged]) - final) / final)
+
+
+def least_margin(table, start, stop):
+    """Least settled Vds - Vdsat over the margin_* columns the deck writes."""
+    time = table.scale("time")
+    names = [name for name in table.columns if name.startswith("margin_")]
+    if not names:
+        raise MeasurementError(f"{table.source}: no margin_ columns")
+    margins = {name[len("margin_"):]: window_mean(time, table.real(name), start, stop)
+               for name in names}
+    device = min(margins, key=margins.get)
+    return 1e3 * margins[device], device
+
+
 def measure_wake(table, final=100e-9, band=0.01):
     time = table.scale("time")
     wake = edge_time(time, table.real("wake"), "rising")
@@ -380,6 +401,9 @@ def measure_wake(table, final=100e-9, band=0.01):
 
     def settle(name):
         return settling_time(time, table.real(name), wake, start, stop, band)
+
+    def excursion(name):
+        return overshoot_pct(time, table.real(name), wake, start, stop)
 
     settle_main = settle("vg_main")
     settle_aux = settle("vg_aux")
@@ -391,16 +415,35 @@ def measure_wake(table, final=100e-9, band=0.01):
         raise MeasurementError(
             f"supply currents into the macro are {ipa:.6g} A and {ibias:.6g} A; "
             "a reversed sign is likely")
+    margin, device = least_margin(table, start, stop)
+    threshold = window_mean(time, table.real("i_threshold"), start, stop)
+    returned = window_mean(time, table.real("i_return"), start, stop)
+    sunk = window_mean(time, table.real("i_sink"), start, stop)
+    reference = window_mean(time, table.real("i_reference"), start, stop)
+    keeper = window_mean(time, table.real("i_keeper"), start, stop)
+    if threshold <= 0 or reference <= 0:
+        raise MeasurementError(
+            f"aux threshold current {threshold:.6g} A and reference current "
+            f"{reference:.6g} A must be positive")
+    print(f"least saturation margin in {device}")
+    vcas_excursion = excursion("vcas")
+    vcas_aux_excursion = excursion("vcas_aux")
     return {
-        "settle_ns":          1e9 * max(settle_main, settle_aux),
-        "settle_main_ns":     1e9 * settle_main,
-        "settle_aux_ns":      1e9 * settle_aux,
-        "settle_vcas_ns":     1e9 * settle_vcas,
-        "settle_vcas_aux_ns": 1e9 * settle_vcas_aux,
-        "settle_cas_ns":      1e9 * max(settle_vcas, settle_vcas_aux),
-        "iq_ma":              1e3 * (ipa + ibias),
-        "ipa_ma":             1e3 * ipa,
-        "ibias_ma":           1e3 * ibias,
+        "settle_ns":               1e9 * max(settle_main, settle_aux),
+        "settle_main_ns":          1e9 * settle_main,
+        "settle_aux_ns":           1e9 * settle_aux,
+        "settle_vcas_ns":          1e9 * settle_vcas,
+        "settle_vcas_aux_ns":      1e9 * settle_vcas_aux,
+        "settle_cas_ns":           1e9 * max(settle_vcas, settle_vcas_aux),
+        "iq_ma":                   1e3 * (ipa + ibias),
+        "ipa_ma":                  1e3 * ipa,
+        "ibias_ma":                1e3 * ibias,
+        "vcas_overshoot_pct":      vcas_excursion,
+        "vcas_aux_overshoot_pct":  vcas_aux_excursion,
+        "cascode_overshoot_pct":   max(vcas_excursion, vcas_aux_excursion),
+        "saturation_margin_mv":    margin,
+        "replica_error_pct":       100.0 * (returned - sunk) / threshold,
+        "startup_branch_pct":      100.0 * keeper / reference,
     }
 
 

@@ -32,12 +32,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ithr}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {threshold replica: four 2.5 um fingers near 4 uA/um} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 400 -200 0 0 {name=R1 W=1 L=26 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 400 -200 0 0 {name=R1 W=1 L=46 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -230 0 1 {name=l13 lab=ithr}
 C {lab_pin.sym} 400 -170 0 1 {name=l14 lab=ishift}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=vss}
 T {shift resistor, the n-diffusion of the shift current's own
-resistor in tracking_bias: 3.1 kohm takes the gate 0.47 V
+resistor in tracking_bias: 5.4 kohm takes the gate 0.45 V
 below the replica (sweep, tt)} 450 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=R2 W=0.69 L=3.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -230 0 1 {name=l16 lab=ishift}

@@ -8,14 +8,14 @@ T {beta_reference.sch : beta-multiplier current reference with start-up} -1440 -
 T {M5 and M6 run in weak inversion, so the core's voltage is n Vt ln 8
 and iref is PTAT. The start-up pulls pgate down into ngate while
 ngate sits near vss. Once the core conducts, M11 takes kick low and
-M12 turns off, leaving M10 as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
+M12 turns off, leaving the keeper's 10 to 90 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
 T {enable inverter, minimum size} -1285 -112 0 0 0.2 0.2 {}
 T {enable inverter, minimum size} -1285 108 0 0 0.2 0.2 {}
-T {holds kick low in sleep} -1085 108 0 0 0.2 0.2 {}
-T {weak start-up pull-up,
-under 1 uA while running} -865 -112 0 0 0.2 0.2 {}
-T {half of M5, outweighs M10
-once the core runs} -810 108 0 0 0.2 0.2 {}
+T {holds kick high in sleep} -1085 -62 0 0 0.2 0.2 {}
+T {130 fF: carries kick
+up with the supply} -865 -112 0 0 0.2 0.2 {}
+T {takes kick low once
+the core runs} -810 108 0 0 0.2 0.2 {}
 T {start-up injector,
 L 0.5 um limits the kick} -665 20 0 0 0.2 0.2 {}
 T {sleep pull-down, minimum size} -485 108 0 0 0.2 0.2 {}
@@ -56,22 +56,10 @@ N -1360 80 -1340 80 {lab=en}
 N -1460 -30 -1360 -30 {lab=en}
 N -1300 -110 -1300 50 {lab=en_b}
 N -1300 -30 -1240 -30 {lab=en_b}
-N -1100 110 -1100 240 {lab=vss}
-N -1100 80 -1090 80 {lab=vss}
-N -1090 80 -1090 110 {lab=vss}
-N -1100 110 -1090 110 {lab=vss}
-N -1160 80 -1140 80 {lab=en_b}
-N -880 -240 -880 -170 {lab=vdd_bias}
-N -880 -140 -870 -140 {lab=vdd_bias}
-N -870 -170 -870 -140 {lab=vdd_bias}
-N -880 -170 -870 -170 {lab=vdd_bias}
-N -940 -140 -920 -140 {lab=en_b}
 N -880 110 -880 240 {lab=vss}
 N -890 80 -880 80 {lab=vss}
 N -890 80 -890 110 {lab=vss}
 N -890 110 -880 110 {lab=vss}
-N -880 -110 -880 50 {lab=kick}
-N -1100 -60 -1100 50 {lab=kick}
 N -1100 -60 -880 -60 {lab=kick}
 N -880 -30 -720 -30 {lab=kick}
 N -680 -80 -680 -60 {lab=pgate}
@@ -103,8 +91,7 @@ N -80 -60 -20 -60 {lab=pgate}
 N -80 -140 -80 -60 {lab=pgate}
 N -500 0 -300 0 {lab=ngate}
 N -500 0 -500 50 {lab=ngate}
-N -680 0 -500 0 {lab=ngate}
-N -820 0 -680 0 {lab=ngate}
+C {lab_pin.sym} -820 0 0 1 {name=l350 sig_type=std_logic lab=ngate}
 N -820 0 -820 80 {lab=ngate}
 N -840 80 -820 80 {lab=ngate}
 N -20 110 -20 150 {lab=degen}
@@ -147,11 +134,7 @@ C {ipin.sym} -1460 -30 0 0 {name=p3 lab=en sim_pinnumber=3}
 C {sky130_fd_pr/pfet_01v8.sym} -1320 -140 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1320 80 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1240 -30 0 1 {name=l1 sig_type=std_logic lab=en_b}
-C {sky130_fd_pr/nfet_01v8.sym} -1120 80 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1160 80 0 0 {name=l2 sig_type=std_logic lab=en_b}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -140 0 0 {name=M10 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -940 -140 0 0 {name=l3 sig_type=std_logic lab=en_b}
-C {sky130_fd_pr/nfet_01v8.sym} -860 80 0 1 {name=M11 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -860 80 0 1 {name=M11 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -30 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} -800 -30 0 0 {name=l4 sig_type=std_logic lab=kick}
 C {lab_pin.sym} -680 -80 0 1 {name=l5 sig_type=std_logic lab=pgate}
@@ -185,3 +168,77 @@ C {lab_pin.sym} -660 510 0 0 {name=l16 sig_type=std_logic lab=kick}
 C {capa.sym} -480 560 0 0 {name=C6 m=1 value=2f}
 C {lab_pin.sym} -480 510 0 0 {name=l17 sig_type=std_logic lab=iref_out}
 C {lab_pin.sym} -380 620 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -90 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1160 -90 0 0 {name=l301 sig_type=std_logic lab=en}
+N -1140 -90 -1160 -90 {lab=en}
+C {lab_pin.sym} -1100 -120 0 1 {name=l302 sig_type=std_logic lab=vdd_bias}
+N -1100 -90 -1080 -90 {lab=vdd_bias}
+C {lab_pin.sym} -1080 -90 0 1 {name=l303 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -960 -120 0 0 {name=C8 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -960 -150 0 1 {name=l304 sig_type=std_logic lab=vdd_bias}
+N -960 -90 -960 -60 {lab=kick}
+N -880 -60 -880 50 {lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -150 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -680 0 -620 0 {lab=kick_source}
+C {lab_pin.sym} -620 0 0 0 {name=l305 sig_type=std_logic lab=kick_source}
+C {lab_pin.sym} -600 -150 0 0 {name=l306 sig_type=std_logic lab=en}
+C {lab_pin.sym} -560 -120 0 1 {name=l307 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} -560 -180 0 1 {name=l309 sig_type=std_logic lab=kick_source}
+C {lab_pin.sym} -560 -150 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 360 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1420 360 0 0 {name=l309 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -1380 330 0 1 {name=l310 sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} -1380 390 0 1 {name=l311 sig_type=std_logic lab=keep1}
+N -1380 360 -1360 360 {lab=vdd_bias}
+C {lab_pin.sym} -1360 360 0 1 {name=l312 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 360 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1320 360 0 0 {name=l313 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -1280 330 0 1 {name=l314 sig_type=std_logic lab=keep1}
+C {lab_pin.sym} -1280 390 0 1 {name=l315 sig_type=std_logic lab=keep2}
+N -1280 360 -1260 360 {lab=vdd_bias}
+C {lab_pin.sym} -1260 360 0 1 {name=l316 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 360 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1220 360 0 0 {name=l317 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -1180 330 0 1 {name=l318 sig_type=std_logic lab=keep2}
+C {lab_pin.sym} -1180 390 0 1 {name=l319 sig_type=std_logic lab=keep3}
+N -1180 360 -1160 360 {lab=vdd_bias}
+C {lab_pin.sym} -1160 360 0 1 {name=l320 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 360 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1120 360 0 0 {name=l321 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -1080 330 0 1 {name=l322 sig_type=std_logic lab=keep3}
+C {lab_pin.sym} -1080 390 0 1 {name=l323 sig_type=std_logic lab=keep4}
+N -1080 360 -1060 360 {lab=vdd_bias}
+C {lab_pin.sym} -1060 360 0 1 {name=l324 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 360 0 0 {name=M19 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1020 360 0 0 {name=l325 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -980 330 0 1 {name=l326 sig_type=std_logic lab=keep4}
+C {lab_pin.sym} -980 390 0 1 {name=l327 sig_type=std_logic lab=keep5}
+N -980 360 -960 360 {lab=vdd_bias}
+C {lab_pin.sym} -960 360 0 1 {name=l328 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -900 360 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -920 360 0 0 {name=l329 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -880 330 0 1 {name=l330 sig_type=std_logic lab=keep5}
+C {lab_pin.sym} -880 390 0 1 {name=l331 sig_type=std_logic lab=keep6}
+N -880 360 -860 360 {lab=vdd_bias}
+C {lab_pin.sym} -860 360 0 1 {name=l332 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -800 360 0 0 {name=M21 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -820 360 0 0 {name=l333 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -780 330 0 1 {name=l334 sig_type=std_logic lab=keep6}
+C {lab_pin.sym} -780 390 0 1 {name=l335 sig_type=std_logic lab=keep7}
+N -780 360 -760 360 {lab=vdd_bias}
+C {lab_pin.sym} -760 360 0 1 {name=l336 sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -700 360 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -720 360 0 0 {name=l337 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -680 330 0 1 {name=l338 sig_type=std_logic lab=keep7}
+C {lab_pin.sym} -680 390 0 1 {name=l339 sig_type=std_logic lab=kick}
+N -680 360 -660 360 {lab=vdd_bias}
+C {lab_pin.sym} -660 360 0 1 {name=l340 sig_type=std_logic lab=vdd_bias}
+T {start-up keeper: eight pfets of L 20 um in series hold kick up
+through a slow supply ramp, 0.1 % (ss_cold) to 0.7 % (ff_hot) of iref} -1420 420 0 0 0.2 0.2 {}
+C {capa.sym} -300 560 0 0 {name=C7 m=1 value=1f}
+N -300 590 -300 620 {lab=vss}
+C {lab_pin.sym} -300 620 0 0 {name=l341 sig_type=std_logic lab=vss}
+N -300 510 -300 530 {lab=kick_source}
+C {lab_pin.sym} -300 510 0 0 {name=l342 sig_type=std_logic lab=kick_source}
+T {kick_source, 10 um} -330 635 0 0 0.2 0.2 {}
+T {injector switch, open in sleep} -545 -178 0 0 0.2 0.2 {}

@@ -18,10 +18,13 @@ minimum size} 355 128 0 0 0.2 0.2 {}
 T {enable inverter,
 minimum size} 355 428 0 0 0.2 0.2 {}
 T {Precharge: while en_main is high and en_aux low (4 clk cycles), M44
-charges the 440 pF vcas_aux bypass from vdd_bias. At the slow corners
-that is near the line's final level; at tt and ff_hot the replica then
-pulls the line down from near the rail (1.93 to 1.41 V at ff_hot).} 460 -160 0 0 0.25 0.25 {}
-T {precharge NAND} 615 128 0 0 0.2 0.2 {}
+charges the 440 pF vcas_aux bypass from vdd_bias and M49, M50 clamp it,
+so the line stops near the replica's own level at every corner (1.49 V
+against a final 1.41 V at ff_hot, the rail at ss_cold). M51 opens with
+en_aux, one gate before M44 turns off, so the clamp never pulls the
+line below its precharged level.} 460 -160 0 0 0.25 0.25 {}
+T {precharge NAND, 8 um:
+drives M44's gate} 615 128 0 0 0.2 0.2 {}
 T {precharge NAND} 895 128 0 0 0.2 0.2 {}
 T {precharge NAND} 895 288 0 0 0.2 0.2 {}
 T {precharge NAND} 895 428 0 0 0.2 0.2 {}
@@ -31,7 +34,7 @@ T {sleep pull-down,
 minimum size} 1295 428 0 0 0.2 0.2 {}
 T {4:1, 42 uA into M8} 1755 428 0 0 0.2 0.2 {}
 T {pfet unit:
-0.66 uA/um} 1725 128 0 1 0.2 0.2 {}
+0.35 uA/um} 1725 128 0 1 0.2 0.2 {}
 T {sleep pull-up,
 minimum size} 1235 128 0 0 0.2 0.2 {}
 T {10.6 uA into M17} 1520 128 0 0 0.2 0.2 {}
@@ -41,50 +44,53 @@ T {main replica current, 20 times iref,
 for 6.8 mA in the 31:1 stack (tt)} 2215 128 0 0 0.2 0.2 {}
 T {series switch, under 10 mV drop} 1955 288 0 0 0.2 0.2 {}
 T {Main loop: ibias_main is the high-impedance node and C1 its
-dominant pole. M11 is an lvt follower, so ibias_main sits 1.2 to
-1.45 V: above the main drain plus the cascode replica's saturation
+dominant pole. M11 is an lvt follower, so ibias_main sits 1.15 to
+1.43 V: above the main drain plus the cascode replica's saturation
 at ff_hot, and under the M10 compliance at ss_cold.} 1960 -150 0 0 0.25 0.25 {}
 T {sleep pull-down,
 minimum size} 2215 428 0 0 0.2 0.2 {}
 T {20 pF: loop crossover
 near 10 MHz} 2355 360 0 0 0.2 0.2 {}
-T {follower, weak inversion
-to keep its Vgs low} 2575 288 0 0 0.2 0.2 {}
+T {follower, weak inversion:
+wide for a low Vgs, so M10
+keeps 100 mV at ss_cold} 2575 288 0 0 0.2 0.2 {}
 T {follower sink, 1:1 with iref} 2575 428 0 0 0.2 0.2 {}
 T {Shift current: an lvt gate voltage over a diffusion resistor. R_shift
-in aux_pa is the same diffusion, so the shift is 1.03 times that
+in aux_pa is the same diffusion, so the shift is 0.82 times that
 gate voltage whatever the sheet resistance, and it rises at cold.} -100 670 0 0 0.25 0.25 {}
 T {sleep pull-down,
 minimum size} -5 1228 0 0 0.2 0.2 {}
 T {sets v_node at its
 lvt gate voltage} 250 1250 0 0 0.2 0.2 {}
-T {pass device, lvt for headroom at 1.62 V} 455 1228 0 0 0.2 0.2 {}
+T {pass device, lvt for headroom at 1.62 V,
+0.15 V beyond Vdsat at ss_cold} 455 1228 0 0 0.2 0.2 {}
 T {10.8 kohm: 50 uA
 at tt; same diffusion
 as R_shift} 560 1255 0 0 0.2 0.2 {}
 T {sleep pull-up,
 minimum size} 235 928 0 0 0.2 0.2 {}
 T {L 2 um: mirror holds
-its ratio at 1.62 V} 515 928 0 0 0.2 0.2 {}
+its ratio; wide, so v_copy
+leaves M18 its headroom} 515 928 0 0 0.2 0.2 {}
 T {1:1 with M19} 715 928 0 0 0.2 0.2 {}
-T {series switch} 715 1088 0 0 0.2 0.2 {}
+T {series switch, wide
+for M22's headroom} 715 1088 0 0 0.2 0.2 {}
 T {shift diode,
 weak inversion} 1385 1228 0 1 0.2 0.2 {}
-T {3.2:1 sink,
-160 uA at tt,
-saturated down
-to 0.12 V} 885 1228 0 1 0.2 0.2 {}
+T {1.6:1 sink,
+83 uA at tt,
+0.23 to 0.29 V
+across it} 885 1228 0 1 0.2 0.2 {}
 T {sleep pull-down,
 minimum size} 1175 1228 0 0 0.2 0.2 {}
 T {copy of the
 shift diode} 1615 1228 0 0 0.2 0.2 {}
 T {sleep pull-up,
 minimum size} 1515 1088 0 0 0.2 0.2 {}
-T {returns the shift
-current into ithr_aux
-through M29} 1670 928 0 0 0.2 0.2 {}
-T {3.2:1 with M28, so the aux
-replica keeps its own 40 uA} 1855 928 0 0 0.2 0.2 {}
+T {returns the shift current,
+1.6:1 with M22 at the same
+drain voltage, so the aux
+replica keeps its own 42 uA} 1855 928 0 0 0.2 0.2 {}
 T {Cascode gates: every device with a terminal on vcas or vcas_aux is
 a 5 V device, because both carry 2.4 GHz ripple on up to 1.98 V.} 2100 690 0 0 0.25 0.25 {}
 T {vcas switch: on at a 1.62 V gate
@@ -96,16 +102,17 @@ T {sleep pull-up,
 minimum size} 2535 928 0 0 0.2 0.2 {}
 T {2:1 with iref} 2795 1228 0 0 0.2 0.2 {}
 T {5 V diode} 2765 928 0 1 0.2 0.2 {}
-T {16:1 into the cascode replica:
-371 uA at ff_hot, where the replica
-sets the line; 18 to 237 uA at the
-other corners, line near vdd_bias} 3035 928 0 0 0.2 0.2 {}
+T {10:1 into the cascode replica, a
+clamp: 232 uA at ff_hot, where the
+replica sets the line; in triode at
+ss_cold (11 uA, line on vdd_bias),
+ss_hot (102 uA) and tt (148 uA)} 3035 928 0 0 0.2 0.2 {}
 T {aux cascode replica,
-2.1 uA/um} 3035 1088 0 0 0.2 0.2 {}
+2.3 uA/um at ff_hot} 3035 1088 0 0 0.2 0.2 {}
 T {lvt offset: with M37 puts
 vcas_aux near 1.6 V at tt} 3035 1228 0 0 0.2 0.2 {}
-T {precharge switch, about 80 ohm
-at ss_cold: 440 pF near vdd_bias
+T {precharge switch: 440 pF
+within 1 % of vdd_bias at ss_cold
 in the 125 ns before en_aux} 3335 928 0 0 0.2 0.2 {}
 T {sleep pull-down, held off
 while the line precharges} 3335 1088 0 0 0.2 0.2 {}
@@ -128,7 +135,7 @@ T {v_node, 30 um} 1730 1775 0 0 0.2 0.2 {}
 T {v_copy, 40 um} 1910 1775 0 0 0.2 0.2 {}
 T {cold_source, 20 um} 2090 1775 0 0 0.2 0.2 {}
 T {shift_gate, 80 um} 2270 1775 0 0 0.2 0.2 {}
-T {shift_copy, 60 um} 2450 1775 0 0 0.2 0.2 {}
+T {return_source, 20 um} 2450 1775 0 0 0.2 0.2 {}
 T {vcas_feed, 20 um} 2630 1775 0 0 0.2 0.2 {}
 T {vcas, 30 um} 2810 1775 0 0 0.2 0.2 {}
 T {cas_pgate, 40 um} 2990 1775 0 0 0.2 0.2 {}
@@ -325,42 +332,19 @@ N 1400 1230 1400 1320 {lab=vss}
 N 1390 1200 1400 1200 {lab=vss}
 N 1390 1200 1390 1230 {lab=vss}
 N 1390 1230 1400 1230 {lab=vss}
-N 1600 1230 1600 1320 {lab=vss}
-N 1600 1200 1610 1200 {lab=vss}
-N 1610 1200 1610 1230 {lab=vss}
-N 1600 1230 1610 1230 {lab=vss}
-N 700 1090 700 1110 {lab=shift_gate}
-N 700 1110 1400 1110 {lab=shift_gate}
-N 1400 1110 1400 1170 {lab=shift_gate}
 N 980 1150 1400 1150 {lab=shift_gate}
 N 980 1150 980 1200 {lab=shift_gate}
 N 940 1200 980 1200 {lab=shift_gate}
 N 1160 1150 1160 1170 {lab=shift_gate}
 N 1400 1150 1460 1150 {lab=shift_gate}
 N 1460 1150 1460 1200 {lab=shift_gate}
-N 1440 1200 1560 1200 {lab=shift_gate}
 N 900 1130 900 1170 {lab=ishift_aux}
 N 1500 800 1500 1030 {lab=vdd_bias}
-N 1500 1060 1510 1060 {lab=vdd_bias}
-N 1510 1030 1510 1060 {lab=vdd_bias}
-N 1500 1030 1510 1030 {lab=vdd_bias}
-N 1440 1060 1460 1060 {lab=en_aux}
 N 1600 800 1600 870 {lab=vdd_bias}
-N 1590 900 1600 900 {lab=vdd_bias}
-N 1590 870 1590 900 {lab=vdd_bias}
-N 1590 870 1600 870 {lab=vdd_bias}
 N 1840 800 1840 870 {lab=vdd_bias}
 N 1840 900 1850 900 {lab=vdd_bias}
 N 1850 870 1850 900 {lab=vdd_bias}
 N 1840 870 1850 870 {lab=vdd_bias}
-N 1600 930 1600 1170 {lab=shift_copy}
-N 1500 1090 1500 1130 {lab=shift_copy}
-N 1500 1130 1600 1130 {lab=shift_copy}
-N 1600 970 1660 970 {lab=shift_copy}
-N 1660 900 1660 970 {lab=shift_copy}
-N 1640 900 1800 900 {lab=shift_copy}
-N 1840 930 1840 990 {lab=ithr_aux}
-N 1840 990 1960 990 {lab=ithr_aux}
 N 2280 800 2280 870 {lab=vdd_bias}
 N 2280 900 2290 900 {lab=vdd_bias}
 N 2290 870 2290 900 {lab=vdd_bias}
@@ -456,7 +440,6 @@ N 2120 1650 2120 1670 {lab=cold_source}
 N 2120 1730 2120 1760 {lab=vss}
 N 2300 1650 2300 1670 {lab=shift_gate}
 N 2300 1730 2300 1760 {lab=vss}
-N 2480 1650 2480 1670 {lab=shift_copy}
 N 2480 1730 2480 1760 {lab=vss}
 N 2660 1650 2660 1670 {lab=vcas_feed}
 N 2660 1730 2660 1760 {lab=vss}
@@ -483,13 +466,13 @@ C {ipin.sym} 240 340 0 0 {name=p5 lab=en_aux sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 260 0 1 {name=l2 sig_type=std_logic lab=en_aux_b}
-C {sky130_fd_pr/pfet_01v8.sym} 580 100 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 100 0 0 {name=M40 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 100 0 0 {name=l3 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/pfet_01v8.sym} 860 100 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 100 0 0 {name=M41 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 100 0 0 {name=l4 sig_type=std_logic lab=en_aux_b}
-C {sky130_fd_pr/nfet_01v8.sym} 860 260 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 260 0 0 {name=M42 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 260 0 0 {name=l5 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/nfet_01v8.sym} 860 400 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 400 0 0 {name=M43 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 400 0 0 {name=l6 sig_type=std_logic lab=en_aux_b}
 C {lab_wire.sym} 880 310 0 0 {name=l7 sig_type=std_logic lab=pre_mid}
 C {lab_pin.sym} 980 170 0 1 {name=l8 sig_type=std_logic lab=pre_b}
@@ -498,13 +481,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="
 C {lab_pin.sym} 1220 400 0 0 {name=l9 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 1 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 400 0 0 {name=M7 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 1 {name=M8 L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 1 {name=M8 L=1 W=128 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 100 0 0 {name=l10 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 1 {name=M16 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 1 {name=M16 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 150 0 0 {name=l11 sig_type=std_logic lab=v_drive}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=M14 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=320 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=M14 L=1 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=640 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1890 100 0 0 {name=l12 sig_type=std_logic lab=pgate}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 260 0 0 {name=M15 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1940 215 0 1 {name=l13 sig_type=std_logic lab=threshold_source}
@@ -514,7 +497,7 @@ C {lab_pin.sym} 1940 330 0 1 {name=l16 sig_type=std_logic lab=ithr_aux}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 400 0 0 {name=l17 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 320 0 0 {name=C1 W=70 L=70 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 260 0 0 {name=M11 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 260 0 0 {name=M11 L=0.5 W=800 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=M12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 400 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2610 260 0 1 {name=l19 sig_type=std_logic lab=vss}
@@ -525,33 +508,28 @@ C {lab_pin.sym} -200 1320 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -40 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 1200 0 0 {name=l22 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1200 0 1 {name=M17 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1200 0 0 {name=M18 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1200 0 0 {name=M18 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_generic_nd.sym} 440 1280 0 0 {name=R1 W=1 L=90 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 180 970 0 0 {name=l23 sig_type=std_logic lab=v_drive}
 C {lab_wire.sym} 320 1240 0 1 {name=l24 sig_type=std_logic lab=v_node}
 C {lab_pin.sym} 490 1200 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 900 0 0 {name=l26 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 900 0 1 {name=M19 L=2 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 900 0 0 {name=M22 L=2 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 900 0 1 {name=M19 L=2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 900 0 0 {name=M22 L=2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 440 1020 0 1 {name=l27 sig_type=std_logic lab=v_copy}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1060 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1060 0 0 {name=M23 L=0.15 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 700 1015 0 1 {name=l28 sig_type=std_logic lab=cold_source}
 C {lab_pin.sym} 640 1060 0 0 {name=l29 sig_type=std_logic lab=en_aux_b}
 C {lab_pin.sym} 750 1060 0 1 {name=l30 sig_type=std_logic lab=vdd_bias}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1200 0 1 {name=M25 L=1 W=480 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1200 0 1 {name=M25 L=1.5 W=240 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1200 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1200 0 0 {name=l31 sig_type=std_logic lab=en_aux_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1200 0 1 {name=M24 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 1200 0 0 {name=M27 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_wire.sym} 1100 1110 0 0 {name=l32 sig_type=std_logic lab=shift_gate}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1200 0 1 {name=M24 L=1.5 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_wire.sym} 1100 1150 0 0 {name=l32 sig_type=std_logic lab=shift_gate}
 C {iopin.sym} 900 1130 0 0 {name=p10 lab=ishift_aux sim_pinnumber=9}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1060 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1440 1060 0 0 {name=l33 sig_type=std_logic lab=en_aux}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 900 0 1 {name=M28 L=2 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 900 0 0 {name=M29 L=2 W=480 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 1600 1010 0 1 {name=l34 sig_type=std_logic lab=shift_copy}
-C {opin.sym} 1960 990 0 0 {name=p9 lab=ithr_aux sim_pinnumber=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 900 0 0 {name=M29 L=2 W=307.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {opin.sym} 1960 1080 0 0 {name=p9 lab=ithr_aux sim_pinnumber=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 900 0 0 {name=M31 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 900 0 0 {name=l35 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/res_high_po.sym} 2280 1060 0 0 {name=R2 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
@@ -564,12 +542,12 @@ C {lab_pin.sym} 2460 900 0 0 {name=l38 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 1200 0 0 {name=M33 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1200 0 0 {name=l39 sig_type=std_logic lab=iref}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 900 0 1 {name=M34 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 2780 1060 0 1 {name=l40 sig_type=std_logic lab=cas_pgate}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=80 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=50 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 3020 1110 0 0 {name=l41 sig_type=std_logic lab=cas_offset}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=780 nf=78 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3260 900 0 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 1060 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3260 1060 0 0 {name=l43 sig_type=std_logic lab=en_main_b}
@@ -602,8 +580,8 @@ C {capa.sym} 2120 1700 0 0 {name=C14 m=1 value=2f}
 C {lab_pin.sym} 2120 1650 0 0 {name=l56 sig_type=std_logic lab=cold_source}
 C {capa.sym} 2300 1700 0 0 {name=C15 m=1 value=8f}
 C {lab_pin.sym} 2300 1650 0 0 {name=l57 sig_type=std_logic lab=shift_gate}
-C {capa.sym} 2480 1700 0 0 {name=C16 m=1 value=6f}
-C {lab_pin.sym} 2480 1650 0 0 {name=l58 sig_type=std_logic lab=shift_copy}
+C {capa.sym} 2480 1700 0 0 {name=C16 m=1 value=2f}
+C {lab_pin.sym} 2480 1650 0 0 {name=l58 sig_type=std_logic lab=return_source}
 C {capa.sym} 2660 1700 0 0 {name=C17 m=1 value=2f}
 C {lab_pin.sym} 2660 1650 0 0 {name=l59 sig_type=std_logic lab=vcas_feed}
 C {capa.sym} 2840 1700 0 0 {name=C18 m=1 value=3f}
@@ -619,3 +597,78 @@ C {lab_pin.sym} 3560 1650 0 0 {name=l64 sig_type=std_logic lab=pre_b}
 C {capa.sym} 3740 1700 0 0 {name=C23 m=1 value=0.5f}
 C {lab_pin.sym} 3740 1650 0 0 {name=l65 sig_type=std_logic lab=pre_mid}
 C {lab_pin.sym} 3800 1760 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1090 0 1 {name=l101 sig_type=std_logic lab=shift_input}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1140 0 1 {name=M45 L=1 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1440 1140 0 1 {name=l102 sig_type=std_logic lab=shift_input}
+C {lab_pin.sym} 1400 1140 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1170 0 0 {name=l104 sig_type=std_logic lab=shift_tail}
+N 1400 1110 1480 1110 {lab=shift_gate}
+N 1480 1110 1480 1150 {lab=shift_gate}
+N 1460 1150 1480 1150 {lab=shift_gate}
+N 1440 1200 1460 1200 {lab=shift_gate}
+C {sky130_fd_pr/res_generic_nd.sym} 1600 1060 0 0 {name=R3 W=1 L=45 model=res_generic_nd spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1030 0 1 {name=l105 sig_type=std_logic lab=shift_input}
+C {lab_pin.sym} 1600 1090 0 1 {name=l106 sig_type=std_logic lab=shift_gate}
+C {lab_pin.sym} 1580 1060 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {cascode of the shift diode:
+M24 sits near the sink's
+drain voltage} 1375 1020 0 1 0.2 0.2 {}
+T {5.2 kohm: I R puts M24's
+drain 0.24 to 0.25 V} 1635 1088 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 900 0 0 {name=l108 sig_type=std_logic lab=v_copy}
+N 1840 930 1840 990 {lab=return_source}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1020 0 0 {name=M46 L=0.15 W=38 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 1020 0 0 {name=l109 sig_type=std_logic lab=en_aux_b}
+N 1840 1020 1860 1020 {lab=vdd_bias}
+C {lab_pin.sym} 1860 1020 0 1 {name=l110 sig_type=std_logic lab=vdd_bias}
+N 1840 1050 1840 1080 {lab=ithr_aux}
+N 1840 1080 1960 1080 {lab=ithr_aux}
+T {series switch, 1.6 times M23} 1875 1048 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3640 1060 0 0 {name=M49 L=0.5 W=7500 nf=750 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 1060 0 0 {name=l111 sig_type=std_logic lab=vcas_aux}
+C {lab_pin.sym} 3660 1030 0 1 {name=l112 sig_type=std_logic lab=vcas_aux}
+C {lab_pin.sym} 3660 1060 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3660 1090 0 1 {name=l114 sig_type=std_logic lab=pre_offset}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 1200 0 0 {name=M50 L=0.15 W=3750 nf=1500 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 1200 0 0 {name=l115 sig_type=std_logic lab=pre_offset}
+C {lab_pin.sym} 3660 1170 0 1 {name=l116 sig_type=std_logic lab=pre_offset}
+C {lab_pin.sym} 3660 1200 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3660 1230 0 1 {name=l118 sig_type=std_logic lab=pre_tail}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 1340 0 0 {name=M51 L=0.15 W=1000 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1340 0 0 {name=l119 sig_type=std_logic lab=en_aux_b}
+C {lab_pin.sym} 3660 1310 0 1 {name=l120 sig_type=std_logic lab=pre_tail}
+C {lab_pin.sym} 3660 1340 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3660 1370 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {precharge clamp, 75 times
+M37: holds the precharge at
+the replica's level} 3695 1048 0 0 0.2 0.2 {}
+T {75 times M38} 3695 1228 0 0 0.2 0.2 {}
+T {on until en_aux rises,
+so the clamp lets go
+after M44} 3695 1368 0 0 0.2 0.2 {}
+N 2480 1650 2480 1670 {lab=return_source}
+C {capa.sym} 3920 1700 0 0 {name=C24 m=1 value=2f}
+N 3920 1730 3920 1760 {lab=vss}
+C {lab_pin.sym} 3920 1760 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {shift_input, 20 um} 3890 1775 0 0 0.2 0.2 {}
+N 3920 1650 3920 1670 {lab=shift_input}
+C {lab_pin.sym} 3920 1650 0 0 {name=l126 sig_type=std_logic lab=shift_input}
+C {capa.sym} 4100 1700 0 0 {name=C25 m=1 value=2f}
+N 4100 1730 4100 1760 {lab=vss}
+C {lab_pin.sym} 4100 1760 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {shift_tail, 20 um} 4070 1775 0 0 0.2 0.2 {}
+N 4100 1650 4100 1670 {lab=shift_tail}
+C {lab_pin.sym} 4100 1650 0 0 {name=l129 sig_type=std_logic lab=shift_tail}
+C {capa.sym} 4280 1700 0 0 {name=C26 m=1 value=4f}
+N 4280 1730 4280 1760 {lab=vss}
+C {lab_pin.sym} 4280 1760 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {pre_offset, 40 um} 4250 1775 0 0 0.2 0.2 {}
+N 4280 1650 4280 1670 {lab=pre_offset}
+C {lab_pin.sym} 4280 1650 0 0 {name=l132 sig_type=std_logic lab=pre_offset}
+C {capa.sym} 4460 1700 0 0 {name=C27 m=1 value=4f}
+N 4460 1730 4460 1760 {lab=vss}
+C {lab_pin.sym} 4460 1760 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {pre_tail, 40 um} 4430 1775 0 0 0.2 0.2 {}
+N 4460 1650 4460 1670 {lab=pre_tail}
+C {lab_pin.sym} 4460 1650 0 0 {name=l135 sig_type=std_logic lab=pre_tail}
+C {lab_wire.sym} 1840 960 0 1 {name=l200 sig_type=std_logic lab=return_source}
