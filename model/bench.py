@@ -17,8 +17,8 @@ from model.post import (
     CONFIG, measure_sweep, path_point, post_options, print_figures, read_wrdata,
     signoff_dir, staircase_windows, write_sweep_table, write_table)
 from model.unbalanced_model import (
-    Z0, InputHybrid, OutputHybrid, SubPaTable, UnbalancedModel, dbm_to_watt,
-    power_wave, watt_to_dbm)
+    Z0, InputHybrid, OutputHybrid, SubPaTable, UnbalancedModel, check_idle,
+    dbm_to_watt, power_wave, watt_to_dbm)
 
 ROOT           = Path(__file__).resolve().parent.parent
 TOP_LEVEL      = ROOT / "spice" / "unbalanced_pa.spice"
@@ -222,7 +222,7 @@ def run(folder):
 
     # model on the macro's own drive points
     model = UnbalancedModel(input_hybrid, tables["main"], tables["aux"], output_hybrid,
-                            vdd, overhead[0])
+                            vdd, check_idle(overhead[0], folder / "path.dat"))
     model.save(folder / "model_parameters.json")
     pin = np.array([row["pin_dbm"] for row in sweep_rows])
     figures, rows = model.figures(pin)
@@ -240,8 +240,7 @@ def run(folder):
         "psat_dbm":          measured["psat_dbm"],
         "psat_error_db":     figures["psat_dbm"] - measured["psat_dbm"],
         "gain_error_db":     figures["gain_ss_db"] - measured["gain_ss_db"],
-        "share_main":        abs(input_hybrid.to_main) ** 2,
-        "share_aux":         abs(input_hybrid.to_aux) ** 2,
+        **shares(input_hybrid),
         "idle_ma":           1e3 * overhead[0],
     }
     results.update(measure_evm(model, figures["psat_dbm"]))

@@ -16,10 +16,15 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.measure import MeasurementError, at_backoff, peak_index
+from model.post import read_text
 
-Z0 = 50.0
-
+Z0                 = 50.0
 PARAMETERS_VERSION = 1
+
+# The idle current is the supply current less both drain currents at the
+# lowest drive, a difference of two nearly equal figures that can come out a
+# little below zero. It is kept as measured down to this bound.
+IDLE_TOLERANCE     = 1e-6
 
 
 class ModelError(MeasurementError):
@@ -50,6 +55,17 @@ def check_coupling(coupling):
     if not 0.0 < coupling < 1.0:
         raise ModelError(f"coupling coefficient {coupling} must lie between 0 and 1")
     return coupling
+
+
+def check_idle(current, source="parameters"):
+    current = float(current)
+    if not math.isfinite(current):
+        raise ModelError(f"{source}: idle current {current} is not finite")
+    if current < -IDLE_TOLERANCE:
+        raise ModelError(
+            f"{source}: idle current {current:.6g} A is below -{IDLE_TOLERANCE:g} A, "
+            "more than a measurement's rounding; the supply current's sign may be reversed")
+    return current
 
 
 # -----------------------------------------------------------------------------
@@ -313,11 +329,9 @@ class UnbalancedModel:
 
     @classmethod
     def load(cls, path):
+        text = read_text(path, ModelError)
         try:
-            with open(path) as handle:
-                data = json.load(handle)
-        except OSError as error:
-            raise ModelError(f"cannot read {path}: {error.strerror}") from None
+            data = json.loads(text)
         except json.JSONDecodeError as error:
             raise ModelError(f"{path}: not a parameters file ({error.msg})") from None
         return cls.from_dict(data, str(path))
@@ -340,8 +354,9 @@ class UnbalancedModel:
             main, aux = data["main"], data["aux"]
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"{source}: {error} is missing or garbled") from None
-        if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(idle) and idle >= 0):
-            raise ModelError(f"{source}: supply or idle current out of range")
+        if not (math.isfinite(vdd) and vdd > 0):
+            raise ModelError(f"{source}: supply {vdd} V out of range")
+        check_idle(idle, source)
         return cls(hybrid(InputHybrid, "input_hybrid"),
                    SubPaTable.from_dict("main", main),
                    SubPaTable.from_dict("aux", aux),

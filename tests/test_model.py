@@ -14,9 +14,9 @@ from model.bench import hybrids_from, path_tables, printed_value, write_deck
 from model.measure import MeasurementError
 from model.post import Table
 from model.unbalanced_model import (
-    Z0, InputHybrid, ModelError, OutputHybrid, SubPaTable, UnbalancedModel,
-    backoff_db, combiner_efficiency, coupler_matrix, dbm_to_watt, input_split,
-    isolated_power, output_power, power_wave, wave_power)
+    IDLE_TOLERANCE, Z0, InputHybrid, ModelError, OutputHybrid, SubPaTable,
+    UnbalancedModel, backoff_db, check_idle, combiner_efficiency, coupler_matrix,
+    dbm_to_watt, input_split, isolated_power, output_power, power_wave, wave_power)
 
 F0 = 2.4e9
 
@@ -193,9 +193,56 @@ def test_parameters_round_trip(tmp_path):
     assert np.allclose(again.sweep(pin)["phase_deg"], model.sweep(pin)["phase_deg"])
 
 
+@pytest.mark.parametrize("idle", [2.5e-4, 0.0, -9.7e-8, -1.5e-7, -IDLE_TOLERANCE])
+def test_idle_current_is_kept_as_measured(tmp_path, idle):
+    model = ideal_model()
+    model.idle_current = idle
+    path = tmp_path / "model_parameters.json"
+    model.save(path)
+    again = UnbalancedModel.load(path)
+    assert again.idle_current == idle
+    pin = np.linspace(-25, 5, 7)
+    assert np.allclose(again.sweep(pin)["pdc_mw"], model.sweep(pin)["pdc_mw"], rtol=0, atol=1e-12)
+
+    # both sub-PAs below their tables draw 1 mA each
+    assert again.sweep([-40.0])["pdc_mw"][0] == pytest.approx(
+        1e3 * 3.0 * (1e-3 + 1e-3 + idle), rel=1e-12)
+
+
+@pytest.mark.parametrize("idle", [-1.01e-6, -2e-5, -3e-3, float("nan"), float("inf")])
+def test_idle_current_beyond_the_tolerance_fails(tmp_path, idle):
+    model = ideal_model()
+    model.idle_current = idle
+    path = tmp_path / "model_parameters.json"
+    model.save(path)
+    with pytest.raises(ModelError, match=rf"{path.name}: idle current"):
+        UnbalancedModel.load(path)
+    with pytest.raises(ModelError, match="idle current"):
+        check_idle(idle)
+
+
 def test_missing_parameters_file_fails(tmp_path):
     with pytest.raises(ModelError, match="cannot read"):
         UnbalancedModel.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR", "a NUL byte at offset 8"),
+    (b'{"version": 1, "vdd": 3.0\xff\xfe}', "byte 0xff at offset 25 is not UTF-8"),
+    (bytes(range(256)), "a NUL byte at offset 0"),
+])
+def test_parameters_file_that_is_not_text_fails(tmp_path, content, message):
+    path = tmp_path / "model_parameters.json"
+    path.write_bytes(content)
+    with pytest.raises(ModelError) as failure:
+        UnbalancedModel.load(path)
+    assert str(failure.value).startswith(f"{path}: not a text file")
+    assert message in str(failure.value)
+
+
+def test_parameters_folder_fails_with_its_name(tmp_path):
+    with pytest.raises(ModelError, match=f"cannot read {tmp_path}"):
+        UnbalancedModel.load(tmp_path)
 
 
 @pytest.mark.parametrize("damage", ["not json", "drop main", "drop column",
