@@ -175,12 +175,26 @@ def staircase_windows(time, step, settle, count, source="data"):
     windows = [(index * step + settle, (index + 1) * step)
                for index in range(first, last)]
     if len(windows) != count:
-        cause = ("the run was cut short" if len(windows) < count
-                 else "the data hold more steps than that")
+        if len(windows) < count:
+            cause = (f"the run was cut short, so {step_list(len(windows), count)} of "
+                     f"0 to {count - 1} (from {(first + len(windows)) * step:.6g} s on) "
+                     f"{'is' if count - len(windows) == 1 else 'are'} missing")
+        else:
+            cause = (f"the data hold more steps than that, {step_list(count, len(windows))} "
+                     f"counted from 0")
         raise MeasurementError(
             f"{source}: {len(windows)} whole steps of {step:.6g} s from {time[0]:.6g} "
             f"to {time[-1]:.6g} s, where the deck asks for {count}; {cause}")
     return windows
+
+
+def step_list(start, stop):
+    """Drive steps start to stop - 1, as a message names them."""
+    if stop - start == 1:
+        return f"drive step {start}"
+    if stop - start == 2:
+        return f"drive steps {start} and {start + 1}"
+    return f"drive steps {start} to {stop - 1}"
 
 
 def sweep_point(time, table, f0, start, stop, rload, rsource):

@@ -642,6 +642,30 @@ def test_sweep_refuses_a_run_of_another_length(tmp_path, stop_steps, extra_steps
         measure_sweep(Table("synthetic", columns), steps)
 
 
+# The refusal names the absent steps, counted from 0 as the deck's p0 to p7,
+# and the time from which they are absent.
+@pytest.mark.parametrize("stop_steps, extra_steps, steps, named", [
+    (7.5, 0, 8, "drive step 7 of 0 to 7 (from 8.4e-08 s on) is missing"),
+    (6.2, 0, 8, "drive steps 6 and 7 of 0 to 7 (from 7.2e-08 s on) are missing"),
+    (3.4, 0, 8, "drive steps 3 to 7 of 0 to 7 (from 3.6e-08 s on) are missing"),
+    (None, 0, 12, "drive steps 8 to 11 of 0 to 11 (from 9.6e-08 s on) are missing"),
+    (None, 0, 7, "more steps than that, drive step 7 counted from 0"),
+    (None, 2, 8, "more steps than that, drive steps 8 and 9 counted from 0"),
+])
+def test_sweep_refusal_names_the_missing_steps(tmp_path, stop_steps, extra_steps, steps,
+                                               named):
+    columns = sweep_columns(seed=26, extra_steps=extra_steps)
+    if stop_steps is not None:
+        columns = cut(columns, stop_steps * SWEEP_STEP)
+    write_wrdata(tmp_path / "sweep.dat", columns)
+    result = run_post(tmp_path, "sweep", "--steps", str(steps))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert named in result.stderr
+    with pytest.raises(MeasurementError, match=re.escape(named)):
+        measure_sweep(Table("synthetic", columns), steps)
+
+
 @pytest.mark.parametrize("steps", [[], ["--steps", "0"], ["--steps", "eight"],
                                    ["--steps", "7.5"]])
 def test_sweep_needs_a_whole_step_count(tmp_path, steps):
