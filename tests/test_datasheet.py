@@ -2,6 +2,9 @@
 # test_datasheet.py : characteristics tables from run folders
 # =============================================================================
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from model import datasheet
@@ -135,3 +138,119 @@ def test_readme_needs_one_results_block():
     assert datasheet.replace_results(text, "new") == "a\nnew\nb\n"
     with pytest.raises(MeasurementError, match="one results block"):
         datasheet.replace_results("no block", "new")
+
+
+# -----------------------------------------------------------------------------
+# Committed README against the configuration
+# -----------------------------------------------------------------------------
+
+ROOT          = Path(__file__).resolve().parents[1]
+PROJECT       = ROOT / "signoff" / "unbalanced_pa.toml"
+LOCKED        = ROOT / "signoff" / "unbalanced_pa.limits.toml"
+RESULTS_HEAD  = "| Row | Limit | Worst | Where | Range | Specification's corners | Status |"
+
+
+def spec_rows(path):
+    """name: (about, file) of each [[spec]] entry, read straight from the TOML."""
+    data = tomllib.loads(Path(path).read_text())
+    return {spec["name"]: (spec.get("about", ""), Path(path)) for spec in data.get("spec", [])}
+
+
+def expected_labels():
+    """Labels that the README must hold: every row of the project's
+    configuration and of the locked limits it includes, less the rows that
+    the writer leaves out, under the writer's own labels."""
+    assert tomllib.loads(PROJECT.read_text())["include"] == "signoff/unbalanced_pa.limits.toml"
+    rows = {**spec_rows(LOCKED), **spec_rows(PROJECT)}
+    assert rows, "no [[spec]] row in the configuration"
+    listed = dict(datasheet.RESULTS)
+    return {name: listed.get(name) or datasheet.about_label(about, origin == PROJECT)
+            for name, (about, origin) in rows.items() if name not in datasheet.README_OMITS}
+
+
+def results_labels(text):
+    """First cell of every row of the results block, which must be whole."""
+    assert text.count(datasheet.RESULTS_BEGIN) == 1, "no single results begin marker"
+    assert text.count(datasheet.RESULTS_END) == 1, "no single results end marker"
+    block = text.split(datasheet.RESULTS_BEGIN)[1].split(datasheet.RESULTS_END)[0]
+    lines = [line for line in block.splitlines() if line.startswith("|")]
+    assert lines[:2] == [RESULTS_HEAD, "|---|---|---|---|---|---|---|"], "no results table"
+    labels = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        assert len(cells) == 7 and all(cells[index] for index in (0, 1, 2, 6)), line
+        labels.append(cells[0])
+    assert labels, "the results table is empty"
+    return labels
+
+
+def missing_labels(text, expected):
+    labels = results_labels(text)
+    return [label for label in expected.values() if label not in labels]
+
+
+def test_readme_results_hold_every_configured_row():
+    text = (ROOT / "README.md").read_text()
+    expected = expected_labels()
+    missing = missing_labels(text, expected)
+    assert not missing, f"README.md results lack {len(missing)} rows: {missing}"
+    assert len(set(results_labels(text))) == len(results_labels(text))
+
+
+def test_readme_results_hold_no_row_the_configuration_lacks():
+    labels = results_labels((ROOT / "README.md").read_text())
+    stale = sorted(set(labels) - set(expected_labels().values()))
+    assert not stale, f"README.md results show rows that are not configured: {stale}"
+
+
+def test_writer_shows_the_rows_the_readme_check_expects(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    shown = datasheet.shown_rows("signoff/unbalanced_pa.toml")
+    assert dict(shown) == expected_labels()
+
+
+def test_readme_check_catches_an_empty_or_short_block():
+    expected = {"psat": "Saturated output power", "quiescent": "Quiescent current"}
+    head = f"{datasheet.RESULTS_BEGIN}\n\n{RESULTS_HEAD}\n|---|---|---|---|---|---|---|\n"
+    row = "| Saturated output power | at least 15 dBm | 15.9 dBm | ss_hot | 15.9 | every corner | met |\n"
+    assert missing_labels(head + row + datasheet.RESULTS_END, expected) == ["Quiescent current"]
+    with pytest.raises(AssertionError, match="empty"):
+        results_labels(head + datasheet.RESULTS_END)
+    with pytest.raises(AssertionError, match="no results table"):
+        results_labels(f"{datasheet.RESULTS_BEGIN}\n{datasheet.RESULTS_END}")
+    with pytest.raises(AssertionError, match="end marker"):
+        results_labels(head + row)
+
+
+# -----------------------------------------------------------------------------
+# Rows shown in the README
+# -----------------------------------------------------------------------------
+
+NEW_ROW = """
+[[spec]]
+name  = "psat_margin"
+about = "saturated output power above the back-off target"
+"""
+
+
+def test_a_new_row_is_shown_under_its_about_text(tmp_path, monkeypatch):
+    write_config(tmp_path, monkeypatch)
+    (tmp_path / "main.toml").write_text(CONFIG + NEW_ROW)
+    (tmp_path / "limits.toml").write_text(LIMITS + NEW_ROW.replace("psat_margin", "locked_row"))
+    shown = datasheet.shown_rows("main.toml", [("psat", "Saturated output power")], ())
+    assert shown == [
+        ("psat", "Saturated output power"),
+        ("quiescent", "Quiescent current at typical (project row)"),
+        ("psat_margin", "Saturated output power above the back-off target (project row)"),
+        ("locked_row", "Saturated output power above the back-off target"),
+    ]
+    shown = datasheet.shown_rows("main.toml", SHOWN, ("psat_margin", "locked_row"))
+    assert shown == SHOWN
+
+
+def test_shown_rows_must_be_configured(tmp_path, monkeypatch):
+    write_config(tmp_path, monkeypatch)
+    with pytest.raises(MeasurementError, match="row gain is not in main.toml"):
+        datasheet.shown_rows("main.toml", SHOWN + [("gain", "Gain")], ())
+    with pytest.raises(MeasurementError, match="row hybrid_isolation is not in"):
+        datasheet.shown_rows("main.toml", SHOWN, ("hybrid_isolation",))
