@@ -9,17 +9,18 @@ set cs_nf       648     ;# M1 fingers
 set cs_w        2.5     ;# M1 and M3 finger width
 set cs_l        0.15
 set rep_nf      2       ;# M3 fingers in each of two groups
-set cas_nf      480     ;# M2 fingers
-set cas_w       10
+set cas_nf      368     ;# M2 fingers, 4784 um
+set cas_w       13
 set cas_l       0.5
-set shift_l     26      ;# R1, n-diffusion
+# R1's length moves the left end only. Lengths of 40, 55.5 and 70 um were
+# drawn and passed DRC and LVS in scratch copies.
+set shift_l     52      ;# R1, n-diffusion
 set shift_w     1
 set feed_l      3.1     ;# R2
 set res_w       0.69
 set shift_cap   10      ;# C1 side
-set mim_w       28.5    ;# C2 unit; C3 units are 0.4 um narrower
-set mim_l       322
-set mim_units   12
+set mim_w       23.8    ;# C2 unit; C3 units are 0.4 um narrower
+set mim_l       421     ;# one unit at each cascode bar, 441 pF in all
 set switch_w    1       ;# M4
 set inv_p_w     1       ;# M5
 set inv_n_w     0.5     ;# M6
@@ -43,32 +44,42 @@ set group_max   40      ;# fingers in one cascode group
 # whose peak is 205.9 mA at tt with the present bypass (176.5 mA at tt and
 # 183.6 mA at ss_cold on the previous layout as it was): metal3 alone needs
 # 14.3 um for the rms and 11.2 um for the average. It stays 30 um wide, as
-# the output match was tuned with its capacitance.
+# the output match was tuned with its capacitance. Over the shorter cascode
+# row (313 um against 406 um) it has 64 fF less to the rest by extraction,
+# which moves the match: the path run at ff_hot (extracted, R1 at 26 um)
+# gives 14.2 deg of phase spread where the previous layout gave 12.4.
 set out_bus     30.0
 # Finger strips: two half fingers share a strip, 0.37 mA rms and 0.13 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
-# via1 cuts (0.48 mA); 0.50 mA rms on 0.5 um in the cascode, ten cuts.
+# via1 cuts (0.48 mA); 0.65 mA rms on 0.5 um in the cascode (1.7 mA
+# allowed), through 15 cuts.
 set cs_strip    0.32
 set cas_strip   0.50
 set cs_split    0.2     ;# half gap between source and drain vias
 set cas_split   1.7
 set mid_band    2.0     ;# metal2 between the rows; current crosses it
 set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
-# Cascode gate, 67.1 mA rms into M2 (tt). A group of 40 fingers takes
-# 5.6 mA; each metal1 strap segment from a bar carries a quarter, 1.4 mA on
-# 0.8 um (2.7 mA allowed). A bar shared by two groups carries 5.6 mA
-# through 111 via1 and 58 via2 cuts (15.7 mA allowed).
+# Cascode gate, 67.1 mA rms into M2 (tt, on the previous layout of 4800 um).
+# A group of 37 fingers takes 6.7 mA; each metal1 strap segment from a bar
+# carries a quarter, 1.7 mA on 0.8 um (2.7 mA allowed). A bar shared by two
+# groups carries 6.7 mA through 138 via1 and 74 via2 cuts (20.0 mA
+# allowed), an end bar half of that through 92 via1 and 74 via2 cuts.
 set cas_strap   0.8
 set bar_width   0.8
-# vcas_aux line, metal3 over the cascode between its strips: at most one
-# strap's current, 5.2 mA rms, on 3 um (25 mA allowed).
+# vcas_aux line, metal3 over the cascode between its strips. Each bypass
+# strap lands on its own bar, so no segment from a strap to its bar has
+# resistance to speak of (under 0.01 ohm by sheet resistance, where the
+# previous layout had up to 0.53 ohm). With the bypass current shared
+# equally by the units and drawn by each bar for its fingers, the line
+# carries at most 2.8 mA rms, between the first two bars, on 3 um (25 mA
+# allowed). The previous layout's straps, off their bars, put 7.6 mA on it.
 set vcas_width  3.0
-# Bypass straps, one from each of twelve units to the vcas_aux line:
+# Bypass straps, one from each of eleven units to the vcas_aux line:
 # 62.6 mA rms leaves the 440 pF bypass in all (tt; 59.1 at ff_hot, 59.0 at
-# ss_cold, from a scratch copy of the path run on this layout with a probe
-# in series with the bypass), 5.2 mA a strap, on 4 um of
-# metal4 (33 mA allowed). Each is 14.4 um long to the line, 0.17 ohm, and
-# lands on it through 63 via3 cuts (17 mA allowed).
+# ss_cold, from a scratch copy of the path run on the previous layout with
+# a probe in series with the bypass), 5.7 mA a strap, on 4 um of metal4
+# (33 mA allowed). Each is 15.9 um long to the line, 0.19 ohm, and lands on
+# it through 63 via3 cuts (17 mA allowed).
 set strap_width 4.0
 # rf_in, 23.1 mA rms at the port (ss_cold). The metal5 trunk over the CS
 # row carries half of it each way on 4.9 um (61 mA allowed). Each of its 34
@@ -92,7 +103,10 @@ source [file join [file dirname [info script]] draw.tcl]
 # CS row: M1 and M3 in one diffusion
 # -----------------------------------------------------------------------------
 # Each M3 group lies inside the M1 diffusion at a quarter and three quarters
-# of the row, so its fingers see the array's diffusion stress.
+# of the row, 78 um from the nearer end. Its fingers have 0.017 per um of
+# 1/(sa + L/2) + 1/(sb + L/2), against the array's mean of 0.036 that the
+# end fingers raise, which moves the copy's current by about 1 % (design
+# notes, section 7).
 set quarter [expr {$cs_nf / 4}]
 proc repeat {kind count} {
     return [lrepeat $count $kind]
@@ -109,6 +123,10 @@ draw_cs_row
 # -----------------------------------------------------------------------------
 # Cascode row, centred on the CS row
 # -----------------------------------------------------------------------------
+# The cascode diffusion (2.0 to 312.8 um) lies within the CS row's (-0.1 to
+# 315.0 um), so every cascode source reaches the mid band over CS fingers
+# and no source current runs along the band past the row's ends. The
+# previous 480 fingers of 10 um overhung it by 44 um at each end.
 set cas_gap 2.2
 set groups  [expr {($cas_nf + $group_max - 1) / $group_max}]
 set cas_span [expr {$cas_nf * $cas_pitch + ($groups - 1) * $cas_gap}]
@@ -119,7 +137,7 @@ for {set i 0} {$i < $groups} {incr i} {
     lappend cas_groups [list cas $nf $x]
     set x [expr {$x + $nf * $cas_pitch + $cas_gap}]
 }
-draw_cas_row
+set bars [draw_cas_row]
 set cas_x     [expr {($cs_width - $cas_span) / 2.0 - 0.55 - $bar_width}]
 set cas_right [expr {$cs_width - $cas_x}]
 
@@ -149,7 +167,7 @@ rect metal1 [expr {$ishift_x - 1.5}] -0.3 [expr {$ishift_x + 1.5}] 0.5
 drop [expr {$ishift_x - 0.8}] -0.3 [expr {$ishift_x + 0.8}] 0.5
 
 # -----------------------------------------------------------------------------
-# Left end: C1 and the enable cluster, with the bypass row under all
+# Left end: C1 and the enable cluster
 # -----------------------------------------------------------------------------
 set left      [expr {min($cas_x, $west) - 1.5}]
 set right     [expr {$cas_right + 1.5}]
@@ -169,16 +187,22 @@ set rf_spans [draw_rf_lines [expr {$east - 2.0}] [expr {$cs_width + 0.5}] $gap_c
 draw_array_gates $rf_spans
 
 # -----------------------------------------------------------------------------
-# Bypass row: C2 and C3 stacked, one strap from each unit to vcas_aux
+# Bypass row: C2 and C3 stacked, one unit under each cascode bar
 # -----------------------------------------------------------------------------
-# Straps keep clear of C1's line and of the replica groups, trunk taps of
-# every strap, and the tap strip's added straps of all of them.
-draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
+# The units are cut to the bar pitch, so that every unit lies along the
+# cascode row and straps up to its own bar. Straps keep clear of C1's line
+# and of the replica groups, trunk taps of every strap, and the tap strip's
+# added straps of all of them.
+set targets  [lmap bar $bars {expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}}]
+set mim_left [bypass_left $targets $mim_w]
+set mim_units [llength $targets]
+draw_buses [expr {min($row_left, $mim_left)}] \
+    [expr {max($right, [bypass_right $mim_left $mim_units $mim_w])}] $left $right
 set zones [list [list [expr {$row_left - 1.0}] [expr {$line_start + 1.2}]]]
 foreach zone [merge_zones $keepout $gap_clear] {
     lappend zones [list [expr {[lindex $zone 0] - 1.0}] [expr {[lindex $zone 1] + 1.0}]]
 }
-lassign [draw_bypass_row $row_left $mim_units $mim_w $mim_l $strap_width $zones] \
+lassign [draw_bypass_row $mim_left $mim_w $mim_l $strap_width $zones $targets] \
     row_right straps vss_straps
 foreach xc $straps {
     lappend zones [list [expr {$xc - $strap_width / 2.0}] [expr {$xc + $strap_width / 2.0}]]
@@ -188,9 +212,8 @@ set trunk_x [draw_trunk $rf_spans $zones]
 foreach x [lindex $trunk_x 2] {
     lappend zones [list [expr {$x - $tap_width / 2.0}] [expr {$x + $tap_width / 2.0}]]
 }
-# The tap strip's straps end up at most 27.4 um apart, so its 0.4 um of
-# metal1 has 4.3 ohm to its farthest point, where the previous layout had
-# 28 ohm from the row ends.
+# The tap strip's straps end up at most 28.0 um apart and 16.7 um from its
+# left end, so its 1.15 um of metal1 has 1.8 ohm to its farthest point.
 draw_band_straps [expr {$left + 1.0}] [expr {$right - 1.0}] $vss_straps $zones 18.0
 
 # -----------------------------------------------------------------------------
@@ -222,7 +245,7 @@ port_label ishift   metal3 [expr {$ishift_x - 1.2}] -0.3 [expr {$ishift_x + 1.2}
 port_label vcas_aux metal3 [expr {$cas_right - 1}] [lindex $vcas_y 0] $cas_right [lindex $vcas_y 1]
 port_label en       metal1 [expr {$x + 1}] [expr {$y - 1.6}] [expr {$x + 2}] [expr {$y - 1.3}]
 port_label vdd_bias metal1 [expr {$x - 0.6}] [expr {$y + 1.7}] [expr {$x + 0.6}] [expr {$y + 2.1}]
-port_label vss      metal3 $row_left [expr {$vss_bot - $mim_l}] [expr {$row_left + 2}] $vss_bot
+port_label vss      metal3 $row_left $vss_bot [expr {$row_left + 2}] $vss_top
 
 select top cell
 gds write $top

@@ -116,6 +116,11 @@ proc tap {diff contact x1 x2 yc} {
 # a via4 up to the top plates. Offsets are from the generators' drawing:
 # capm sits 0.73 um left of the cell centre, capm2 of the mirrored cell
 # 1.345 um right of its own.
+#
+# Magic's extraction counts the metal4 over metal3 and metal5 over metal4
+# inside each unit as wiring capacitance between the plates' nets, 1.67 pF
+# for a unit of 23.8 by 421 um, although the kit's model already holds the
+# plates' whole capacitance. The extracted bypass is about 4.6 % high.
 proc mim_unit {x y w l} {
     set lower [device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     set upper [device sky130_fd_pr__cap_mim_m3_2 w [expr {$w - 0.4}] l $l]

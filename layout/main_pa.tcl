@@ -9,16 +9,16 @@ set cs_nf       180     ;# M1 fingers
 set cs_w        2.5     ;# M1 and M3 finger width
 set cs_l        0.15
 set rep_nf      3       ;# M3 fingers in each of two groups
-set cas_nf      130     ;# M2 fingers
-set cas_w       10      ;# M2 and M7 finger width
+set cas_nf      97      ;# M2 fingers, 1299.8 um
+set cas_w       13.4
 set cas_l       0.5
 set cas_rep_nf  2       ;# M7 fingers in each of two groups
+set cas_rep_w   10      ;# M7 finger width
 set feed_l      10      ;# R1
 set res_w       0.69
 set bias_cap    22      ;# C1 side
-set mim_w       34.5    ;# C2 unit; C3 units are 0.4 um narrower
-set mim_l       60
-set mim_units   4
+set mim_w       17.4    ;# C2 unit; C3 units are 0.4 um narrower
+set mim_l       95.3    ;# five units along the bars, 33 pF in all
 set switch_w    1       ;# M4
 set inv_p_w     1       ;# M5
 set inv_n_w     0.5     ;# M6
@@ -40,29 +40,39 @@ set logic_l     0.15
 # rf_out bus, 41.4 mA rms and 24.0 mA average in the drain (ff_hot), whose
 # peak is 74.4 mA: metal3 alone needs 5.0 um for the rms and 6.3 um for the
 # average. It stays 13 um wide, as the output match was tuned with its
-# capacitance.
+# capacitance. Over the shorter cascode row it has 16 fF less by
+# extraction.
 set out_bus     13.0
 # Finger strips: two half fingers share a strip, 0.46 mA rms and 0.27 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
-# via1 cuts (0.48 mA); 0.64 mA rms on 0.5 um in the cascode, ten cuts.
+# via1 cuts (0.48 mA); 0.86 mA rms on 0.5 um in the cascode (1.7 mA
+# allowed), through 15 cuts.
 set cs_strip    0.32
 set cas_strip   0.50
 set cs_split    0.2     ;# half gap between source and drain vias
 set cas_split   1.7
 set mid_band    2.0     ;# metal2 between the rows; current crosses it
 set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
-# Cascode gate, 28.7 mA rms into M2 (ff_hot). A group of 39 fingers takes
-# 8.6 mA; each metal1 strap segment from a bar carries a quarter, 2.2 mA on
-# 0.8 um (2.7 mA allowed). A bar carries at most 5.7 mA, through at least
-# 74 via1 and 58 via2 cuts (11.8 mA allowed).
+# Cascode gate, 28.7 mA rms into M2 (ff_hot, on the previous layout of
+# 1300 um). A group of 27 fingers takes 8.0 mA; each metal1 strap segment
+# from a bar carries a quarter, 2.0 mA on 0.8 um (2.7 mA allowed). The bar
+# shared by the middle groups carries 7.8 mA through 141 via1 and 76 via2
+# cuts (20.5 mA allowed), each other bar at most 4.0 mA through 94 via1 and
+# 76 via2 cuts (15.0 mA allowed).
 set cas_strap   0.8
 set bar_width   0.8
-# vcas line, metal3 over the cascode between its strips: at most one
-# strap's current, 7.2 mA rms, on 3 um (25 mA allowed).
+# vcas line, metal3 over the cascode between its strips. Three straps land
+# on their bars; the two beside the M7 groups are kept off the replica and
+# land 1.6 and 3.5 um from the nearer bar. The worst segment from a strap to
+# its bar is 10.9 um, from the strap at x = 69.0 um to the bar at 80.0 um
+# past M7, 0.17 ohm by sheet resistance. With the bypass current shared
+# equally by the units and drawn by each bar for its fingers, the line
+# carries at most 8.2 mA rms, from the strap at 17.5 um to its bar, on 3 um
+# (25 mA allowed). The previous layout's four straps put 10.1 mA on it.
 set vcas_width  3.0
-# Bypass straps, one from each of four units to the vcas line: 7.2 mA rms
-# each (28.7 / 4) on 3 um of metal4 (25 mA allowed). Each is 14.4 um long
-# to the line, 0.23 ohm, and lands on it through 49 via3 cuts (13 mA
+# Bypass straps, one from each of five units to the vcas line: 5.7 mA rms
+# each (28.7 / 5) on 3 um of metal4 (25 mA allowed). Each is 16.1 um long
+# to the line, 0.25 ohm, and lands on it through 49 via3 cuts (13 mA
 # allowed).
 set strap_width 3.0
 # rf_in, 8.0 mA rms at the port (ss_hot). The metal5 trunk over the CS row
@@ -111,7 +121,7 @@ proc draw_replica_gate {group} {
 # source through notches in the mid band. The hop and the metal4 riser sit
 # over the dummies, on the side away from the rest of the replica.
 proc draw_replica_drain {centre m7 side} {
-    global cs_strips cas_pitch cas_w cas_l cas_y cas_split mid_bot mid_top notch \
+    global cs_strips cas_pitch cas_rep_w cas_l cas_y cas_split mid_bot mid_top notch \
         out_bot ibias_y rep_mid_y
     set xs {}
     foreach strip $cs_strips {
@@ -126,11 +136,11 @@ proc draw_replica_drain {centre m7 side} {
     rect metal2 [expr {$x1 - 0.16}] $mid_bot [expr {$x2 + 0.16}] [expr {$mid_bot + 0.4}]
 
     set nf 6
-    set cell [device sky130_fd_pr__nfet_g5v0d10v5 w $cas_w l $cas_l nf $nf guard 0]
+    set cell [device sky130_fd_pr__nfet_g5v0d10v5 w $cas_rep_w l $cas_l nf $nf guard 0]
     place $cell [expr {$m7 + $nf * $cas_pitch / 2.0}] $cas_y
     set c0 $m7
     set c6 [expr {$m7 + $nf * $cas_pitch}]
-    set yin [expr {$cas_w / 2.0 - 0.06}]
+    set yin [expr {$cas_rep_w / 2.0 - 0.06}]
     clear metal2 [expr {$c0 - 0.5}] [expr {$mid_top - $notch}] [expr {$c6 + 0.5}] $mid_top
     rect metal2 [expr {$c0 - 0.25}] [expr {$mid_top - 0.55}] [expr {$c6 + 0.25}] [expr {$mid_top - 0.15}]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -148,7 +158,7 @@ proc draw_replica_drain {centre m7 side} {
     }
 
     # Gates of the two M7 fingers reach the vcas line over their own poly.
-    set top_pad [expr {$cas_y + $cas_w / 2.0 + 0.39}]
+    set top_pad [expr {$cas_y + $cas_rep_w / 2.0 + 0.39}]
     foreach k {2 3} {
         set g [expr {$m7 + ($k + 0.5) * $cas_pitch}]
         rect metal1 [expr {$g - 0.07}] [expr {$cas_y - 0.3}] [expr {$g + 0.07}] $top_pad
@@ -165,9 +175,9 @@ proc draw_replica_drain {centre m7 side} {
         set c1 [expr {$m7 + [lindex $strips 0] * $cas_pitch}]
         set c2 [expr {$m7 + [lindex $strips 1] * $cas_pitch}]
         foreach sign {1 -1} {
-            set pad_in    [expr {$cas_y + $sign * ($cas_w / 2.0 + 0.16)}]
-            set pad_out   [expr {$cas_y + $sign * ($cas_w / 2.0 + 0.39)}]
-            set strip_end [expr {$cas_y + $sign * ($cas_w / 2.0 - 0.1)}]
+            set pad_in    [expr {$cas_y + $sign * ($cas_rep_w / 2.0 + 0.16)}]
+            set pad_out   [expr {$cas_y + $sign * ($cas_rep_w / 2.0 + 0.39)}]
+            set strip_end [expr {$cas_y + $sign * ($cas_rep_w / 2.0 - 0.1)}]
             rect metal1 [expr {$g1 - 0.23}] [expr {min($pad_in, $pad_out)}] [expr {$g2 + 0.23}] [expr {max($pad_in, $pad_out)}]
             rect metal1 [expr {$c1 - 0.115}] [expr {min($strip_end, $pad_out)}] [expr {$c2 + 0.115}] [expr {max($strip_end, $pad_out)}]
         }
@@ -192,8 +202,10 @@ proc draw_replica_drain {centre m7 side} {
 # -----------------------------------------------------------------------------
 # Each M3 group shares its diffusion with M1 on its source side. An odd group
 # ends on a drain strip, so four dummies on the replica drain end the
-# diffusion there, which gives the replica fingers the array's mean
-# diffusion stress.
+# diffusion there. The replica fingers, 2 to 3 um from that end, have 0.35
+# to 0.48 per um of 1/(sa + L/2) + 1/(sb + L/2) against the array's mean of
+# 0.24, which moves the copy's current by about 2 % (design notes,
+# section 7).
 set middle_cs   92      ;# M1 fingers of the middle diffusion
 set side_nf [expr {($cs_nf - $middle_cs) / 2}]
 proc repeat {kind count} {
@@ -220,26 +232,30 @@ set centre_b [lindex $rep_b 1 0]
 # Cascode row: M2 around two M7 groups under the M3 groups
 # -----------------------------------------------------------------------------
 # M7 is two dummies, two fingers and two dummies, with its drain strip over
-# the middle finger of M3 so that both share the row's centroid.
+# the middle finger of M3 so that both share the row's centroid. The cascode
+# diffusion (0.6 to 98.5 um) lies within the CS row's (-0.1 to 99.2 um), so
+# no source current runs along the mid band past the row's ends. The
+# previous 130 fingers of 10 um overhung it by 13 um at each end.
 set m7_nf   [expr {$cas_rep_nf + 4}]
 set m7_a    [expr {$centre_a - 3 * $cas_pitch}]
 set m7_b    [expr {$centre_b - 3 * $cas_pitch}]
 set cas_gap 2.2
-set side_cas  39        ;# M2 fingers beyond each M7 group
+set side_cas  22        ;# M2 fingers beyond each M7 group
 set middle_nf [expr {$cas_nf - 2 * $side_cas}]
 set middle_w  [expr {$middle_nf * $cas_pitch + $cas_gap}]
 set slack     [expr {($m7_b - $m7_a - $m7_nf * $cas_pitch - $middle_w) / 2.0}]
 set middle_x  [expr {$m7_a + $m7_nf * $cas_pitch + $slack}]
 set half_nf   [expr {$middle_nf / 2}]
+set other_nf  [expr {$middle_nf - $half_nf}]
 set side_x    [expr {$m7_a - $slack - $side_cas * $cas_pitch}]
 set cas_groups [list \
     [list cas $side_cas $side_x] \
     [list m7 $m7_nf $m7_a] \
     [list cas $half_nf $middle_x] \
-    [list cas $half_nf [expr {$middle_x + $half_nf * $cas_pitch + $cas_gap}]] \
+    [list cas $other_nf [expr {$middle_x + $half_nf * $cas_pitch + $cas_gap}]] \
     [list m7 $m7_nf $m7_b] \
     [list cas $side_cas [expr {$m7_b + $m7_nf * $cas_pitch + $slack}]]]
-draw_cas_row
+set bars [draw_cas_row]
 set cas_x     [expr {$side_x - 0.55 - $bar_width}]
 set cas_right [expr {$m7_b + $m7_nf * $cas_pitch + $slack + $side_cas * $cas_pitch + 0.55 + $bar_width}]
 
@@ -258,7 +274,7 @@ rect metal1 [expr {$west + 0.1}] [lindex $rep_line 0] [expr {$west + 2.0}] 0.2
 drop [expr {$west + 0.1}] [lindex $rep_line 0] [expr {$west + 2.0}] [lindex $rep_line 1]
 
 # -----------------------------------------------------------------------------
-# Left end: C1 and the enable cluster, with the bypass row under all
+# Left end: C1 and the enable cluster
 # -----------------------------------------------------------------------------
 set left      [expr {min($cas_x, $west) - 1.5}]
 set right     [expr {max($cs_width, $cas_right) + 1.5}]
@@ -275,16 +291,24 @@ set rf_spans [draw_rf_lines [expr {$east - 2.0}] [expr {$cs_width + 0.5}] $gap_c
 draw_array_gates $rf_spans
 
 # -----------------------------------------------------------------------------
-# Bypass row: C2 and C3 stacked, one strap from each unit to vcas
+# Bypass row: C2 and C3 stacked, one unit at each bar or pair of bars
 # -----------------------------------------------------------------------------
-# Straps keep clear of C1 and of the replica groups, trunk taps of every
-# strap, and the tap strip's added straps of all of them.
-draw_buses $row_left [expr {max($right, [bypass_right $row_left $mim_units $mim_w])}] $left $right
+# A unit sits under each end bar, under the middle bar and under each pair
+# of bars that flank an M7 group, so that every unit lies along the cascode
+# row. Straps keep clear of C1 and of the replica groups, trunk taps of
+# every strap, and the tap strip's added straps of all of them.
+set bar_x   [lmap bar $bars {expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}}]
+set targets [list [lindex $bar_x 0] [expr {([lindex $bar_x 1] + [lindex $bar_x 2]) / 2.0}] \
+    [lindex $bar_x 3] [expr {([lindex $bar_x 4] + [lindex $bar_x 5]) / 2.0}] [lindex $bar_x 6]]
+set mim_left  [bypass_left $targets $mim_w]
+set mim_units [llength $targets]
+draw_buses [expr {min($row_left, $mim_left)}] \
+    [expr {max($right, [bypass_right $mim_left $mim_units $mim_w])}] $left $right
 set zones [list [list [expr {$row_left - 1.0}] [expr {$rep_start + 1.2}]]]
 foreach zone [merge_zones $keepout $gap_clear] {
     lappend zones [list [expr {[lindex $zone 0] - 1.0}] [expr {[lindex $zone 1] + 1.0}]]
 }
-lassign [draw_bypass_row $row_left $mim_units $mim_w $mim_l $strap_width $zones] \
+lassign [draw_bypass_row $mim_left $mim_w $mim_l $strap_width $zones $targets] \
     row_right straps vss_straps
 foreach xc $straps {
     lappend zones [list [expr {$xc - $strap_width / 2.0}] [expr {$xc + $strap_width / 2.0}]]
@@ -294,8 +318,8 @@ set trunk_x [draw_trunk $rf_spans $zones]
 foreach x [lindex $trunk_x 2] {
     lappend zones [list [expr {$x - $tap_width / 2.0}] [expr {$x + $tap_width / 2.0}]]
 }
-# The tap strip's straps end up at most 24.2 um apart, so its 0.4 um of
-# metal1 has 3.8 ohm to its farthest point.
+# The tap strip's straps end up at most 21.9 um apart and 16.1 um from its
+# right end, so its 1.15 um of metal1 has 1.8 ohm to its farthest point.
 draw_band_straps [expr {$left + 1.0}] [expr {$right - 1.0}] $vss_straps $zones 18.0
 
 # -----------------------------------------------------------------------------
@@ -345,7 +369,7 @@ port_label vbias    metal3 [expr {$rep_start + 1.5}] [lindex $rep_line 0] [expr 
 port_label vcas     metal3 [expr {$cas_right - 1}] [lindex $vcas_y 0] $cas_right [lindex $vcas_y 1]
 port_label en       metal1 [expr {$x + 1}] [expr {$y - 1.6}] [expr {$x + 2}] [expr {$y - 1.3}]
 port_label vdd_bias metal1 [expr {$x - 0.6}] [expr {$y + 1.7}] [expr {$x + 0.6}] [expr {$y + 2.1}]
-port_label vss      metal3 $row_left [expr {$vss_bot - $mim_l}] [expr {$row_left + 2}] $vss_bot
+port_label vss      metal3 $row_left $vss_bot [expr {$row_left + 2}] $vss_top
 
 select top cell
 gds write $top

@@ -20,7 +20,7 @@ METAL3 = (70, 20)
 # replica group
 LINE_Y = (1.5, 1.6)
 INSET_HALF_WIDTH = 9.0
-INSET_Y = (-7.0, 19.0)
+INSET_Y = (-7.0, 22.0)
 
 
 def main():

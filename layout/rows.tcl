@@ -33,6 +33,10 @@ set rf_bot    [list [expr {-$drop_y - 0.39}] [expr {-$drop_y + 0.41}]]
 set mid_bot   [expr {$drop_y + 0.54}]
 set mid_top   [expr {$mid_bot + $mid_band}]
 set tap_mid   [expr {($mid_bot + $mid_top) / 2.0}]
+# The tap strip under the mid band lies along its upper edge, so that the far
+# edge of a 13 um cascode finger stays within the 15 um of LU.2 from its
+# contacts. Its metal1 reaches down to tap_mid, where the vss straps land.
+set tap_y     [expr {$mid_top - 0.25}]
 set cas_y     [expr {$mid_top + 0.3 + $cas_strap + $pad_gap + $cas_w / 2.0}]
 set out_bot   [expr {$cas_y + $cas_w / 2.0 + $pad_gap + $cas_strap + 0.3}]
 set out_top   [expr {$out_bot + $out_bus}]
@@ -425,12 +429,14 @@ proc draw_trunk {spans zones} {
 # that the bypass row's bottom plates form. The tap strip between the rows
 # sits under the mid band.
 proc draw_buses {sheet_left sheet_right left right} {
-    global vss_bot vss_top tap_low mid_bot mid_top tap_mid cs_width
+    global vss_bot vss_top tap_low mid_bot mid_top tap_mid tap_y cs_width tap_span
+    set tap_span [list $left $right]
     bus $sheet_left $vss_bot $sheet_right $vss_top
     tap psubdiff psc -1.0 [expr {$cs_width + 1.0}] $tap_low
     rect via1 -0.8 [expr {$tap_low - 0.13}] [expr {$cs_width + 0.8}] [expr {$tap_low + 0.13}]
     rect metal2 $left $mid_bot $right $mid_top
-    tap psubdiff psc $left $right $tap_mid
+    tap psubdiff psc $left $right $tap_y
+    rect metal1 [expr {$left + 0.1}] [expr {$tap_mid - 0.2}] [expr {$right - 0.1}] [expr {$tap_y + 0.2}]
 }
 
 # Metal3 vss strip between the lower rf_in line and the replica line, tied
@@ -453,11 +459,15 @@ proc draw_shield {spans} {
 
 # Metal4 vss straps from the bypass row up to the tap strip between the
 # rows, through a hole in the mid band, except where a strap would cross a
-# replica group. Without them the strip reached vss only at the row ends.
+# replica group or miss the strip. Without them the strip reached vss only at
+# the row ends.
 proc draw_tap_straps {straps ybottom zones} {
-    global tap_mid
+    global tap_mid tap_span
     foreach strap $straps {
         lassign $strap s1 s2
+        if {$s1 < [lindex $tap_span 0] + 0.5 || $s2 > [lindex $tap_span 1] - 0.5} {
+            continue
+        }
         if {[free_x [expr {($s1 + $s2) / 2.0}] [expr {($s2 - $s1) / 2.0}] $zones -1e9 1e9] != ($s1 + $s2) / 2.0} {
             continue
         }
@@ -502,24 +512,27 @@ proc draw_patch {x1 x2} {
 }
 
 # -----------------------------------------------------------------------------
-# Bypass row and the cap at its left end
+# Bypass row and the left-end cap
 # -----------------------------------------------------------------------------
-# Units of mim_unit from x_left on, each strapped up to the vcas line from
-# the centre of its capm2, or from the nearest place that clears the zones
-# given (the left-end cap and the replica groups). Returns the row's right
-# end, the strap x of every unit and the x span of every vss strap.
-proc draw_bypass_row {x_left units w l strap_w zones} {
+# Units of mim_unit from x_left on, each strapped up to the vcas line at its
+# target x (a cascode bar), or at the nearest place on its capm2 plate that
+# clears the zones given (the left-end cap and the replica groups). Returns
+# the row's right end, the strap x of every unit and the x span of every vss
+# strap.
+proc draw_bypass_row {x_left w l strap_w zones targets} {
     global mim_top vss_bot vcas_y
     set pitch [mim_pitch $w]
     set x0 [on_grid [expr {$x_left + 3.73 + $w / 2.0}]]
     set y [expr {$mim_top - $l / 2.0}]
+    set units [llength $targets]
     set straps {}
     set vss_straps {}
     for {set i 0} {$i < $units} {incr i} {
         lassign [mim_unit [expr {$x0 + $i * $pitch}] $y $w $l] xc ytop s1 s2
         set plate_l [expr {$xc - $w / 2.0 - 2.5 + $strap_w / 2.0}]
         set plate_r [expr {$xc + $w / 2.0 - $strap_w / 2.0}]
-        set xc [free_x $xc [expr {$strap_w / 2.0 + 0.5}] $zones $plate_l $plate_r]
+        set goal [expr {min(max([lindex $targets $i], $plate_l), $plate_r)}]
+        set xc [free_x $goal [expr {$strap_w / 2.0 + 0.5}] $zones $plate_l $plate_r]
         rect metal4 [expr {$xc - $strap_w / 2.0}] [expr {$ytop - 1.0}] \
             [expr {$xc + $strap_w / 2.0}] [lindex $vcas_y 1]
         via3_field [expr {$xc - $strap_w / 2.0}] [lindex $vcas_y 0] \
@@ -527,10 +540,19 @@ proc draw_bypass_row {x_left units w l strap_w zones} {
         lappend straps $xc
         lappend vss_straps [list $s1 $s2]
     }
-    set x_right [expr {$x0 + ($units - 1) * $pitch + $w / 2.0 + 2.0}]
+    set x_right [bypass_right $x_left $units $w]
     rect metal3 $x_left [expr {$y - $l / 2.0 - 0.2}] $x_right $vss_bot
     draw_tap_straps $vss_straps [expr {$y + $l / 2.0}] $zones
     return [list $x_right $straps $vss_straps]
+}
+
+# Left end of a bypass row with one unit for each target, at the units' own
+# pitch and centred on the targets, so that every strap can reach its target
+proc bypass_left {targets w} {
+    set units [llength $targets]
+    set centre [expr {([lindex $targets 0] + [lindex $targets end]) / 2.0}]
+    set x0 [expr {$centre + 0.73 - ($units - 1) * [mim_pitch $w] / 2.0}]
+    return [expr {$x0 - 3.73 - $w / 2.0}]
 }
 
 proc bypass_right {x_left units w} {
@@ -538,7 +560,7 @@ proc bypass_right {x_left units w} {
     return [expr {$x0 + ($units - 1) * [mim_pitch $w] + $w / 2.0 + 2.0}]
 }
 
-# A single cap_mim_m3_1 (C1) above the left end of the bypass row, mirrored
+# A single cap_mim_m3_1 (C1) at the left end of the core, mirrored
 # so that its end contact lies on the left and its top plate can leave on
 # the right. Its bottom plate meets the vss band. Returns the x beyond which
 # unrelated metal3 may come, and the plate's right edge.

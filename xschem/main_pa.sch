@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {W 450 um in 2.5 um fingers at about 15 uA/um quiescent (6.8 mA,
 wake, tt): 41 mA of fundamental drain current at +12 dBm (path, tt, drawn)} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M2 L=0.5 W=1300 nf=130 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M2 L=0.5 W=1299.8 nf=97 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=rf_out}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=mid}
@@ -61,14 +61,15 @@ C {lab_pin.sym} 1020 70 0 1 {name=l26 lab=en_b}
 C {lab_pin.sym} 980 100 0 0 {name=l27 lab=en}
 C {lab_pin.sym} 1020 130 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=C2 W=34.5 L=60 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=C2 W=17.4 L=95.3 MF=5 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=l30 lab=vcas}
 C {lab_pin.sym} 600 -220 0 1 {name=l31 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -250 2 0 {name=C3 W=34.1 L=60 MF=4 model=cap_mim_m3_2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 800 -250 2 0 {name=C3 W=17.0 L=95.3 MF=5 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 1 {name=l36 lab=vcas}
 C {lab_pin.sym} 800 -220 0 1 {name=l37 lab=vss}
 T {cascode-gate bypass, 33 pF in two stacked MIM
-layers along M2, C3 turned so that its top plate
+layers along M2, five units at its gate bars,
+C3 turned so that its top plate
 is on vss: 0.09 dB of main power against an
 ideal bypass at ss_hot (path)} 650 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -400 0 0 {name=M7 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -76,4 +77,4 @@ C {lab_pin.sym} 420 -430 0 1 {name=l32 lab=ibias}
 C {lab_pin.sym} 380 -400 0 0 {name=l33 lab=vcas}
 C {lab_pin.sym} 420 -370 0 1 {name=l34 lab=rep_mid}
 C {lab_pin.sym} 420 -400 0 1 {name=l35 lab=vss}
-T {cascode replica, 4 of M2's 10 um fingers} 450 -420 0 0 0.2 0.2 {}
+T {cascode replica, four 10 um fingers} 450 -420 0 0 0.2 0.2 {}
