@@ -82,12 +82,12 @@ set vcas_width  3.0
 # it through 63 via3 cuts (17 mA allowed).
 set strap_width 4.0
 # rf_in, 23.1 mA rms at the port (ss_cold). The metal5 trunk over the CS
-# row carries half of it each way on 4.9 um (61 mA allowed). Each of its 34
+# row carries half of it each way on 4.9 um (61 mA allowed). Each of its 33
 # taps takes about 1 mA through 2 via4 cuts and 7 via3 cuts on each line.
 # From the port to the farthest finger, the one beside a replica group at
-# x = 235.0 um, the metal adds to 1.43 ohm by sheet resistance: 70.0 um of
-# trunk (0.41 ohm), 5.6 um of line (0.33 ohm) and 1.7 um of strap under the
-# line's gap (0.70 ohm). The line of the previous layout had 24.4 ohm end
+# x = 236.4 um, the metal adds to 1.42 ohm by sheet resistance: 83.2 um of
+# trunk (0.48 ohm), 0.6 um of line (0.04 ohm) and 2.2 um of strap under the
+# line's gap (0.90 ohm). The line of the previous layout had 24.4 ohm end
 # to end.
 set tap_width   3.0
 set tap_pitch   10.0    ;# most distance between trunk taps

@@ -63,11 +63,11 @@ set cas_strap   0.8
 set bar_width   0.8
 # vcas line, metal3 over the cascode between its strips. Three straps land
 # on their bars; the two beside the M7 groups are kept off the replica and
-# land 1.6 and 3.5 um from the nearer bar. The worst segment from a strap to
-# its bar is 10.9 um, from the strap at x = 69.0 um to the bar at 80.0 um
-# past M7, 0.17 ohm by sheet resistance. With the bypass current shared
-# equally by the units and drawn by each bar for its fingers, the line
-# carries at most 8.2 mA rms, from the strap at 17.5 um to its bar, on 3 um
+# land 3.5 um from the nearer bar. The worst segment from a strap to its bar
+# is 11.0 um, from the strap at x = 30.0 um to the bar at 19.1 um past M7 A,
+# 0.17 ohm by sheet resistance. With the bypass current shared equally by
+# the units and drawn by each bar for its fingers, the line carries at most
+# 4.8 mA rms, from the strap at 69.0 um to the bar at 72.5 um, on 3 um
 # (25 mA allowed). The previous layout's four straps put 10.1 mA on it.
 set vcas_width  3.0
 # Bypass straps, one from each of five units to the vcas line: 5.7 mA rms
@@ -76,11 +76,11 @@ set vcas_width  3.0
 # allowed).
 set strap_width 3.0
 # rf_in, 8.0 mA rms at the port (ss_hot). The metal5 trunk over the CS row
-# carries half of it each way on 4.9 um (61 mA allowed). Each of its 11
+# carries half of it each way on 4.9 um (61 mA allowed). Each of its 10
 # taps takes under 1 mA through 2 via4 cuts and 7 via3 cuts on each line.
 # From the port to the farthest finger, the one beside a replica group at
-# x = 77.2 um, the metal adds to 0.96 ohm by sheet resistance: 33.9 um of
-# trunk (0.20 ohm), 1.1 um of line (0.06 ohm) and 1.7 um of strap under the
+# x = 77.2 um, the metal adds to 0.95 ohm by sheet resistance: 31.9 um of
+# trunk (0.19 ohm), 1.1 um of line (0.06 ohm) and 1.7 um of strap under the
 # line's gap (0.70 ohm).
 set tap_width   3.0
 set tap_pitch   10.0    ;# most distance between trunk taps
@@ -295,11 +295,12 @@ draw_array_gates $rf_spans
 # -----------------------------------------------------------------------------
 # A unit sits under each end bar, under the middle bar and under each pair
 # of bars that flank an M7 group, so that every unit lies along the cascode
-# row. Straps keep clear of C1 and of the replica groups, trunk taps of
+# row. The strap beside M7 A lands right of it, which leaves the place left
+# of it to an rf_in trunk tap. Straps keep clear of C1 and of the replica groups, trunk taps of
 # every strap, and the tap strip's added straps of all of them.
 set bar_x   [lmap bar $bars {expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}}]
-set targets [list [lindex $bar_x 0] [expr {([lindex $bar_x 1] + [lindex $bar_x 2]) / 2.0}] \
-    [lindex $bar_x 3] [expr {([lindex $bar_x 4] + [lindex $bar_x 5]) / 2.0}] [lindex $bar_x 6]]
+set targets [list [lindex $bar_x 0] [lindex $bar_x 2] [lindex $bar_x 3] \
+    [expr {([lindex $bar_x 4] + [lindex $bar_x 5]) / 2.0}] [lindex $bar_x 6]]
 set mim_left  [bypass_left $targets $mim_w]
 set mim_units [llength $targets]
 draw_buses [expr {min($row_left, $mim_left)}] \
