@@ -47,7 +47,7 @@ set group_max   40      ;# fingers in one cascode group
 # the output match was tuned with its capacitance. Over the shorter cascode
 # row (313 um against 406 um) it has 64 fF less to the rest by extraction,
 # which moves the match: the path run at ff_hot (extracted, R1 at 26 um)
-# gives 14.2 deg of phase spread where the previous layout gave 12.4.
+# gives 14.1 deg of phase spread where the previous layout gave 12.4.
 set out_bus     30.0
 # Finger strips: two half fingers share a strip, 0.37 mA rms and 0.13 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
@@ -57,7 +57,13 @@ set cs_strip    0.32
 set cas_strip   0.50
 set cs_split    0.2     ;# half gap between source and drain vias
 set cas_split   1.7
-set mid_band    2.0     ;# metal2 between the rows; current crosses it
+# Mid band, metal2 between the rows. Each cascode source strip brings its
+# current down onto it over the CS row, and the CS drain strips take it off
+# within a few um, so along its length it carries only the difference, at
+# most 0.9 % of the drain current (equal shares a strip): 1.1 mA rms and
+# 0.4 mA average (ss_cold) on 2.0 um (6.8 and 3.1 mA allowed), or on the
+# 0.9 um beside a tap-strap hole (3.1 and 1.4 mA allowed).
+set mid_band    2.0
 set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
 # Cascode gate, 67.1 mA rms into M2 (tt, on the previous layout of 4800 um).
 # A group of 37 fingers takes 6.7 mA; each metal1 strap segment from a bar

@@ -51,7 +51,14 @@ set cs_strip    0.32
 set cas_strip   0.50
 set cs_split    0.2     ;# half gap between source and drain vias
 set cas_split   1.7
-set mid_band    2.0     ;# metal2 between the rows; current crosses it
+# Mid band, metal2 between the rows. Each cascode source strip brings its
+# current down onto it over the CS row, and the CS drain strips take it off
+# nearby, so along its length it carries only the difference. That is at
+# most 3.9 % of the drain current (equal shares a strip), beside M7 B where
+# no M2 finger lies over M1: 1.6 mA rms and 0.9 mA average (ff_hot) on
+# 2.0 um (6.8 and 3.1 mA allowed), or on the 0.9 um beside a tap-strap hole
+# (3.1 and 1.4 mA allowed).
+set mid_band    2.0
 set cs_strap    0.3     ;# metal1, fed every 0.96 um by a via stack
 # Cascode gate, 28.7 mA rms into M2 (ff_hot, on the previous layout of
 # 1300 um). A group of 27 fingers takes 8.0 mA; each metal1 strap segment
