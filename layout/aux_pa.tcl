@@ -43,12 +43,12 @@ set group_max   40      ;# fingers in one cascode group
 # rf_out bus, 118.8 mA rms and 42.7 mA average in the drain (ss_cold),
 # whose peak is 205.9 mA at tt with the present bypass (176.5 mA at tt and
 # 183.6 mA at ss_cold on the previous layout as it was): metal3 alone needs
-# 14.3 um for the rms and 11.2 um for the average. It stays 30 um wide, as
-# the output match was tuned with its capacitance. Over the shorter cascode
-# row (313 um against 406 um) it has 64 fF less to the rest by extraction,
-# which moves the match: the path run at ff_hot (extracted, R1 at 26 um)
-# gives 14.1 deg of phase spread where the previous layout gave 12.4.
-set out_bus     30.0
+# 14.3 um for the rms and 11.2 um for the average. Over the shorter cascode
+# row (313 um against 406 um) a 30 um bus had 64 fF less to the rest by
+# extraction, which moved the output match (14.1 deg of path phase spread at
+# ff_hot against 12.4). At 39 um it gives back that capacitance, and the path
+# run at ff_hot gives 11.6 deg.
+set out_bus     39.0
 # Finger strips: two half fingers share a strip, 0.37 mA rms and 0.13 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
 # via1 cuts (0.48 mA); 0.65 mA rms on 0.5 um in the cascode (1.7 mA
