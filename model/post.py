@@ -429,7 +429,7 @@ def measure_wake(table, final=100e-9, band=0.01):
         raise MeasurementError(
             f"supply currents into the macro are {ipa:.6g} A and {ibias:.6g} A; "
             "a reversed sign is likely")
-    margin, device = least_margin(table, start, stop)
+    margin, _ = least_margin(table, start, stop)
     threshold = window_mean(time, table.real("i_threshold"), start, stop)
     returned = window_mean(time, table.real("i_return"), start, stop)
     sunk = window_mean(time, table.real("i_sink"), start, stop)
@@ -439,7 +439,6 @@ def measure_wake(table, final=100e-9, band=0.01):
         raise MeasurementError(
             f"aux threshold current {threshold:.6g} A and reference current "
             f"{reference:.6g} A must be positive")
-    print(f"least saturation margin in {device}")
     vcas_excursion = excursion("vcas")
     vcas_aux_excursion = excursion("vcas_aux")
     return {

@@ -895,7 +895,22 @@ def wake_columns(tau_main, tau_aux, tau_vcas=30e-9, tau_vcas_aux=50e-9, seed=30)
         "vcas_aux": exponential_settle(time, WAKE_EDGE, 0.0, 1.5, tau_vcas_aux),
         "ipa":     5e-3 * enabled,
         "ibias":   0.6e-3 * enabled,
+        "margin_bias_m10": 0.25 - 0.1 * enabled,
+        "margin_bias_m25": 0.30 - 0.12 * enabled,
+        "margin_reference_m7": 0.6 * np.ones(time.size),
+        "i_threshold": 40e-6 * enabled,
+        "i_return":    70e-6 * enabled,
+        "i_sink":      68e-6 * enabled,
+        "i_reference": 10e-6 * enabled,
+        "i_keeper":    0.05e-6 * np.ones(time.size),
     }
+
+
+def overshooting_settle(time, start, final, tau, peak):
+    """Rise to final * (1 + peak) at the edge, then decay to final."""
+    after = time >= start
+    shape = np.where(after, final * (1 + peak * np.exp(-(time - start) / tau)), 0.0)
+    return shape
 
 
 @pytest.mark.parametrize("tau_main, tau_aux", [(40e-9, 70e-9), (70e-9, 40e-9)])
@@ -912,6 +927,31 @@ def test_wake_end_to_end(tmp_path, tau_main, tau_aux):
     assert figures["iq_ma"] == pytest.approx(5.6, rel=1e-6)
     assert figures["ipa_ma"] == pytest.approx(5.0, rel=1e-6)
     assert figures["ibias_ma"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["saturation_margin_mv"] == pytest.approx(150.0, rel=1e-3)
+    assert figures["replica_error_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["startup_branch_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["cascode_overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("peak", [0.05, 0.2])
+def test_wake_overshoot_is_the_excursion_past_final(tmp_path, peak):
+    columns = wake_columns(40e-9, 70e-9)
+    columns["vcas_aux"] = overshooting_settle(columns["time"], WAKE_EDGE, 1.4, 60e-9, peak)
+    write_wrdata(tmp_path / "wake.dat", columns)
+    figures = figures_of(run_post(tmp_path, "wake"))
+    assert figures["vcas_aux_overshoot_pct"] == pytest.approx(100 * peak, rel=0.02)
+    assert figures["cascode_overshoot_pct"] == figures["vcas_aux_overshoot_pct"]
+    assert figures["vcas_overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wake_without_margin_columns_fails(tmp_path):
+    columns = wake_columns(40e-9, 70e-9)
+    for name in [name for name in columns if name.startswith("margin_")]:
+        del columns[name]
+    write_wrdata(tmp_path / "wake.dat", columns)
+    result = run_post(tmp_path, "wake")
+    assert result.returncode != 0
+    assert "margin_" in result.stderr
 
 
 @pytest.mark.parametrize("tau_vcas, tau_vcas_aux", [(90e-9, 50e-9), (50e-9, 90e-9)])
