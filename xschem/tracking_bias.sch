@@ -34,7 +34,7 @@ T {sleep pull-down,
 minimum size} 1295 428 0 0 0.2 0.2 {}
 T {4:1, 42 uA into M8} 1755 428 0 0 0.2 0.2 {}
 T {pfet unit:
-0.35 uA/um} 1725 128 0 1 0.2 0.2 {}
+0.24 uA/um} 1725 128 0 1 0.2 0.2 {}
 T {sleep pull-up,
 minimum size} 1235 128 0 0 0.2 0.2 {}
 T {10.6 uA into M17} 1520 128 0 0 0.2 0.2 {}
@@ -54,7 +54,8 @@ near 10 MHz} 2355 360 0 0 0.2 0.2 {}
 T {follower, weak inversion:
 wide for a low Vgs, so M10
 keeps 100 mV at ss_cold} 2575 288 0 0 0.2 0.2 {}
-T {follower sink, 1:1 with iref} 2575 428 0 0 0.2 0.2 {}
+T {follower sink, 1:2 with iref:
+half the current lowers M11's Vgs} 2575 428 0 0 0.2 0.2 {}
 T {Shift current: an lvt gate voltage over a diffusion resistor. R_shift
 in aux_pa is the same diffusion, so the shift is 0.82 times that
 gate voltage whatever the sheet resistance, and it rises at cold.} -100 670 0 0 0.25 0.25 {}
@@ -102,7 +103,7 @@ T {sleep pull-up,
 minimum size} 2535 928 0 0 0.2 0.2 {}
 T {2:1 with iref} 2795 1228 0 0 0.2 0.2 {}
 T {5 V diode} 2765 928 0 1 0.2 0.2 {}
-T {10:1 into the cascode replica, a
+T {13:1 into the cascode replica, a
 clamp: 232 uA at ff_hot, where the
 replica sets the line; in triode at
 ss_cold (11 uA, line on vdd_bias),
@@ -481,13 +482,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="
 C {lab_pin.sym} 1220 400 0 0 {name=l9 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 1 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 400 0 0 {name=M7 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 1 {name=M8 L=1 W=128 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 1 {name=M8 L=1 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 100 0 0 {name=l10 sig_type=std_logic lab=en_main}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 1 {name=M16 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 1 {name=M16 L=1 W=48 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 150 0 0 {name=l11 sig_type=std_logic lab=v_drive}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=M14 L=1 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=640 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 0 {name=M14 L=1 W=180 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=M10 L=1 W=960 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1890 100 0 0 {name=l12 sig_type=std_logic lab=pgate}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 260 0 0 {name=M15 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1940 215 0 1 {name=l13 sig_type=std_logic lab=threshold_source}
@@ -498,7 +499,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2180 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 2140 400 0 0 {name=l17 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 320 0 0 {name=C1 W=70 L=70 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 260 0 0 {name=M11 L=0.5 W=800 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=M12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 400 0 0 {name=M12 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 400 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2610 260 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {iopin.sym} 2260 200 0 0 {name=p7 lab=ibias_main sim_pinnumber=6}
@@ -542,10 +543,10 @@ C {lab_pin.sym} 2460 900 0 0 {name=l38 sig_type=std_logic lab=en_aux}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 1200 0 0 {name=M33 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1200 0 0 {name=l39 sig_type=std_logic lab=iref}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 900 0 1 {name=M34 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 900 0 0 {name=M35 L=0.5 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_wire.sym} 2780 1060 0 1 {name=l40 sig_type=std_logic lab=cas_pgate}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=50 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 1060 0 0 {name=M37 L=0.5 W=130 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M38 L=0.15 W=65 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 3020 1110 0 0 {name=l41 sig_type=std_logic lab=cas_offset}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 900 0 0 {name=M44 L=0.5 W=780 nf=78 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3260 900 0 0 {name=l42 sig_type=std_logic lab=pre_b}
@@ -624,12 +625,12 @@ C {lab_pin.sym} 1860 1020 0 1 {name=l110 sig_type=std_logic lab=vdd_bias}
 N 1840 1050 1840 1080 {lab=ithr_aux}
 N 1840 1080 1960 1080 {lab=ithr_aux}
 T {series switch, 1.6 times M23} 1875 1048 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3640 1060 0 0 {name=M49 L=0.5 W=7500 nf=750 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3640 1060 0 0 {name=M49 L=0.5 W=9000 nf=900 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3620 1060 0 0 {name=l111 sig_type=std_logic lab=vcas_aux}
 C {lab_pin.sym} 3660 1030 0 1 {name=l112 sig_type=std_logic lab=vcas_aux}
 C {lab_pin.sym} 3660 1060 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3660 1090 0 1 {name=l114 sig_type=std_logic lab=pre_offset}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 1200 0 0 {name=M50 L=0.15 W=3750 nf=1500 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 1200 0 0 {name=M50 L=0.15 W=4500 nf=1800 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 1200 0 0 {name=l115 sig_type=std_logic lab=pre_offset}
 C {lab_pin.sym} 3660 1170 0 1 {name=l116 sig_type=std_logic lab=pre_offset}
 C {lab_pin.sym} 3660 1200 0 1 {name=l117 sig_type=std_logic lab=vss}
@@ -639,10 +640,10 @@ C {lab_pin.sym} 3620 1340 0 0 {name=l119 sig_type=std_logic lab=en_aux_b}
 C {lab_pin.sym} 3660 1310 0 1 {name=l120 sig_type=std_logic lab=pre_tail}
 C {lab_pin.sym} 3660 1340 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3660 1370 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {precharge clamp, 75 times
+T {precharge clamp, 69 times
 M37: holds the precharge at
 the replica's level} 3695 1048 0 0 0.2 0.2 {}
-T {75 times M38} 3695 1228 0 0 0.2 0.2 {}
+T {69 times M38} 3695 1228 0 0 0.2 0.2 {}
 T {on until en_aux rises,
 so the clamp lets go
 after M44} 3695 1368 0 0 0.2 0.2 {}
