@@ -42,14 +42,49 @@ The block diagram below shows the signal path and the bias.
 
 Both sub-PAs are an ``nfet_01v8`` common-source device under an
 ``nfet_g5v0d10v5`` cascode. The main is 450 um wide under a 1.3 mm cascode,
-the aux 1.62 mm under a 4.8 mm cascode. The reference current is PTAT over an
+the aux 1.62 mm under a 4.78 mm cascode. The reference current is PTAT over an
 n-diffusion resistance, and the main carries a fixed multiple of it: a 1/30
 replica sits under a replica of the main cascode, and a follower loop holds
 the replica's drain at the main's drain voltage. The main's gain therefore
 holds over temperature and process. The aux gate is held a set distance
 below threshold by a replica less a shift, an lvt gate voltage scaled by two
 resistors of one diffusion, which rises at cold, so the aux turns on where
-the main saturates. The hybrids are lumped coupled-inductor couplers with
+the main saturates. The shift current and the copy returned into the replica
+are mirrored at equal drain voltages, so the replica carries its own current
+within 3 %.
+
+The aux cascode gate ``vcas_aux`` comes from a clamp: a 5 V mirror into a
+diode-connected replica of the aux cascode on an lvt offset diode. The
+replica sets the line only at ff_hot; at the slow corners the stack needs
+more than ``vdd_bias``, the mirror runs in triode, and the line sits on or
+near the rail, which gives the weakest aux its cascode headroom. The table
+below gives the line and the mirror's current at each corner (wake bench,
+settled, operating points read in a copy of the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - vcas_aux
+     - Mirror current
+     - Set by
+   * - ss_cold
+     - 1.612 V
+     - 14 uA
+     - the rail (1.62 V), mirror in triode
+   * - ss_hot
+     - 1.527 V
+     - 134 uA
+     - 0.09 V under the rail, mirror in triode
+   * - tt
+     - 1.601 V
+     - 192 uA
+     - 0.2 V under the rail (1.8 V), the mirror 32 mV beyond its Vdsat
+   * - ff_hot
+     - 1.406 V
+     - 302 uA
+     - the replica The hybrids are lumped coupled-inductor couplers with
 ``cap_mim_m3_1``, and their inductors are Q-10 models outside the drawn core.
 
 2. Pin description
@@ -76,7 +111,7 @@ The macro's pins are listed below.
    * - vdd_pa
      - supply
      - 3.0 to 3.6 V
-     - drain supply of both sub-PAs, and the supply term of the aux shift
+     - drain supply of both sub-PAs
    * - vdd_bias
      - supply
      - 1.62 to 1.98 V
@@ -195,100 +230,100 @@ The drive sweep gives the large-signal figures below.
      - Bench, source
    * - Saturated output power
      - vdd_pa = 3.0 V
-     - 15.97
-     - 17.12
-     - 17.26
+     - 15.96
+     - 17.07
+     - 17.19
      - dBm
      - sweep, extracted
    * - Saturated output power
      - corner supply
-     - 15.97
-     - 17.73
-     - 17.73
+     - 15.96
+     - 17.67
+     - 17.67
      - dBm
      - sweep, extracted
    * - Peak drain efficiency
      - corner supply
-     - 28.4
-     - 32.8
-     - 33.7
+     - 28.5
+     - 33.0
+     - 33.8
      - %
      - sweep, extracted
    * - Drain efficiency at 6 dB back-off
      - corner supply
-     - 25.1
-     - 28.4
-     - 29.2
+     - 25.3
+     - 28.9
+     - 30.0
      - %
      - sweep, extracted
    * - Drain efficiency at 6 dB back-off
      - 10 mismatch samples, tt
-     - 28.3
+     - 28.9
      -
-     - 28.5
+     - 29.0
      - %
      - sweep, extracted
    * - Back-off over peak drain efficiency
      - corner supply
-     - 0.832
-     - 0.866
-     - 0.885
+     - 0.835
+     - 0.875
+     - 0.888
      -
      - sweep, extracted
    * - Power gain at peak output
      - corner supply
      - 3.97
-     - 5.74
-     - 5.74
+     - 5.68
+     - 5.68
      - dB
      - sweep, extracted
    * - Power-added efficiency at peak output
      - corner supply
-     - 17.0
-     - 24.0
-     - 24.0
+     - 17.1
+     - 24.1
+     - 24.1
      - %
      - sweep, extracted
    * - Power gain at back-off
      - corner supply
-     - 7.11
-     - 8.48
-     - 9.03
+     - 7.82
+     - 8.82
+     - 9.33
      - dB
      - sweep, extracted
    * - Input power at back-off
      - corner supply
-     - 2.00
-     - 3.25
-     - 4.15
+     - 1.79
+     - 2.85
+     - 3.37
      - dBm
      - sweep, extracted
    * - AM-PM, -20 to +12 dBm drive
      - corner supply
-     - 5.3
-     - 9.9
-     - 13.1
+     - 4.4
+     - 10.8
+     - 13.9
      - deg
      - sweep, extracted
    * - Aux DC current at back-off
      - corner supply
-     - 0.17
-     - 0.32
-     - 0.55
+     - 0.06
+     - 0.21
+     - 0.38
      - mA
      - sweep, extracted
    * - Class-C shift below the aux replica
      - quiescent point
-     - 0.448
-     - 0.468
-     - 0.476
+     - 0.429
+     - 0.453
+     - 0.475
      - V
      - sweep, extracted
    * - Largest thin-oxide terminal voltage
      - drive sweep
-     - 1.588
-     - 1.729
-     - 1.909
+     - 1.586
+     - 1.732
+     - 1.912
      - V
      - sweep, extracted
 
@@ -310,23 +345,23 @@ The small-signal, path and hybrid benches give the figures below.
      - Bench, source
    * - Small-signal gain, least
      - 2.3 to 2.5 GHz
-     - 10.40
-     - 10.98
-     - 11.09
+     - 10.50
+     - 11.02
+     - 11.23
      - dB
      - smallsignal, extracted
    * - Small-signal gain, most
      - 2.3 to 2.5 GHz
-     - 10.79
-     - 11.20
-     - 11.47
+     - 10.91
+     - 11.31
+     - 11.70
      - dB
      - smallsignal, extracted
    * - Input return loss, least
      - 2.3 to 2.5 GHz
-     - 8.65
-     - 9.44
-     - 10.15
+     - 8.69
+     - 9.45
+     - 10.16
      - dB
      - smallsignal, extracted
    * - Stability factor mu, least
@@ -338,23 +373,23 @@ The small-signal, path and hybrid benches give the figures below.
      - smallsignal, extracted
    * - Stability factor mu, least
      - where S21 is above -20 dB
-     - 1.307
-     - 1.338
-     - 1.368
+     - 1.306
+     - 1.336
+     - 1.364
      -
      - smallsignal, extracted
    * - Main path small-signal gain
      - path alone, -26 dBm
-     - 17.95
-     - 19.20
-     - 19.20
+     - 18.12
+     - 19.29
+     - 19.29
      - dB
      - path, extracted
    * - Path insertion-phase spread
      - back-off to peak
-     - 5.1
-     - 11.0
-     - 12.4
+     - 5.7
+     - 9.7
+     - 10.9
      - deg
      - path, extracted
    * - Input hybrid loss, most
@@ -411,65 +446,100 @@ The wake, start-up, sleep and burst benches give the figures below.
      - Bench, source
    * - Quiescent current
      - enabled, no drive
-     - 6.04
-     - 7.77
-     - 9.51
+     - 6.07
+     - 7.66
+     - 9.43
      - mA
      - wake, extracted
    * - Quiescent current
      - 10 mismatch samples, tt
-     - 7.44
+     - 7.32
      -
-     - 8.42
+     - 8.11
      - mA
      - wake, extracted
    * - Gate-bias settling, later of both
      - from one enable edge, 1 %
-     - 635
-     - 635
-     - 721
+     - 481
+     - 593
+     - 685
      - ns
      - wake, extracted
    * - Cascode-gate settling, later of both
      - from one enable edge, 1 %
-     - 407
-     - 727
-     - 790
+     - 366
+     - 366
+     - 760
      - ns
+     - wake, extracted
+   * - Cascode-gate excursion past final
+     - vcas or vcas_aux, after wake
+     - 0.00
+     - 0.00
+     - 3.73
+     - %
+     - wake, extracted
+   * - Bias supply current
+     - enabled, no drive
+     - 0.526
+     - 0.758
+     - 0.928
+     - mA
+     - wake, extracted
+   * - Bias headroom beyond Vdsat, least
+     - mirror outputs and pass devices
+     - 113
+     - 188
+     - 188
+     - mV
+     - wake, extracted
+   * - Aux replica current error
+     - return less sink, of threshold
+     - -2.92
+     - -0.82
+     - -0.03
+     - %
+     - wake, extracted
+   * - Reference start-up branch
+     - share of iref, running
+     - 0.03
+     - 0.42
+     - 0.66
+     - %
      - wake, extracted
    * - Reference start-up
      - enable edge or supply ramp, 5 %
-     - 56
-     - 56
-     - 169
+     - 96
+     - 101
+     - 123
      - ns
      - startup, extracted
    * - Main gate loop start-up
      - enable edge or supply ramp, 1 %
-     - 128
-     - 168
-     - 248
+     - 142
+     - 151
+     - 332
      - ns
      - startup, extracted
    * - Main gate loop phase margin
      - double injection
-     - 74.3
-     - 74.8
-     - 79.7
+     - 71.8
+     - 72.8
+     - 73.9
      - deg
      - loop, extracted
    * - Main gate loop unity-gain frequency
      - double injection
-     - 8.3
-     - 10.9
-     - 12.0
+     - 5.8
+     - 7.7
+     - 8.5
      - MHz
      - loop, extracted
    * - Power-down current
      - every enable low, clock running
      -
      -
-     - 1.28
+     - 1.58
      - uA
      - sleep, extracted
    * - Ready after wake
@@ -481,23 +551,23 @@ The wake, start-up, sleep and burst benches give the figures below.
      - burst, extracted
    * - Ready after the later gate settles
      - 32 MHz clock
-     - 623
-     - 709
-     - 709
+     - 659
+     - 751
+     - 863
      - ns
      - burst, extracted
    * - Ready after the last of four lines settles
      - gates and cascode gates
-     - 556
-     - 620
-     - 683
+     - 602
+     - 751
+     - 796
      - ns
      - burst, extracted
    * - Burst output power from sleep
      - +12 dBm burst after ready
-     - 15.80
-     - 17.54
-     - 17.54
+     - 15.79
+     - 17.48
+     - 17.48
      - dBm
      - burst, extracted
 
@@ -571,44 +641,44 @@ The model bench gives the figures below, beside the transistors of the same comm
      - Bench, source
    * - Back-off efficiency, model against transistors
      - same corner
-     - 0.22
-     - 0.22
-     - 1.45
+     - 0.13
+     - 0.13
+     - 1.41
      - pp
      - model, behavioural model
    * - Saturated output power
      - corner supply
-     - 15.64
-     - 17.64
-     - 17.86
+     - 15.65
+     - 17.58
+     - 17.79
      - dBm
      - model, behavioural model
    * - Drain efficiency at 6 dB back-off
      - corner supply
-     - 23.6
-     - 28.2
-     - 28.2
+     - 23.9
+     - 28.8
+     - 28.8
      - %
      - model, behavioural model
    * - Small-signal gain
      - 2.4 GHz
-     - 10.35
-     - 11.42
-     - 11.42
+     - 10.52
+     - 11.52
+     - 11.52
      - dB
      - model, behavioural model
    * - EVM, 256-QAM OFDM
      - 7.2 dB below peak, no predistortion
-     - 14.5
-     - 16.6
-     - 19.5
+     - 15.1
+     - 17.1
+     - 20.0
      - %
      - model, behavioural model
    * - Mean drain efficiency of that signal
      - 7.2 dB below peak
-     - 19.5
-     - 24.0
-     - 24.5
+     - 19.7
+     - 24.3
+     - 24.8
      - %
      - model, behavioural model
    * - PAPR of that signal
@@ -654,7 +724,10 @@ cycle later and ``en_ref`` one after that. ``ready`` is a fixed count and
 senses no bias line. The settling of both gate biases and both cascode-gate
 lines, and the time from the last of them to ``ready``, are in section 4.3.
 While ``en_main`` is high and ``en_aux`` low, ``vcas_aux`` is precharged from
-``vdd_bias`` through a 5 V switch, so that its 440 pF bypass settles in time.
+``vdd_bias`` through a 5 V switch, so that its 440 pF bypass settles in time,
+and a copy of the clamp's replica stack 69 times wider holds the line near
+its final level meanwhile; it opens with ``en_aux``. The line passes its
+final value by at most the figure of section 4.3 after wake.
 
 ``doc/wake.png`` shows both gate biases and ``ready`` after ``wake`` at the
 four corners (burst bench). The wake and burst benches run the sequencer in
@@ -694,11 +767,11 @@ those that ``signoff run`` reports on ``signoff/main_pa.toml`` and
      - Area
      - Content
    * - main_pa
-     - 16,328 um2
-     - 450 um common-source row with its 1/30 replica at a common centroid in the array's diffusion, 1.3 mm cascode with its cascode replica, vcas switch and 33 pF vcas bypass in two stacked MIM layers
+     - 22,298 um2
+     - 450 um common-source row with its 1/30 replica at a common centroid in the array's diffusion, 1.3 mm cascode within the common-source row's span with its cascode replica, vcas switch and 33 pF vcas bypass in two stacked MIM layers
    * - aux_pa
-     - 162,771 um2
-     - 1.62 mm common-source row with its replica at a common centroid in the array's diffusion, 4.8 mm cascode, shift resistor, enable switches and 440 pF vcas_aux bypass in two stacked MIM layers
+     - 201,570 um2
+     - 1.62 mm common-source row with its replica at a common centroid in the array's diffusion, 4.78 mm cascode within the common-source row's span, shift resistor, enable switches and 441 pF vcas_aux bypass in two stacked MIM layers, one unit under each cascode bar
 
 .. image:: main_pa_layout.png
 
@@ -729,10 +802,9 @@ after one least-squares complex gain, with no predistortion. The stretch limit
 of 5 % is missed at every corner, because the gain falls by 5.1 to 6.8 dB
 from small signal to peak (sweep bench of the last sign-off run, sub-PAs
 extracted). ``make records`` runs a 1,024-symbol record on the model at each
-corner. The table below was taken from it on revision 3's model, whose EVM
-was 8.5 to 15.3 %; on the current design ``make records`` stops at its
-parameter files, so the table has not been remade (section 10). A
-predistortion table fitted from the model is later work.
+corner (1,024 OFDM symbols, seed 2400, from the model bench at each corner of
+the last design; about 3 minutes on 4 cores). The table below was taken from
+it. A predistortion table fitted from the model is later work.
 
 .. list-table::
    :header-rows: 1
@@ -743,17 +815,17 @@ predistortion table fitted from the model is later work.
      - ACLR at 20 MHz, worst corner
      - Mean drain efficiency, least
    * - 7.2 dB
-     - 15.3 % (ff_hot)
-     - -24.1 dBc
-     - 19.3 %
+     - 20.0 % (ss_cold)
+     - -21.6 dBc (ss_cold)
+     - 19.7 % (ss_hot)
    * - 9.0 dB
-     - 11.6 % (tt)
-     - -26.6 dBc
-     - 14.4 %
+     - 12.9 % (ss_cold)
+     - -25.8 dBc (ss_cold)
+     - 15.7 % (ss_hot)
    * - 12.0 dB
-     - 5.0 % (tt)
-     - -33.8 dBc
-     - 7.9 %
+     - 5.1 % (tt)
+     - -33.7 dBc (tt)
+     - 9.2 % (ss_hot)
 
 9. Curves
 =========
@@ -786,21 +858,16 @@ and ``en_aux`` raised on the main's count in the sequencer
 (``sequencer_bench``).
 
 Every locked and project row is met at the four corners. The following
-figures are not met and stand as written:
+figures are not met, or not built, and stand as written:
 
 * Input return loss, a stretch row of 10 dB, missed at three corners
   (section 4.2).
 * EVM on the model, a stretch row of 5 %, missed at every corner
   (section 4.5).
-* Two crossings outside the sign-off corners, listed in ``signoff/pending``:
-  the path phase spread is 15.45 degrees against 15 at ss, R and C high,
-  -40 C, 3.6 V and 1.98 V, and the main gate loop bench refuses ss, R and C
-  low, -40 C, 3.0 V and 1.62 V, where the loop gain at 1 kHz is under the
-  20 dB that the bench asks for.
-* Two wiring budgets of the drawn cores, listed in ``signoff/pending``: the
-  mid band between the rows carries the source current of the cascode
-  fingers beyond the common-source row at up to twice its derated rating,
-  and 9 of the 24 vcas_aux segments exceed 0.4 ohm.
-* ``make records`` stops on the current model, because the model bench
-  writes an idle current of about -0.1 uA and the model refuses a negative
-  current, so the 1,024-symbol records of section 8 are revision 3's.
+* The specification's later work, listed in ``signoff/pending``: the 2.2 to
+  2.6 GHz band sweep and a predistortion table fitted from the model are not
+  built yet.
+
+The benches were also run once at six crossings of the process, supply and
+temperature ranges that the sign-off corners do not cover; every row's
+figure meets its limit there (design notes, section 5).

@@ -10,9 +10,10 @@ cause and fix, each recorded attempt at a missed limit, and the figures of the
 supporting runs. Sections 2.1 to 2.7 and the first attempts of section 3
 belong to the first cut (input coupling -4 dB, main 300 um, aux 900 um),
 sections 2.8 to 2.14 and sections 4, 6 and 8 to revision 3 of the plan, and
-sections 2.15 to 2.20, the revision-4 attempts of section 3, and sections 5,
-7 and 10 to revision 4, which holds both stages' operating points over the
-corners. Each figure names the run that made it and says whether it comes from
+sections 2.15 to 2.22 and the revision-4 attempts of section 3 to revision
+4, which holds both stages' operating points over the corners, and sections
+2.23 to 2.28, 5, 7, 10 and 11 to revision 4.1, which repairs what the review
+of revision 4's build found in the bias and the drawn cores. Each figure names the run that made it and says whether it comes from
 the schematic (xschem netlists with junction areas) or from the extracted
 layout of the sub-PAs. The sign-off figures of the current design are in the
 datasheet's generated tables and are not repeated here.
@@ -283,6 +284,167 @@ against a Vdsat of 0.21 V and the line at 1.406 V, and 237, 164 and 18 uA at
 tt, ss_hot and ss_cold, with 197, 92 and 7 mV across it and the line at
 1.602, 1.527 and 1.613 V, close to vdd_bias. Settling is then at most
 790 ns (ff_hot) in the sign-off run, at 0.14 mA more bias current.
+
+2.23 Aux replica current set by the difference of two copies
+------------------------------------------------------------
+
+The aux threshold replica carried its threshold current (M14) plus the shift
+current's return (M29) less its sink (M25), two 3.2 times copies of about
+150 uA. M25's drain sat at the shift node (0.24 to 0.30 V) and the copy that
+fed the return's pfet diode at 0.36 to 0.95 V, against 0.41 to 0.55 V on the
+shift diode, so the replica ran 6 % (ss_cold) to 45 % (ff_hot) above its
+own current. Cause: mirrors of one current at unequal drain voltages, with
+L = 1 um lvt devices whose current moves about 20 % per volt of drain. Fix,
+in two steps measured in scratch copies of the wake run with every device's
+operating point saved (section 11 has the final record):
+
+* The return now copies the same pfet diode (M19) as the copy M22 that feeds
+  the shift diode, at 1.6 times, through a switch of the same density as
+  M22's, so both pfets see about the same drain voltage (0.50 and 0.50 V at
+  ss_cold). The separate copy branch (the old M27, M28 and M30) is gone.
+  With the shift diode still a plain diode the replica was 7.4 % low at
+  ss_cold: the sink at 0.30 V against its diode at 0.55 V.
+* The shift diode M24 sits under a cascode M45, with R3 (45 um of the same
+  n-diffusion) between the cascode gates and the bottom gates, so M24's
+  drain is I R3 plus a small Vgs difference, 0.23 to 0.25 V, within about
+  50 mV of the sink's. The replica's error is then -2.9 % (ss_cold), -0.8 %
+  (ss_hot and tt) and 0 % (ff_hot), printed by ``wake`` as
+  ``replica_error_pct``.
+
+The sink M25 stays a single device. The shift node, which is the aux gate's
+DC level, sits at 0.294, 0.260, 0.260 and 0.233 V at ss_cold, ss_hot, tt and
+ff_hot, and leaves M25 237, 178, 190 and 149 mV beyond its Vdsat; a cascode
+under it would have had to fit two devices into that headroom, with about
+0.1 V left for both at ff_hot, so the diode was cascoded instead, to the
+sink's drain voltage.
+
+The shift copies went from 3.2 to 1.6 times with the shift resistor R1 in
+aux_pa from 26 to 46 um. At 52 um (twice the old length) psat at ss_hot
+fell to 15.50 dBm, because the replica no longer carries the extra 15 to
+23 uA that had raised the aux gate at tt and ff_hot; 46 um gives 15.97 dBm
+there (scratch ``sweep`` at the four corners). de_ratio at ff_hot was 0.832
+before and is 0.835 in the sign-off run.
+
+2.24 vcas_aux as a clamp, and a precharge that overshot
+-------------------------------------------------------
+
+vcas_aux is the gate of a diode-connected copy of the aux cascode on an lvt
+offset diode, fed by the 5 V mirror M35. The stack needs more than
+vdd_bias at the slow corners, so M35 is in triode there and the line sits on
+or near the rail, which gives the aux its cascode headroom; at ff_hot the
+replica sets the line, which keeps the aux Vgd within the thin-oxide limit.
+It is kept as such a clamp. In the final design M35 carries 14 uA with 7 mV
+across it at ss_cold (line 1.612 V on a 1.62 V rail), 134 uA with 93 mV at
+ss_hot (1.527 V), 192 uA with 197 mV at tt (1.601 V) and 302 uA with
+0.57 V at ff_hot (1.406 V). The other choice, a replica in control at every
+corner, was tried in a scratch copy of ``sweep`` and ``path`` at ss_hot with
+the line forced to the levels it would take: at 1.31 V psat at 3.0 V is
+15.05 dBm and the aux path alone gives 11.10 dBm, and at 1.22 V (tracking
+the cascode threshold too) psat is 14.53 dBm, under the 15 dBm limit,
+against 15.96 dBm and 13.53 dBm with the clamp (the sign-off run).
+
+The precharge switch took the line to vdd_bias before en_aux at every
+corner, 37 % over its final value at ff_hot and 11.6 % at tt. Attempts, each
+a scratch ``wake`` run at the four corners:
+
+1. A switched copy of the whole clamp (mirror and stack) 30 and 45 times
+   wider, biased from iref. The level is exact, but iref reaches
+   tracking_bias only 60 to 80 ns after en_main, so at ss_cold the line was
+   at 0.21 V when en_aux rose and had not settled by 2 us.
+2. The same copy biased from a resistor, available at once: at ss_cold it
+   was too weak to charge 440 pF in 125 ns (settling 1340 ns), and at
+   ff_hot it still ended 7.6 % high.
+3. The switch with a clamp stack 30 to 90 times the replica stack switched in
+   beside it, released through an inverter after the switch: the clamp then
+   pulled the line 100 to 150 mV under its final value in the few
+   nanoseconds between the two edges, and the mirror needed up to 1100 ns
+   to bring it back.
+4. Final: the clamp stack (M49, M50, 69 times M37 and M38) is switched by
+   M51 directly from en_aux_b, so it opens with en_aux, and the precharge
+   NAND is widened to 8 um so that the switch M44 (780 um) turns off within
+   a gate delay. The line stops at 1.46 V at ff_hot (3.7 % over) and at or
+   under its final value at the other corners (under 0.01 % over), and
+   ``cascode_settle`` is at most 760 ns at the four corners and 767 ns at
+   the crossings (section 5). M35 went from 16 to 13 times its diode, with
+   the replica stack scaled with it (130 and 65 um), which keeps the line's
+   level and speeds the final approach at ss_hot.
+
+2.25 Reference start-up branch that never turned off
+----------------------------------------------------
+
+The start-up pull-up M10 (0.42 by 8 um, full gate drive) kept 0.77 uA at
+ss_cold and 2.15 uA at ff_hot flowing into M11 once the reference ran, 9 to
+17 % of iref. Attempts, in scratch copies of ``startup`` and of a wake run
+that saves the reference's devices:
+
+1. A latch that cut M10 off once an lvt copy of the core current raised a
+   "running" node: the branch fell to leakage, but at ss_cold on the 10 us
+   supply ramp pgate lagged the supply, the latch set before kick rose, and
+   the reference stayed at 5 nA.
+2. M10 as eight pfets of 0.42 by 20 um in series (a keeper): 0.01 to 0.09 uA
+   once running, but kick then charged through the stack's channel
+   capacitance, start-up took 1.5 to 3.1 us after the enable edge and the
+   ss_cold ramp copy did not start.
+3. Final: the keeper of attempt 2, with kick held high in sleep by M13 and
+   carried up with the supply by C8 (130 fF of MIM to vdd_bias), the
+   injector M12 passing a switch M14 that opens in sleep, and M11 at 4 by
+   1 um so that it discharges C8 within a few tens of nanoseconds once the
+   core runs. The branch carries 0.03 % (ss_hot) to 0.66 % (ff_hot) of
+   iref, printed by ``wake`` as ``startup_branch_pct``, and ``startup``
+   gives 97 to 123 ns after the enable edge and a start within the 10 us
+   ramp at every corner.
+
+Scratch decks run once at the four corners, outside CI: an enable dip of 1
+and 30 ns while running and a 1 and 30 ns pulse from sleep followed by a
+steady enable each return iref to its full value (8.55, 10.70, 10.47 and
+12.69 uA); a 1 and 30 ns pulse alone leaves the reference off (under 7 nA);
+supply ramps of 10 us, 100 us and 1 ms with the enable tied high start it
+every time.
+
+2.26 Bias devices too close to triode
+-------------------------------------
+
+At ss_cold and 1.62 V, the 20 times source M10 had 43 mV of Vds beyond
+Vdsat, the Vgs/R pass device M18 30 mV and the shift copy M22 96 mV. Cause:
+the ibias_main node sits a follower's Vgs above the main gate, and v_copy an
+lvt pfet's Vgs under the rail. Fix: the pgate mirrors three times wider at
+the same ratios (M8 192, M10 960, M14 180, M16 48 um), the follower M11 at
+800 um with its sink M12 halved to 1:2 with iref, which lowers its Vgs, M19
+and M22 three times wider and M18 twice, and the shift switch M23 at 24 um.
+``wake`` prints the least margin over the mirror outputs and pass devices
+listed in the deck as ``saturation_margin_mv``: 113 mV at worst over the
+four corners and 110 mV at the crossings. The first fix, with the follower
+sink unchanged, left M10 at 78 mV at crossing (a) of section 5; halving the
+sink current and the wider pgate mirrors gave it 119 mV there. The switches,
+the diodes and the clamp mirror M35 are left out of the figure, each for
+the reason written in the deck. The halved follower current lowers the
+main gate loop's phase margin from 74.3 to 71.8 degrees (ss_hot).
+
+2.27 Bias current over its budget
+---------------------------------
+
+The bias drew 0.94 mA at tt and 1.14 mA at ff_hot against 0.9 and 1.0 mA.
+The shift sink and return went from about 150 uA each to about 80 uA, the
+separate 50 uA copy branch of the return is gone, and the clamp mirror runs
+at 13 rather than 16 times its diode. The sign-off run gives 0.76 mA at tt
+and 0.93 mA at ff_hot (``bias_current_typical`` and ``bias_current``), and
+the enabled total at ff_hot falls from 9.51 to 9.43 mA.
+
+2.28 Aux output match moved by the shorter cascode row
+------------------------------------------------------
+
+The redrawn aux cascode row (section 7) is 313 um long against 406 um, so
+its 30 um rf_out bus had 64 fF less to the rest by extraction, and the path
+phase spread at ff_hot went from 12.4 to 14.1 degrees (scratch ``path``,
+extracted). The bus was widened to give the capacitance back without
+retuning the match, and its width was chosen from scratch ``path`` runs at
+the four corners and the six crossings of section 5, where the phase spread
+had missed at crossing (e) in revision 4 (15.45 degrees):
+
+* 39 um: 11.6 degrees at ff_hot, but 15.11 degrees at crossing (e);
+* 46 um: 13.3 degrees at (e), but 15.44 degrees at (b);
+* 42 um (final): at most 14.4 degrees over the corners and crossings, at (b)
+  and (e).
 
 3. Missed limits and attempts
 =============================
@@ -806,15 +968,15 @@ return loss. Revision 3's figures of the same run are in section 10.
 5. Crossings
 ============
 
-The ``sweep``, ``smallsignal``, ``startup``, ``loop`` and ``path`` benches were
-run once at six crossings that the specification's ranges allow and the
-sign-off corners do not cover, with the revision-4 design and the drawn
-cores: ``signoff sim`` on a scratch configuration that includes the project's
-and adds the six corners. The wake and quiescent benches were not run there.
-Columns: (a) ss, R and C low, -40 C, 3.0 V, 1.62 V; (b) ff, R and C low,
-105 C, 3.0 V, 1.62 V; (c) ff, R and C high, 105 C, 3.6 V, 1.98 V; (d) ss,
-R and C high, 105 C, 3.6 V, 1.98 V; (e) ss, R and C high, -40 C, 3.6 V,
-1.98 V; (f) ff, R and C low, -40 C, 3.0 V, 1.62 V.
+The ``wake``, ``loop``, ``startup``, ``smallsignal``, ``path`` and ``sweep``
+benches were run once at six crossings that the specification's ranges
+allow and the sign-off corners do not cover, with revision 4.1 and the drawn
+cores: ``signoff sim`` on a scratch configuration that includes the
+project's and adds the six corners. Columns: (a) ss, R and C low, -40 C,
+3.0 V, 1.62 V; (b) ff, R and C low, 105 C, 3.0 V, 1.62 V; (c) ff, R and C
+high, 105 C, 3.6 V, 1.98 V; (d) ss, R and C high, 105 C, 3.6 V, 1.98 V; (e)
+ss, R and C high, -40 C, 3.6 V, 1.98 V; (f) ff, R and C low, -40 C, 3.0 V,
+1.62 V. psat is taken at 3.0 V at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -827,33 +989,33 @@ R and C high, 105 C, 3.6 V, 1.98 V; (e) ss, R and C high, -40 C, 3.6 V,
      - (e)
      - (f)
    * - psat at 3.0 V (at least 15 dBm)
-     - 16.69
+     - 16.60
      - 16.26
-     - 16.87
-     - 16.58
-     - 17.76
-     - 17.18
+     - 16.77
+     - 16.49
+     - 17.59
+     - 17.17
    * - de_bo_pct (at least 17 %)
-     - 29.4
-     - 25.7
-     - 26.3
-     - 25.7
-     - 29.8
-     - 30.9
+     - 29.3
+     - 25.9
+     - 26.8
+     - 26.1
+     - 30.4
+     - 31.4
    * - de_ratio (at least 0.8)
-     - 0.915
-     - 0.852
-     - 0.848
-     - 0.865
-     - 0.865
-     - 0.908
+     - 0.903
+     - 0.849
+     - 0.861
+     - 0.875
+     - 0.885
+     - 0.913
    * - iaux_bo_ma (at most 1.2 mA)
-     - 0.001
-     - 0.30
-     - 0.52
+     - 0.00
+     - 0.29
      - 0.32
-     - 0.16
+     - 0.19
      - 0.03
+     - -0.00
    * - vmax_thin_v (at most 1.98 V)
      - 1.75
      - 1.63
@@ -862,66 +1024,119 @@ R and C high, 105 C, 3.6 V, 1.98 V; (e) ss, R and C high, -40 C, 3.6 V,
      - 1.87
      - 1.65
    * - gain_min_db (at least 7 dB)
-     - 10.70
-     - 9.86
-     - 10.97
-     - 11.10
-     - 12.08
-     - 10.80
+     - 11.05
+     - 10.05
+     - 11.08
+     - 11.16
+     - 12.10
+     - 10.94
    * - mu_min (at least 1)
      - 1.0009
      - 1.0009
      - 1.0014
      - 1.0014
-     - 1.0009
      - 1.0014
+     - 1.0009
    * - ref_start_ns (at most 500 ns)
-     - 164
-     - 58
-     - 85
-     - 83
-     - 50
-     - 109
+     - 131
+     - 97
+     - 123
+     - 124
+     - 103
+     - 35
    * - loop_start_ns (at most 1000 ns)
-     - 203
-     - 133
-     - 121
+     - 268
      - 169
-     - 158
+     - 177
+     - 192
+     - 135
      - 166
    * - loop_phase_margin_deg (at least 45)
-     - 86 (bench refused, see below)
-     - 74.0
-     - 74.9
-     - 74.6
-     - 75.4
-     - 75.2
+     - 73.9
+     - 72.1
+     - 74.7
+     - 72.3
+     - 73.4
+     - 73.5
    * - main_gain_ss_db (at least 17.5 dB)
-     - 19.27
-     - 18.45
-     - 18.51
+     - 19.54
+     - 18.56
      - 18.68
-     - 19.91
-     - 19.42
+     - 18.81
+     - 20.00
+     - 19.48
    * - phase_spread_deg (at most 15)
-     - 8.0
-     - 12.5
-     - 12.7
-     - 10.8
-     - 15.45 (missed)
-     - 11.1
+     - 6.6
+     - 14.4
+     - 11.3
+     - 9.1
+     - 14.4
+     - 9.7
+   * - settle_ns, gate biases (at most 1000 ns)
+     - 552
+     - 489
+     - 601
+     - 592
+     - 660
+     - 580
+   * - settle_cas_ns, cascode gates (at most 1000 ns)
+     - 344
+     - 613
+     - 767
+     - 405
+     - 391
+     - 387
+   * - cascode_overshoot_pct (at most 10 %)
+     - 0.04
+     - 0.00
+     - 5.61
+     - 0.52
+     - 1.16
+     - 0.05
+   * - iq_ma (at most 10 mA)
+     - 7.39
+     - 8.63
+     - 7.81
+     - 8.39
+     - 6.94
+     - 6.87
+   * - ibias_ma (at most 1.0 mA)
+     - 0.644
+     - 0.831
+     - 0.765
+     - 0.816
+     - 0.711
+     - 0.674
+   * - saturation_margin_mv (at least 100 mV)
+     - 114
+     - 119
+     - 111
+     - 142
+     - 226
+     - 206
+   * - replica_error_pct (-5 to 5 %)
+     - -2.68
+     - -0.55
+     - -0.04
+     - -0.25
+     - -1.37
+     - -1.51
+   * - startup_branch_pct (at most 1 %)
+     - 0.06
+     - 0.17
+     - 0.81
+     - 0.43
+     - 0.89
+     - 0.29
 
-Two figures fall outside the sign-off corners' picture. The path phase spread
-is 15.45 degrees at (e), 0.45 over the row's limit; an earlier crossing run
-had met it there once the aux input series inductor was set to 3.7 nH,
-before the retune of section 2.21 moved the aux gate. At (a) the loop gain
-at 1 kHz is 18.0 dB, under the 20 dB that ``loop`` demands before it reports
-a margin, so the bench refuses that crossing; a scratch copy with the guard
-lifted gives a unity crossing at 11.9 MHz and 86 degrees of phase margin, and
-the main path gain there is 19.27 dB, so the loop holds the replica, with
-less accuracy. The cause of the low loop gain at (a) was not analysed. Both are
-crossings outside the sign-off corners, so no sign-off row fails on them, and
-both stand in ``signoff/pending`` as listed misses.
+Every figure meets its row's limit at every crossing, and every settling
+figure keeps more than a tenth of its 1000 ns (767 ns at worst, the cascode
+gates at (c)). Revision 4 missed two figures here. The path phase spread was
+15.45 degrees at (e); it is 14.4 degrees there and at (b) with the 42 um aux
+output bus of section 2.28. At (a) the loop bench refused to report a
+margin, because the loop gain at 1 kHz was 18.0 dB against the 20 dB that it
+asks; with the revision-4.1 bias the low-frequency loop gain there is
+35.0 dB and the bench reports 73.9 degrees.
 
 6. Sweep steady state
 =====================
@@ -973,9 +1188,9 @@ and ``layout/aux_pa.tcl``) with the kit's device generators. ``make layout``
 writes the GDS, ``make extracted`` the merged extracted netlists, and
 ``make layout-plots`` the pictures ``doc/main_pa_layout.png`` and
 ``doc/aux_pa_layout.png``, each a full view with an inset of one replica
-group. The figures below come from the last ``signoff run`` on
+group. The areas come from the last ``signoff run`` on
 ``signoff/main_pa.toml`` and ``signoff/aux_pa.toml``, which give zero DRC
-errors and an LVS match for both.
+errors and an LVS match for both; the rest is read from the scripts.
 
 .. list-table::
    :header-rows: 1
@@ -986,29 +1201,64 @@ errors and an LVS match for both.
      - Cascode row
      - Cascode-gate bypass
    * - main_pa
-     - 16,328
-     - 180 fingers of 2.5 um, the replica's 6 in two groups inside the
-       array's diffusion
-     - 130 fingers of 10 um around two cascode-replica groups of 2 fingers
-       with 2 dummies on each side
-     - vcas 33 pF: 4 units of 34.5 by 60 um in metal3 MIM with the second
-       MIM layer stacked, 8,280 um2 of footprint
+     - 22,298
+     - 180 fingers of 2.5 um from -0.1 to 99.2 um, the replica's 6 in two
+       groups inside the array's diffusion
+     - 97 fingers of 13.4 um from 0.6 to 98.5 um, in 7 bar groups, around
+       two cascode-replica groups of 2 fingers of 10 um with 2 dummies on
+       each side
+     - vcas 33.2 pF: 5 units of 17.4 by 95.3 um in metal3 MIM with the
+       second MIM layer stacked, one at each bar or pair of bars
    * - aux_pa
-     - 162,771
-     - 648 fingers of 2.5 um, the replica's 4 in two groups inside the
-       array's diffusion
-     - 480 fingers of 10 um in 12 groups
-     - vcas_aux 440 pF: 12 units of 28.5 by 322 um stacked the same way,
-       110,000 um2 of footprint
+     - 201,570
+     - 648 fingers of 2.5 um from -0.1 to 315.0 um, the replica's 4 in two
+       groups inside the array's diffusion
+     - 368 fingers of 13 um from 2.0 to 312.8 um, in 11 bar groups
+     - vcas_aux 440.9 pF: 11 units of 23.8 by 421 um stacked the same way,
+       one under each bar
 
-Matching. Each replica group lies in the CS device's own diffusion at a
-quarter and three quarters of the row, with the array's finger width, length,
-pitch and orientation, so the two groups share the array's centroid and each
-replica finger has array fingers on both sides. The main's cascode replica
-M7 sits under the main replica with two dummies on each side. The shift
-resistor R1 of the aux is n-diffusion of 1 um width, the same material and
-width as the resistor of the Vgs/R cell in tracking_bias whose current it
-carries, so the shift follows their ratio.
+Each cascode row lies within its common-source row, so no cascode source
+current runs along the 2 um metal2 mid band beyond the CS fingers. In
+revision 4 the rows were 130 and 480 fingers of 10 um, wider than the CS rows
+(the aux from -44.4 to 359.3 um), and the outer fingers' current crossed the
+band at up to twice its derated rating. With equal shares per strip, the
+largest current along the band is now 1.1 mA rms and 0.4 mA average in the
+aux (ss_cold) and 1.6 mA rms and 0.9 mA average in the main (ff_hot), against
+6.8 mA rms and 3.1 mA average allowed on 2 um (3.1 and 1.4 mA at a 0.9 um
+hole); these are estimates from the strip sharing, not a measurement from
+path waveforms. The 13 um fingers broke the kit's latch-up rule (n-diffusion
+within 15 um of a p-tap), so the tap strip moved to the band's upper edge.
+
+Every aux bypass strap lands on its own cascode bar, so no segment of the
+vcas_aux line from a strap to its bar has any length; in the main, three
+straps land on their bars and two 3.5 um from the nearer one, and the worst
+segment is 0.17 ohm. In revision 4 the aux straps sat every 35.9 um against
+bars every 33.8 um and 9 of 24 segments were 0.35 to 0.53 ohm. The line
+currents, with the bypass current shared equally by its units and each bar
+drawing in proportion to its fingers, are 2.8 mA rms in the aux line and
+4.8 mA in the main's (7.6 and 10.1 mA on the revision-4 drawing). Each bar
+takes its group's gate current through 138 via1 and 74 via2 cuts on the
+shared aux bars (92 and 74 on the two end bars), and 94 via1 and 76 via2 on
+six main bars (141 and 76 on the shared middle bar).
+
+The extracted netlists add 20.3 pF between vcas_aux and vss and 1.7 pF
+between vcas and vss beyond the MIM devices. This is counted twice. Magic's
+technology file holds an overlap rule for metal4 over metal3 (84 aF/um2),
+and its MIM layers are placed out of order, so the MIM's top plate does not
+shield metal4 from metal3 in its count; one 23.8 by 421 um unit extracts
+0.88 pF between its plates on top of the device, and the same two metal
+plates with no MIM give 0.88 pF. The kit's MIM model (2 fF/um2 of area and
+0.19 fF/um of perimeter) already holds the whole plate-to-plate capacitance,
+and its bottom plate sits on vss here. The extracted bypass is therefore
+about 4.6 % high. The setup is the kit's and was left alone. The bypass
+cost of section 3.5 (0.075 dB for the aux against 0.1 dB) was measured with
+the extracted figure, and a bypass 4.6 % smaller was not simulated.
+
+The stress and resistance runs below were made on the revision-4 drawing
+and were not repeated on this one. The redrawn replicas keep their place in
+the array's diffusion; by the drawn geometry the main replica's fingers have
+1/(sa+L/2) + 1/(sb+L/2) of 0.35 to 0.48 per um against the array's mean of
+0.24, and the aux replica's 0.017 against 0.036.
 
 Diffusion stress. The benches leave sa, sb and sd at zero. A scratch script
 read sa and sb for every drawn finger from the GDS and set them on the
@@ -1057,13 +1307,13 @@ beside the line, for its rms and average current on the +12 dBm step of the
 path bench at the worst corner, against the kit's technology LEF ratings at
 90 C derated by 0.56 for 105 C (Black's law, Ea 0.9 eV, n 2). The aux bypass
 passes 62.6 mA rms at tt (scratch copy of the path run with a probe in series
-with the bypass), 5.2 mA in each of its twelve 4 um metal4 straps (33 mA
-allowed).
+with the bypass), 5.7 mA in each of its eleven 4 um metal4 straps (33 mA
+allowed). The aux rf_out bus is 42 um of metal3 (section 2.28).
 
 Gate feeds. Each rf_in is fed from a metal5 trunk over the CS row down to
 two metal3 lines, with taps at most 10 um apart. By sheet resistance the
-metal from the port to the farthest finger adds 0.96 ohm in the main and
-1.43 ohm in the aux, where the previous single metal3 line had 24.4 ohm end to
+metal from the port to the farthest finger adds 0.95 ohm in the main and
+1.42 ohm in the aux, where the previous single metal3 line had 24.4 ohm end to
 end. A scratch copy of each configuration with ``parasitics = "rc"``
 extracted both cores (2 min 18 s for the aux) and a scratch script solved the
 resistor network of rf_in from the port to every gate node: 623.5 to
@@ -1249,6 +1499,56 @@ back-off efficiency rose from 27.2 to 28.8 %. The model followed the circuit
 (0.09 to 2.87 pp from the transistors). The fault's row is
 ``hybrid_isolation``, on the short hybrid bench.
 
+8.4 Long records
+----------------
+
+``make records`` failed at every corner on revision 4: the model bench
+measures the enabled current from ``vdd_pa`` beside both drains, which comes
+out at -0.07 to -0.15 uA with no drive, and the model refused a negative
+idle current. The model now takes a negative idle current down to 1 uA as
+measured and refuses a larger one with a message; a test writes a parameter
+file and reads it back at idle currents from 2.5e-4 to -1e-6 A, and refuses
+-1.01e-6 A and more. ``make records RECORDS_CORES=4`` on the final design
+ran the model bench at the four corners and the 1,024-symbol records in
+2 min 58 s. The records, on the model, at 7.2 dB mean back-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - psat (dBm)
+     - Pout (dBm)
+     - EVM (%)
+     - ACLR (dB)
+     - Mean DE (%)
+   * - tt
+     - 17.58
+     - 10.38
+     - 17.13
+     - -22.8
+     - 24.3
+   * - ss_cold
+     - 16.80
+     - 9.60
+     - 19.97
+     - -21.6
+     - 24.8
+   * - ss_hot
+     - 15.65
+     - 8.45
+     - 17.46
+     - -22.9
+     - 19.7
+   * - ff_hot
+     - 17.79
+     - 10.59
+     - 15.05
+     - -23.9
+     - 22.0
+
+At 12 dB mean back-off the EVM is 4.5 to 5.1 %. The same run gives the model's
+back-off efficiency within 0.13 (tt) to 1.41 pp (ss_hot) of the transistors.
+
 9. Sequencer flow
 =================
 
@@ -1281,170 +1581,625 @@ planted logic fault gave no failure, so that fault's build forces the rebuild
 10. Margins at the worst corner
 ===============================
 
-The table below gives each row's worst figure and its margin to the limit,
+The table below gives each row's worst figure and its margin to the limit
 for revision 3 (the last sign-off run with the drawn revision-3 cores, as
-kept in that revision's README and datasheet) and for revision 4 (the last
-``signoff run`` of the three configurations, all three ending SIGNOFF PASS).
-In both runs main_pa and aux_pa are their extracted layouts and every other
-block is its schematic. Timing rows with a lower bound of 0 take their margin
-from the upper bound. "Not recorded" marks a revision-3 figure that no
-committed document kept, and a row added with revision 4 has no revision-3
-limit.
+kept in that revision's README and datasheet), revision 4 (its last
+``signoff run`` of the three configurations) and revision 4.1 (the last
+``signoff run`` of the three configurations, all three ending SIGNOFF PASS,
+whose tables the README and datasheet carry). In every run main_pa and
+aux_pa are their extracted layouts and every other block is its schematic.
+Timing rows with a lower bound of 0 take their margin from the upper bound.
+"Not recorded" marks a revision-3 figure that no committed document kept;
+the revision-4 figures of rows added with revision 4.1 come from the review
+of revision 4's operating points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 22 24
+   :widths: 22 12 20 22 24
 
    * - Row
      - Limit
      - Revision 3: worst, margin
      - Revision 4: worst (corner), margin
+     - Revision 4.1: worst (corner), margin
    * - ``psat``
      - at least 15 dBm
      - 15.70 dBm, 0.70 dB
      - 15.97 dBm (ss_hot), 0.97 dB
+     - 15.96 dBm (ss_hot), 0.96 dB
    * - ``de_backoff``
      - at least 17 %
      - 23.7 %, 6.7 pp
      - 25.1 % (ss_hot), 8.1 pp
+     - 25.3 % (ss_hot), 8.3 pp
    * - ``de_ratio``
      - at least 0.8
      - 0.816, 0.016
      - 0.832 (ff_hot), 0.032
+     - 0.835 (ff_hot), 0.035
    * - ``gain``
      - at least 7 dB
      - 8.42 dB, 1.42 dB
      - 10.40 dB (ss_hot), 3.40 dB
+     - 10.50 dB (ss_hot), 3.50 dB
    * - ``stability``
      - at least 1
      - 1.0009, 0.0009
+     - 1.0009 (ff_hot), 0.0009
      - 1.0009 (ff_hot), 0.0009
    * - ``bias_settle``
      - at most 1000 ns
      - 712 ns, 288 ns
      - 721 ns (ss_hot), 279 ns
+     - 685 ns (ss_cold), 315 ns
    * - ``startup``
      - at most 500 ns
      - 74 ns, 426 ns
      - 169 ns (ss_cold), 331 ns
+     - 123 ns (ss_hot), 377 ns
    * - ``quiescent``
      - at most 10 mA, tt
      - 7.41 mA, 2.59 mA
      - 7.77 mA (tt), 2.23 mA
+     - 7.66 mA (tt), 2.34 mA
    * - ``quiescent_mismatch``
      - at most 10 mA, tt
      - 7.99 mA, 2.01 mA
      - 8.42 mA (tt, sample 6), 1.58 mA
+     - 8.11 mA (tt, sample 4), 1.89 mA
    * - ``powerdown``
      - at most 10 uA
      - 1.24 uA, 8.76 uA
      - 1.28 uA (ff_hot), 8.72 uA
+     - 1.58 uA (ff_hot), 8.42 uA
    * - ``burst_typical``
      - at least 15 dBm, tt
      - 17.56 dBm, 2.56 dB
      - 17.54 dBm (tt), 2.54 dB
+     - 17.48 dBm (tt), 2.48 dB
    * - ``burst_ready``
      - at least 0 ns
      - 631 ns, 631 ns
      - 623 ns (ss_hot), 623 ns
+     - 659 ns (ss_cold), 659 ns
    * - ``model_agreement``
      - at most 3 pp
      - 1.06 pp, 1.94 pp
      - 1.45 pp (ss_hot), 1.55 pp
+     - 1.41 pp (ss_hot), 1.59 pp
    * - ``sequencer_bench``, ``sequencer_reset``, ``flow_violations``
      - 0
+     - 0, 0 and 0
      - 0, 0 and 0
      - 0, 0 and 0
    * - ``flow_setup``, ``flow_hold``
      - at least 0 ns
      - 12.94 ns and 0.146 ns
      - 12.94 ns and 0.146 ns
+     - 12.94 ns and 0.146 ns
    * - ``input_hybrid_loss``
      - at most 0.4 dB
      - 0.335 dB, 0.065 dB
+     - 0.338 dB (ss_hot), 0.062 dB
      - 0.338 dB (ss_hot), 0.062 dB
    * - ``output_hybrid_loss``
      - at most 0.45 dB
      - 0.332 dB, 0.118 dB
      - 0.334 dB (ss_hot), 0.116 dB
+     - 0.334 dB (ss_hot), 0.116 dB
    * - ``input_hybrid_split``
      - at least 0.20
      - 0.206, 0.006
+     - 0.207 (ff_hot), 0.007
      - 0.207 (ff_hot), 0.007
    * - ``input_hybrid_split_max``
      - at most 0.28
      - 0.273, 0.007
      - 0.272 (ss_cold), 0.008
+     - 0.272 (ss_cold), 0.008
    * - ``output_hybrid_coupling``
      - at most 0.28
      - 0.267, 0.013
+     - 0.266 (ss_cold), 0.014
      - 0.266 (ss_cold), 0.014
    * - ``hybrid_isolation``
      - at least 20 dB
      - 22.8 dB, 2.8 dB
      - 22.8 dB (ss_hot), 2.8 dB
+     - 22.8 dB (ss_hot), 2.8 dB
    * - ``thin_oxide``
      - at most 1.98 V
      - 1.848 V, 0.132 V
      - 1.909 V (ss_cold), 0.071 V
+     - 1.912 V (ss_cold), 0.068 V
    * - ``path_phase``
      - at most 15 deg
      - 14.0 deg, 1.0 deg
      - 12.4 deg (ff_hot), 2.6 deg
+     - 10.9 deg (ff_hot), 4.1 deg
    * - ``de_backoff_mismatch``
      - at least 17 %, tt
      - 27.0 %, 10.0 pp
      - 28.3 % (tt, sample 6), 11.3 pp
+     - 28.8 % (tt, sample 7), 11.8 pp
    * - ``de_ratio_mismatch``
      - at least 0.8, tt
      - not recorded
      - 0.861 (tt, sample 6), 0.061
+     - 0.872 (tt, sample 2), 0.072
    * - ``aux_backoff_current``
      - at most 1.2 mA
      - 3.99 mA, missed by 2.79 mA
      - 0.55 mA (ff_hot), 0.65 mA
+     - 0.38 mA (ff_hot), 0.82 mA
    * - ``main_gain``
      - at least 17.5 dB (16.5 dB in revision 3)
      - 16.55 dB, 0.05 dB over 16.5
      - 17.95 dB (ss_hot), 0.45 dB
+     - 18.12 dB (ss_hot), 0.62 dB
    * - ``total_current``
      - at most 10 mA
      - 12.48 mA, no row then
      - 9.51 mA (ff_hot), 0.49 mA
+     - 9.43 mA (ff_hot), 0.57 mA
    * - ``cascode_settle``
      - at most 1000 ns
      - 821 ns for vcas_aux alone, no row then
      - 790 ns (ff_hot), 210 ns
+     - 760 ns (ss_hot), 240 ns
    * - ``ready_after_lines``
      - at least 0 ns
      - not recorded, no row then
      - 556 ns (ff_hot), 556 ns
+     - 602 ns (ss_hot), 602 ns
    * - ``loop_phase_margin``
      - at least 45 deg
      - no loop
      - 74.3 deg (ff_hot), 29.3 deg
+     - 71.8 deg (ss_hot), 26.8 deg
    * - ``loop_start``
      - at most 1000 ns
      - no loop
      - 248 ns (ss_cold), 752 ns
+     - 332 ns (ss_cold), 668 ns
+   * - ``cascode_overshoot``
+     - at most 10 %
+     - no row
+     - 37 % at ff_hot (no row then)
+     - 3.7 % (ff_hot), 6.3 pp
+   * - ``bias_current``
+     - at most 1.0 mA
+     - no row
+     - 1.14 mA at ff_hot (no row then)
+     - 0.93 mA (ff_hot), 0.07 mA
+   * - ``bias_current_typical``
+     - at most 0.9 mA, tt
+     - no row
+     - 0.94 mA (no row then)
+     - 0.76 mA (tt), 0.14 mA
+   * - ``saturation_margin``
+     - at least 100 mV
+     - no row
+     - 30 mV at ss_cold (no row then)
+     - 113 mV (ff_hot), 13 mV
+   * - ``replica_error``
+     - -5 to 5 %
+     - no row
+     - 6 to 45 % (no row then)
+     - -2.9 % (ss_cold), 2.1 pp
+   * - ``startup_branch``
+     - at most 1 %
+     - no row
+     - 9 to 17 % (no row then)
+     - 0.66 % (ff_hot), 0.34 pp
    * - ``main_iq`` (main_pa configuration)
      - 4 to 9 mA
      - not recorded
      - 6.54 mA (ff_hot), 2.46 mA
+     - 6.53 mA (ff_hot), 2.47 mA
    * - ``aux_iq`` (aux_pa configuration)
      - 4 to 11.5 mA
      - not recorded
      - 5.10 mA (ss_cold), 1.10 mA
+     - 5.08 mA (ss_cold), 1.08 mA
 
-Four margins shrank. The thin-oxide margin fell from 0.132 to 0.071 V. The
-main common-source device sets it, with a peak Vgs of 1.909 V at ss_cold on
-the +12 dBm step, because its gate bias is now higher there (0.86 V at the
-first drive step): the revision-4 bias holds the main's gain at ss_cold with
-more current (6.04 mA enabled in all, against 4.2 mA in revision 3). The
-model's agreement fell from
-1.94 to 1.55 pp at ss_hot, the gate-bias settling by 9 ns, and the burst
-power by 0.02 dB. The working stability margin, the least mu over the
-frequencies where abs(S21) is above -20 dB, is 1.31 to 1.37 at the four
-corners (``smallsignal`` prints it as ``mu_work_min``). The two stretch rows
-are missed: input return loss 8.65 dB at ff_hot against 10 dB, and the
-model's EVM 19.5 % at ss_cold against 5 %.
+Against revision 4, six margins shrank, none of them by more than a tenth
+of itself except the loop's start-up. The thin-oxide margin fell from 0.071 to
+0.068 V (the main common-source gate at ss_cold, whose bias rose by 2 mV with
+the wider pgate mirrors), psat from 0.97 to 0.96 dB, burst power from 2.54 to
+2.48 dB, the power-down current's from 8.72 to 8.42 uA (the devices added to
+the bias leak 0.30 uA more at ff_hot; which of them was not measured), and
+the loop's phase margin from 29.3 to 26.8 degrees (section 2.26). The main gate loop's start-up
+margin fell from 752 to 668 ns, 11 %, at ss_cold. The pgate mirrors, three
+times wider for M10's headroom (section 2.26), put three times the gate
+capacitance on pgate, which M7's 37 uA charges: a scratch ``startup`` run at
+ss_cold with the pgate mirrors at their revision-4 widths gives 260 ns
+against 332 ns, and one with the follower's sink back at its revision-4
+current gives 334 ns, so the halved sink plays no part. The row keeps 668 ns
+of its 1000 ns. The working stability margin, the least mu over the frequencies
+where abs(S21) is above -20 dB, is printed by ``smallsignal`` as
+``mu_work_min``. The two stretch rows are missed: input return loss 8.69 dB
+at ff_hot against 10 dB, and the model's EVM 20.0 % at ss_cold against 5 %.
+
+
+11. Operating points of the bias
+================================
+
+The tables below give the settled operating point of the whole core after
+wake at the four corners, with no RF. They come from a scratch copy of the
+sign-off ``wake`` bench that saves every device of ``beta_reference`` and
+``tracking_bias`` and reads it at 1.99 us, on the final schematics with both
+sub-PAs extracted. Each cell of the first table gives the drain current in
+uA, then Vds and Vdsat in V (magnitudes for a pfet); switches that carry no
+current in operation are left out, and "ref." marks a device of
+``beta_reference``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 17 17 17 17
+
+   * - Device
+     - Role
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_hot
+   * - M5
+     - iref input diode
+     - 8.55 / 0.784 / 0.136
+     - 10.7 / 0.757 / 0.230
+     - 10.5 / 0.760 / 0.185
+     - 12.7 / 0.742 / 0.244
+   * - M7
+     - pgate sink, 4:1 with M5
+     - 37.4 / 0.448 / 0.140
+     - 46 / 0.673 / 0.236
+     - 45.3 / 0.740 / 0.190
+     - 54 / 1.047 / 0.249
+   * - M8
+     - pfet mirror diode
+     - 37.4 / 1.172 / 0.073
+     - 46 / 0.946 / 0.108
+     - 45.3 / 1.059 / 0.092
+     - 54 / 0.932 / 0.113
+   * - M10
+     - ibias_main source, 5:1 with M8
+     - 178 / 0.215 / 0.073
+     - 225 / 0.418 / 0.108
+     - 222 / 0.552 / 0.092
+     - 270 / 0.888 / 0.113
+   * - M11
+     - main loop follower
+     - 3.76 / 0.759 / 0.035
+     - 4.97 / 0.808 / 0.057
+     - 4.85 / 0.997 / 0.045
+     - 6.12 / 1.225 / 0.056
+   * - M12
+     - follower sink
+     - 3.76 / 0.861 / 0.131
+     - 4.97 / 0.812 / 0.222
+     - 4.85 / 0.802 / 0.179
+     - 6.12 / 0.755 / 0.236
+   * - M14
+     - aux threshold source
+     - 34.2 / 0.473 / 0.073
+     - 42.8 / 0.667 / 0.108
+     - 42.2 / 0.777 / 0.092
+     - 51.1 / 1.108 / 0.113
+   * - M15
+     - threshold switch
+     - 34.2 / 0.373 / 0.138
+     - 42.8 / 0.247 / 0.203
+     - 42.2 / 0.305 / 0.170
+     - 51.1 / 0.204 / 0.212
+   * - M16
+     - Vgs/R drive source
+     - 8.99 / 0.308 / 0.073
+     - 11.3 / 0.479 / 0.108
+     - 11.1 / 0.618 / 0.092
+     - 13.5 / 0.928 / 0.113
+   * - M17
+     - Vgs/R cell device
+     - 8.99 / 1.311 / 0.063
+     - 11.3 / 1.141 / 0.111
+     - 11.1 / 1.181 / 0.088
+     - 13.5 / 1.051 / 0.117
+   * - M18
+     - Vgs/R pass device
+     - 58.1 / 0.226 / 0.073
+     - 42.2 / 0.556 / 0.101
+     - 51 / 0.655 / 0.085
+     - 44.4 / 1.103 / 0.097
+   * - M19
+     - shift mirror diode
+     - 58.1 / 0.804 / 0.124
+     - 42.2 / 0.537 / 0.157
+     - 51 / 0.603 / 0.150
+     - 44.4 / 0.382 / 0.175
+   * - M22
+     - shift copy into M24
+     - 56.5 / 0.497 / 0.124
+     - 42.9 / 0.743 / 0.157
+     - 51.9 / 0.827 / 0.150
+     - 47 / 1.190 / 0.175
+   * - M23
+     - shift switch
+     - 56.5 / 0.275 / 0.108
+     - 42.9 / 0.149 / 0.135
+     - 51.9 / 0.203 / 0.120
+     - 47 / 0.103 / 0.143
+   * - M45
+     - cascode of the shift diode
+     - 56.5 / 0.314 / 0.054
+     - 42.9 / 0.228 / 0.080
+     - 51.9 / 0.256 / 0.068
+     - 47 / 0.195 / 0.082
+   * - M24
+     - shift diode
+     - 56.5 / 0.245 / 0.057
+     - 42.9 / 0.231 / 0.082
+     - 51.9 / 0.237 / 0.070
+     - 47 / 0.228 / 0.084
+   * - M25
+     - shift sink, 1.6:1
+     - 91.6 / 0.294 / 0.057
+     - 69.1 / 0.260 / 0.082
+     - 83.5 / 0.260 / 0.070
+     - 75.3 / 0.233 / 0.084
+   * - M29
+     - shift return, 1.6:1 with M22
+     - 90.6 / 0.502 / 0.124
+     - 68.8 / 0.744 / 0.157
+     - 83.1 / 0.832 / 0.150
+     - 75.3 / 1.195 / 0.175
+   * - M46
+     - return switch
+     - 90.6 / 0.346 / 0.107
+     - 68.8 / 0.173 / 0.134
+     - 83.1 / 0.253 / 0.120
+     - 75.3 / 0.120 / 0.140
+   * - M33
+     - clamp mirror input
+     - 18.5 / 0.363 / 0.140
+     - 22.8 / 0.546 / 0.236
+     - 22.5 / 0.675 / 0.190
+     - 27 / 0.997 / 0.249
+   * - M34
+     - clamp mirror diode
+     - 18.5 / 1.255 / 0.131
+     - 22.8 / 1.071 / 0.211
+     - 22.5 / 1.122 / 0.171
+     - 27 / 0.979 / 0.216
+   * - M35
+     - vcas_aux clamp mirror
+     - 14.5 / 0.007 / 0.125
+     - 134 / 0.093 / 0.206
+     - 192 / 0.197 / 0.165
+     - 302 / 0.572 / 0.212
+   * - M37
+     - aux cascode replica
+     - 14.3 / 1.001 / 0.037
+     - 133 / 0.935 / 0.092
+     - 192 / 0.988 / 0.079
+     - 301 / 0.874 / 0.117
+   * - M38
+     - lvt offset diode
+     - 14.3 / 0.611 / 0.039
+     - 133 / 0.591 / 0.091
+     - 192 / 0.613 / 0.077
+     - 301 / 0.530 / 0.115
+   * - M49
+     - precharge clamp (off)
+     - 0.254 / 0.738 / 0.035
+     - 0.361 / 0.420 / 0.057
+     - 0.265 / 0.541 / 0.045
+     - 0.308 / 0.302 / 0.057
+   * - M50
+     - precharge clamp (off)
+     - 0.0936 / 0.403 / 0.039
+     - 0.155 / 0.169 / 0.067
+     - 0.105 / 0.245 / 0.053
+     - 0.148 / 0.054 / 0.071
+   * - ref. M3
+     - reference pfet diode
+     - 8.6 / 0.924 / 0.212
+     - 10.7 / 0.765 / 0.326
+     - 10.4 / 0.788 / 0.289
+     - 12.4 / 0.646 / 0.378
+   * - ref. M4
+     - reference pfet mirror
+     - 8.63 / 1.007 / 0.212
+     - 10.8 / 1.107 / 0.326
+     - 10.6 / 1.246 / 0.289
+     - 12.8 / 1.488 / 0.378
+   * - ref. M5
+     - reference nfet diode
+     - 8.63 / 0.612 / 0.041
+     - 10.8 / 0.512 / 0.067
+     - 10.6 / 0.553 / 0.054
+     - 12.8 / 0.491 / 0.069
+   * - ref. M6
+     - weak-inversion device
+     - 8.6 / 0.637 / 0.034
+     - 10.7 / 0.765 / 0.055
+     - 10.4 / 0.938 / 0.044
+     - 12.4 / 1.241 / 0.055
+   * - ref. M7
+     - reference output
+     - 8.55 / 0.835 / 0.212
+     - 10.7 / 0.862 / 0.326
+     - 10.5 / 1.038 / 0.289
+     - 12.7 / 1.236 / 0.378
+   * - ref. M10
+     - start-up keeper, last device
+     - 0.00888 / 1.135 / 0.108
+     - 0.00343 / 0.988 / 0.094
+     - 0.0456 / 1.256 / 0.233
+     - 0.0854 / 1.293 / 0.338
+   * - ref. M11
+     - start-up pull-down
+     - 0.00488 / 0.000 / 0.039
+     - 0.000491 / 0.000 / 0.065
+     - 0.0433 / 0.003 / 0.052
+     - 0.0916 / 0.007 / 0.067
+
+The replica currents and their ratios to iref are given below. The aux
+replica's error is its current against M14's; ``wake`` prints the same
+quantity from the return and the sink as ``replica_error_pct``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Current (uA) or ratio
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_hot
+   * - iref (reference output)
+     - 8.55
+     - 10.7
+     - 10.5
+     - 12.7
+   * - main replica (ibias_main)
+     - 178
+     - 225
+     - 222
+     - 270
+   * - main replica over iref
+     - 20.8
+     - 21
+     - 21.2
+     - 21.2
+   * - aux threshold current (M14)
+     - 34.2
+     - 42.8
+     - 42.2
+     - 51.1
+   * - aux threshold over iref
+     - 4
+     - 4
+     - 4.03
+     - 4.02
+   * - aux replica current
+     - 33.3
+     - 42.5
+     - 41.8
+     - 51
+   * - aux replica error (%)
+     - -2.89
+     - -0.826
+     - -0.813
+     - -0.0273
+   * - shift sink (M25)
+     - 91.6
+     - 69.1
+     - 83.5
+     - 75.3
+   * - shift return (M29)
+     - 90.6
+     - 68.8
+     - 83.1
+     - 75.3
+   * - shift sink over iref
+     - 10.7
+     - 6.46
+     - 7.97
+     - 5.94
+   * - vcas_aux clamp mirror (M35)
+     - 14.5
+     - 134
+     - 192
+     - 302
+   * - start-up branch (% of iref)
+     - 0.104
+     - 0.0321
+     - 0.435
+     - 0.673
+   * - supply current (mA)
+     - 0.527
+     - 0.669
+     - 0.754
+     - 0.928
+
+The node voltages of the bias are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Node voltage (V)
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_hot
+   * - ithr_aux
+     - 0.769
+     - 0.701
+     - 0.713
+     - 0.662
+   * - ishift_aux
+     - 0.294
+     - 0.260
+     - 0.260
+     - 0.233
+   * - shift_gate
+     - 0.559
+     - 0.459
+     - 0.493
+     - 0.423
+   * - shift_tail
+     - 0.245
+     - 0.231
+     - 0.237
+     - 0.228
+   * - shift_input
+     - 0.846
+     - 0.727
+     - 0.768
+     - 0.685
+   * - cold_source
+     - 1.123
+     - 0.877
+     - 0.973
+     - 0.790
+   * - return_source
+     - 1.118
+     - 0.875
+     - 0.968
+     - 0.784
+   * - ibias_main
+     - 1.405
+     - 1.202
+     - 1.247
+     - 1.092
+   * - vbias_main
+     - 0.861
+     - 0.812
+     - 0.803
+     - 0.755
+   * - v_copy
+     - 0.816
+     - 1.083
+     - 1.197
+     - 1.598
+   * - v_node
+     - 0.589
+     - 0.527
+     - 0.541
+     - 0.495
+   * - cas_pgate
+     - 0.363
+     - 0.547
+     - 0.676
+     - 0.998
+   * - vcas
+     - 1.620
+     - 1.620
+     - 1.800
+     - 1.980
+   * - vcas_aux
+     - 1.612
+     - 1.527
+     - 1.601
+     - 1.406

@@ -418,3 +418,169 @@ and are not repeated here.
      - minor
      - One small-signal run a corner.
      - Open: the band sweep belongs to the later work.
+
+6. Review of revision 4 as built
+================================
+
+Revision 4 was built and signed off with every row met. Its build was then
+read side by side at the four corners: the bias from operating points and
+waveforms of the whole core, the two drawn cores from their GDS and
+extracted netlists, and the model, measurements and documents against cases
+with known answers and as a new user would. A further reading of plan
+revision 4.1 against the requirements and these operating points, with
+numpy and no simulation, added cases 46 to 50. Revision 4.1 of the plan and
+the circuit carry every fix. The design notes give the before and after
+figures (sections 2.23 to 2.28, 5, 7, 10 and 11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what is covered now
+   * - 36
+     - The aux threshold replica carried its threshold current plus the
+       shift current's return less its sink, two 150 uA copies at different
+       drain voltages: 6 % (ss_cold) to 45 % (ff_hot) above its own current,
+       skewed towards ff_hot where de_ratio was least.
+     - serious
+     - The shift diode M24 sits under a cascode (M45, with R3 between the
+       cascode gates and the bottom gates), so its drain is within about
+       50 mV of the sink's; the return M29 copies the same pfet diode as the
+       copy that feeds M24, through a switch of the same density, so both
+       pfets see one drain voltage. Shift copies halved (1.6 times), shift
+       resistor from 26 to 46 um.
+     - Project row ``replica_error`` (wake, at most 5 % either way) at every
+       corner: -2.9 to 0 %. The operating-point record of design notes,
+       section 11. Covered.
+   * - 37
+     - vcas_aux was set by its replica only at ff_hot; at the other corners
+       its mirror ran in triode and the line sat on or near vdd_bias, which
+       the notes and README did not say.
+     - moderate
+     - Kept as a clamp and stated as one: vdd_bias at ss_cold, near it at
+       ss_hot and tt, the replica at ff_hot. The mirror's current is quoted
+       at each corner beside the device, in the notes and in the datasheet.
+     - ``thin_oxide`` and ``psat`` at every corner; the crossings rerun
+       (design notes, section 5). Covered.
+   * - 38
+     - The precharge took vcas_aux to 1.93 V at ff_hot, 37 % over its final
+       1.41 V, and the line settled at 790 ns.
+     - moderate
+     - A precharge clamp: a stack of the replica's two devices, 69 times
+       wider, that conducts only while the line precharges, so the switch
+       stops near the replica's level. The clamp opens with en_aux, one gate
+       before the switch turns off.
+     - Project row ``cascode_overshoot`` (wake, at most 10 %): 3.7 % worst
+       at the sign-off corners (ff_hot), 5.6 % at the crossings;
+       ``cascode_settle`` at most 760 ns at the corners and 767 ns at the
+       crossings. Covered.
+   * - 39
+     - Both drawn cascode rows were wider than their common-source rows, so
+       the outer cascode fingers' source current ran along the 2 um metal2
+       mid band at twice its derated rating, four times at the tap-strap
+       holes.
+     - serious
+     - Cascode rows of 368 fingers of 13 um (aux) and 97 of 13.4 um (main)
+       within the CS span; the bypass rows re-cut to the bar pitch; the tap
+       strip moved to the band's edge for the latch-up rule.
+     - The scripts give the spans and the current along the band (1.1 mA
+       rms in the aux, 1.6 mA in the main, against 6.8 mA allowed on 2 um);
+       ``signoff run`` on both cores passes DRC and LVS. The current along
+       the band was estimated from the strip shares, not measured from path
+       waveforms. Covered, by estimate.
+   * - 40
+     - 9 of the 24 vcas_aux segments from a bypass strap to its bar were 0.35
+       to 0.53 ohm against 0.4 ohm, and the line currents in the comments
+       were low.
+     - moderate
+     - Each strap at its bar's x; line currents from the strip sharing.
+     - The scripts give the worst segment (about 0 ohm in the aux, 0.17 ohm
+       in the main). Covered.
+   * - 41
+     - ``make records`` failed at every corner on a measured idle current of
+       -1e-7 A.
+     - serious
+     - A negative idle current down to 1 uA is taken as measured; a larger
+       one is refused with a message. A round-trip test writes and reads a
+       parameter file.
+     - The test; ``make records`` at the four corners (design notes,
+       section 8.4). Covered.
+   * - 42
+     - The README's results block was empty, the datasheet's tables were
+       from revision 3, and the notes' layout section gave revision-3
+       figures and cited a section that did not exist.
+     - serious
+     - Tables regenerated from the last sign-off run; the notes' layout and
+       margins sections rewritten from the scripts and that run.
+     - ``tests/test_datasheet.py`` fails on an empty results block, on a
+       configured row missing from it, and on a row no longer configured.
+       Covered.
+   * - 43
+     - The reference's start-up branch kept 9 to 17 % of iref for good.
+     - minor
+     - kick is held high in sleep and by 130 fF to vdd_bias, the injector
+       passes a switch that opens in sleep, and a keeper of eight long pfets
+       in series replaces the 1 uA pull-up.
+     - Project row ``startup_branch`` (wake, at most 1 %): 0.03 to 0.66 %;
+       ``startup`` and ``loop_start`` after the enable edge and a 10 us ramp.
+       Enable pulses of 1 and 30 ns and ramps of 10 us to 1 ms were run once
+       in scratch decks (design notes, section 2.25); CI runs only the edge
+       and the 10 us ramp. Covered in part.
+   * - 44
+     - At ss_cold and 1.62 V, M10 of tracking_bias had 43 mV of Vds beyond
+       Vdsat and M18 30 mV.
+     - minor
+     - Wider pgate mirrors and shift mirror, a wider follower at half the
+       current, a wider Vgs/R pass device and shift switch.
+     - Project row ``saturation_margin`` (wake, at least 100 mV over the
+       devices listed in the deck): 113 mV worst at the sign-off corners and
+       at least 110 mV at the crossings. Covered.
+   * - 45
+     - Model-side slips (finding 25) passed every test, a parameter file of
+       bytes that are not text gave a traceback, and a cut-short sweep's
+       refusal named no missing step.
+     - minor
+     - Known-answer tests, each checked to fail on its planted slip in a
+       scratch copy; a plain error naming the file; the missing steps named.
+     - ``tests/test_model_answers.py`` and the refusal tests. Covered.
+   * - 46
+     - A vcas_aux replica in control at every corner would sit about 0.2 V
+       lower at the slow corners and cost the aux 1.6 to 3.5 dB at ss_hot.
+     - serious
+     - The clamp of case 37, with the mirror M35 the named exception to the
+       100 mV rule.
+     - A scratch ``sweep`` at ss_hot with the line forced to 1.31 and
+       1.22 V gives psat 15.05 and 14.53 dBm against 15.96 dBm on the clamp
+       (design notes, section 2.24). Run once, not in CI.
+   * - 47
+     - A precharge timed from the sequencer cannot suit both ss_cold and
+       ff_hot.
+     - moderate
+     - The precharge clamp of case 38, whose level follows the replica's
+       stack; its sleep current is in the power-down row.
+     - ``cascode_overshoot`` and ``cascode_settle`` at every corner;
+       ``powerdown`` at ff_hot. Covered.
+   * - 48
+     - The bias drew 0.94 mA at tt and 1.14 mA at ff_hot against 0.9 and
+       1.0 mA.
+     - moderate
+     - Halved shift copies and no separate copy branch for the return.
+     - Project rows ``bias_current`` (at most 1.0 mA at every corner) and
+       ``bias_current_typical`` (at most 0.9 mA at tt). Covered.
+   * - 49
+     - The 5 % replica target sits inside mismatch: the return less the sink
+       has a sigma of about 2.1 uA at ss_cold.
+     - minor
+     - The target is on the systematic error from the nominal operating
+       points; the halved copies halve the mismatch term.
+     - ``replica_error`` at the corners; the sweep's ten mismatch samples at
+       tt. Covered.
+   * - 50
+     - The overshoot rule already failed at tt (11.6 %).
+     - minor
+     - The precharge clamp of case 38.
+     - ``cascode_overshoot`` at tt: under 0.01 %. Covered.

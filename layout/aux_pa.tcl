@@ -46,9 +46,9 @@ set group_max   40      ;# fingers in one cascode group
 # 14.3 um for the rms and 11.2 um for the average. Over the shorter cascode
 # row (313 um against 406 um) a 30 um bus had 64 fF less to the rest by
 # extraction, which moved the output match (14.1 deg of path phase spread at
-# ff_hot against 12.4). At 39 um it gives back that capacitance, and the path
-# run at ff_hot gives 11.6 deg.
-set out_bus     39.0
+# ff_hot against 12.4). At 42 um the path phase spread is at most 14.4 deg
+# over the four corners and six crossings of the supply and process ranges.
+set out_bus     42.0
 # Finger strips: two half fingers share a strip, 0.37 mA rms and 0.13 mA
 # average on 0.32 um of metal2 (1.09 and 0.50 mA allowed), through three
 # via1 cuts (0.48 mA); 0.65 mA rms on 0.5 um in the cascode (1.7 mA

@@ -19,7 +19,7 @@ T {enable inverter,
 minimum size} 355 428 0 0 0.2 0.2 {}
 T {Precharge: while en_main is high and en_aux low (4 clk cycles), M44
 charges the 440 pF vcas_aux bypass from vdd_bias and M49, M50 clamp it,
-so the line stops near the replica's own level at every corner (1.49 V
+so the line stops near the replica's own level at every corner (1.46 V
 against a final 1.41 V at ff_hot, the rail at ss_cold). M51 opens with
 en_aux, one gate before M44 turns off, so the clamp never pulls the
 line below its precharged level.} 460 -160 0 0 0.25 0.25 {}
@@ -104,10 +104,10 @@ minimum size} 2535 928 0 0 0.2 0.2 {}
 T {2:1 with iref} 2795 1228 0 0 0.2 0.2 {}
 T {5 V diode} 2765 928 0 1 0.2 0.2 {}
 T {13:1 into the cascode replica, a
-clamp: 232 uA at ff_hot, where the
+clamp: 302 uA at ff_hot, where the
 replica sets the line; in triode at
-ss_cold (11 uA, line on vdd_bias),
-ss_hot (102 uA) and tt (148 uA)} 3035 928 0 0 0.2 0.2 {}
+ss_cold (14 uA, line on vdd_bias),
+ss_hot (134 uA) and tt (192 uA)} 3035 928 0 0 0.2 0.2 {}
 T {aux cascode replica,
 2.3 uA/um at ff_hot} 3035 1088 0 0 0.2 0.2 {}
 T {lvt offset: with M37 puts

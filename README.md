@@ -7,7 +7,7 @@ make test
 
 The first command builds the schematic netlists, the sequencer, the sub-PA layouts and their extracted netlists from source, and runs the main bench, the 2.4 GHz drive sweep of the whole analog core at the typical corner with its ten mismatch samples. It prints each run's figures, then one line for each row that the sweep feeds, and ends with a line saying that the run is not a sign-off. It exits 0 when every row it judged is met, 1 when one is missed, and 2 when a run cannot be made. The second runs the tests of the project's own measurement and model code, prints pytest's summary and exits 0 only when every test passes.
 
-The sign-off is `signoff run signoff/unbalanced_pa.toml` (or `make signoff`, which runs every configuration). Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it also exits 0; `SIGNOFF FAIL` exits 1. On the current design all three configurations end `SIGNOFF PASS`. `signoff/pending` still lists four of the project's own items, which no check of `signoff` judges: two crossings outside the sign-off corners and two wiring budgets of the drawn cores (datasheet, section 10).
+The sign-off is `signoff run signoff/unbalanced_pa.toml` (or `make signoff`, which runs every configuration). Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it also exits 0; `SIGNOFF FAIL` exits 1. On the current design all three configurations end `SIGNOFF PASS`. `signoff/pending` lists two of the project's own items, which no check of `signoff` judges: the specification's later work, a 2.2 to 2.6 GHz band sweep and a predistortion table fitted from the model, neither built yet (datasheet, section 10).
 
 ## 1. Design
 
@@ -25,11 +25,11 @@ The macro is a 2.4 GHz power amplifier for a low-power OFDM transceiver, built t
  wake_sequencer --> en_ref, en_main, en_aux, ready
 ```
 
-Both sub-PAs are an `nfet_01v8` common-source device under an `nfet_g5v0d10v5` cascode. The main is 450 um under a 1.3 mm cascode whose gate (`vcas`) is switched to `vdd_bias`. The aux is 1.62 mm under a 4.8 mm cascode whose gate (`vcas_aux`) comes from a 5 V mirror into a diode-connected replica of that cascode stacked on an lvt offset diode. At ff_hot the replica sets the line, which keeps the aux Vgd within the thin-oxide limit. The stack needs more than the bias supply at the slow corners, so there the mirror leaves the line near `vdd_bias`, which gives the aux its cascode headroom. The line's level and the mirror's current at each corner are in the design notes, section 2.22. Each cascode gate is bypassed inside its sub-PA by two stacked MIM layers along the row (33 pF and 440 pF), because the wide cascodes' source impedance is under an ohm at full drive.
+Both sub-PAs are an `nfet_01v8` common-source device under an `nfet_g5v0d10v5` cascode. The main is 450 um under a 1.3 mm cascode whose gate (`vcas`) is switched to `vdd_bias`. The aux is 1.62 mm under a 4.78 mm cascode whose gate (`vcas_aux`) comes from a clamp: a 5 V mirror into a diode-connected replica of that cascode stacked on an lvt offset diode. At ff_hot the replica sets the line (1.41 V, 302 uA in the mirror), which keeps the aux Vgd within the thin-oxide limit. The stack needs more than the bias supply at the slow corners, so there the mirror runs in triode and the line sits on `vdd_bias` at ss_cold (14 uA) and near it at ss_hot (1.53 V, 134 uA) and tt (1.60 V, 192 uA), which gives the aux its cascode headroom (design notes, section 2.24). Each cascode gate is bypassed inside its sub-PA by two stacked MIM layers along the row (33 pF and 440 pF), because the wide cascodes' source impedance is under an ohm at full drive.
 
-The reference is a beta multiplier in weak inversion whose resistor is n-diffusion, so its current is PTAT over a resistance that moves only 7 % over the process corners. The main's transconductance falls with temperature at a fixed current, and this current rises with it, so the main path gain holds over the corners. `tracking_bias` mirrors 18 times the reference into a 1/30 replica of the main that sits under a 4-finger replica of the main cascode, inside the main's rows. An lvt follower from the top of that stack drives the gate line (`vbias_main`), and the loop holds the replica's drain at the main's drain voltage, so the main carries a fixed multiple of the replica current at every corner. The aux gate is the voltage of a replica at threshold density, less a shift: an lvt gate voltage over an n-diffusion resistor, dropped across a shift resistor of the same diffusion. The shift is therefore a device voltage that follows no sheet resistance, and it rises at cold, where the aux is strongest. The hybrids are lumped coupled-inductor couplers with `cap_mim_m3_1`, and the inductors are Q-10 models outside the drawn core (`spice/inductor_q10.spice`).
+The reference is a beta multiplier in weak inversion whose resistor is n-diffusion, so its current is PTAT over a resistance that moves only 7 % over the process corners. Its start-up branch is held armed in sleep and carries under 1 % of the reference current once it runs. The main's transconductance falls with temperature at a fixed current, and this current rises with it, so the main path gain holds over the corners. `tracking_bias` mirrors about 21 times the reference into a 1/30 replica of the main that sits under a 4-finger replica of the main cascode, inside the main's rows. An lvt follower from the top of that stack drives the gate line (`vbias_main`), and the loop holds the replica's drain at the main's drain voltage, so the main carries a fixed multiple of the replica current at every corner. The aux gate is the voltage of a replica at threshold density, less a shift: an lvt gate voltage over an n-diffusion resistor, dropped across a shift resistor of the same diffusion. The shift is therefore a device voltage that follows no sheet resistance, and it rises at cold, where the aux is strongest. The shift current sunk from the shift node and the copy returned into the replica are mirrored at equal drain voltages, so the replica carries its own current within 3 %. The hybrids are lumped coupled-inductor couplers with `cap_mim_m3_1`, and the inductors are Q-10 models outside the drawn core (`spice/inductor_q10.spice`).
 
-The wake-up sequencer raises `en_ref` when a synchronised `wake` arrives, `en_main` 4 cycles later, `en_aux` 8 cycles later and `ready` 40 cycles later, at 32 MHz. `ready` is a fixed count: it senses no bias line, and the rows on settling show that every line settles before it at every corner. While `en_main` is high and `en_aux` low, `vcas_aux` is precharged from `vdd_bias`. In sleep the counter's clock is gated, and every bias line, `vcas_aux` included, is held at its rail.
+The wake-up sequencer raises `en_ref` when a synchronised `wake` arrives, `en_main` 4 cycles later, `en_aux` 8 cycles later and `ready` 40 cycles later, at 32 MHz. `ready` is a fixed count: it senses no bias line, and the rows on settling show that every line settles before it at every corner. While `en_main` is high and `en_aux` low, `vcas_aux` is precharged from `vdd_bias` through a switch, and a wide copy of the replica stack holds the line near its final level until `en_aux` rises. In sleep the counter's clock is gated, and every bias line, `vcas_aux` included, is held at its rail.
 
 ## 2. Interface
 
@@ -56,29 +56,35 @@ The table below is written by `make datasheet` from the last `signoff run signof
 
 | Row | Limit | Worst | Where | Range | Specification's corners | Status |
 |---|---|---|---|---|---|---|
-| Saturated output power at 3.0 V | at least 15 dBm | 15.969 dBm | ss_hot vdd=3.0 | 15.969 to 17.259 | every corner | met on the schematic |
-| Drain efficiency at 6 dB back-off | at least 17 % | 25.085 % | ss_hot | 25.085 to 29.2 | every corner | met on the schematic |
-| Back-off over peak efficiency | at least 0.8 | 0.83246 | ff_hot | 0.83246 to 0.88471 | every corner | met on the schematic |
-| Small-signal gain, 2.3 to 2.5 GHz | at least 7 dB | 10.404 dB | ss_hot | 10.404 to 11.086 | every corner | met on the schematic |
+| Saturated output power at 3.0 V | at least 15 dBm | 15.962 dBm | ss_hot vdd=3.0 | 15.962 to 17.186 | every corner | met on the schematic |
+| Drain efficiency at 6 dB back-off | at least 17 % | 25.336 % | ss_hot | 25.336 to 30.009 | every corner | met on the schematic |
+| Back-off over peak efficiency | at least 0.8 | 0.83471 | ff_hot | 0.83471 to 0.88815 | every corner | met on the schematic |
+| Small-signal gain, 2.3 to 2.5 GHz | at least 7 dB | 10.504 dB | ss_hot | 10.504 to 11.229 | every corner | met on the schematic |
 | Stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.0009 | ff_hot | 1.0009 to 1.0014 | every corner | met on the schematic |
-| Input return loss (stretch) | at least 10 dB | 8.6543 dB | ff_hot | 8.6543 to 10.153 | every corner | missed on the schematic (stretch) |
-| Gate-bias settling after wake | at least 0, at most 1000 ns | 721.15 ns | ss_hot | 634.99 to 721.15 | every corner | met on the schematic |
-| Reference start-up | at least 0, at most 500 ns | 55.683 ns | tt | 55.683 to 169.17 | every corner | met on the schematic |
-| Quiescent current | at most 10 mA | 7.7726 mA | tt | 7.7726 | tt | met on the schematic |
-| Quiescent current, 10 mismatch samples | at most 10 mA | 8.419 mA | tt sample 6 | 7.4404 to 8.419 | tt | met on the schematic |
-| Power-down current | at most 10 uA | 1.2821 uA | ff_hot | 1.2821 | ff_hot | met on the schematic |
-| Burst output power from sleep at +12 dBm | at least 15 dBm | 17.541 dBm | tt | 17.541 | tt | met on the schematic |
-| Ready after the later gate settles | at least 0 ns | 623.07 ns | ss_hot | 623.07 to 709.26 | every corner | met on the schematic |
-| Back-off efficiency, model against transistors | at least 0, at most 3 pp | 0.22385 pp | tt | 0.22385 to 1.4467 | every corner | met on the schematic |
-| EVM of 256-QAM OFDM on the model (stretch) | at most 5 % | 19.511 % | ss_cold | 14.488 to 19.511 | every corner | missed on the schematic (stretch) |
-| Thin-oxide terminal voltage (project row) | at most 1.98 V | 1.909 V | ss_cold | 1.5876 to 1.909 | every corner | met on the schematic |
-| Aux current at back-off (project row) | at most 1.2 mA | 0.54962 mA | ff_hot | 0.17369 to 0.54962 | every corner | met on the schematic |
-| Main path gain (project row) | at least 17.5 dB | 17.947 dB | ss_hot | 17.947 to 19.196 | every corner | met on the schematic |
-| Enabled current at every corner (project row) | at most 10 mA | 9.508 mA | ff_hot | 6.0443 to 9.508 | every corner | met on the schematic |
-| Cascode-gate settling after wake (project row) | at least 0, at most 1000 ns | 789.77 ns | ff_hot | 406.81 to 789.77 | every corner | met on the schematic |
-| Ready after the last of four lines (project row) | at least 0 ns | 555.93 ns | ff_hot | 555.93 to 682.97 | every corner | met on the schematic |
-| Main gate loop phase margin (project row) | at least 45 deg | 74.344 deg | ff_hot | 74.344 to 79.672 | every corner | met on the schematic |
-| Main gate loop start-up (project row) | at least 0, at most 1000 ns | 128.15 ns | ff_hot | 128.15 to 247.86 | every corner | met on the schematic |
+| Input return loss (stretch) | at least 10 dB | 8.6879 dB | ff_hot | 8.6879 to 10.164 | every corner | missed on the schematic (stretch) |
+| Gate-bias settling after wake | at least 0, at most 1000 ns | 684.83 ns | ss_cold | 481.24 to 684.83 | every corner | met on the schematic |
+| Reference start-up | at least 0, at most 500 ns | 96.193 ns | ff_hot | 96.193 to 122.58 | every corner | met on the schematic |
+| Quiescent current | at most 10 mA | 7.6557 mA | tt | 7.6557 | tt | met on the schematic |
+| Quiescent current, 10 mismatch samples | at most 10 mA | 8.1119 mA | tt sample 4 | 7.3157 to 8.1119 | tt | met on the schematic |
+| Power-down current | at most 10 uA | 1.5788 uA | ff_hot | 1.5788 | ff_hot | met on the schematic |
+| Burst output power from sleep at +12 dBm | at least 15 dBm | 17.485 dBm | tt | 17.485 | tt | met on the schematic |
+| Ready after the later gate settles | at least 0 ns | 658.9 ns | ss_cold | 658.9 to 862.55 | every corner | met on the schematic |
+| Back-off efficiency, model against transistors | at least 0, at most 3 pp | 0.13212 pp | tt | 0.13212 to 1.4093 | every corner | met on the schematic |
+| EVM of 256-QAM OFDM on the model (stretch) | at most 5 % | 19.957 % | ss_cold | 15.064 to 19.957 | every corner | missed on the schematic (stretch) |
+| Thin-oxide terminal voltage (project row) | at most 1.98 V | 1.912 V | ss_cold | 1.5858 to 1.912 | every corner | met on the schematic |
+| Aux current at back-off (project row) | at most 1.2 mA | 0.38159 mA | ff_hot | 0.058694 to 0.38159 | every corner | met on the schematic |
+| Main path gain (project row) | at least 17.5 dB | 18.119 dB | ss_hot | 18.119 to 19.287 | every corner | met on the schematic |
+| Enabled current at every corner (project row) | at most 10 mA | 9.4344 mA | ff_hot | 6.0678 to 9.4344 | every corner | met on the schematic |
+| Cascode-gate settling after wake (project row) | at least 0, at most 1000 ns | 759.51 ns | ss_hot | 366.09 to 759.51 | every corner | met on the schematic |
+| Ready after the last of four lines (project row) | at least 0 ns | 601.9 ns | ss_hot | 601.9 to 796.2 | every corner | met on the schematic |
+| Main gate loop phase margin (project row) | at least 45 deg | 71.816 deg | ss_hot | 71.816 to 73.887 | every corner | met on the schematic |
+| Main gate loop start-up (project row) | at least 0, at most 1000 ns | 142.19 ns | ff_hot | 142.19 to 331.89 | every corner | met on the schematic |
+| Cascode-gate excursion past final (project row) | at most 10 % | 3.7254 % | ff_hot | 0.00041904 to 3.7254 | every corner | met on the schematic |
+| Bias supply current at every corner (project row) | at most 1 mA | 0.9283 mA | ff_hot | 0.52643 to 0.9283 | every corner | met on the schematic |
+| Bias supply current, tt (project row) | at most 0.9 mA | 0.75779 mA | tt | 0.75779 | tt | met on the schematic |
+| Bias headroom beyond Vdsat, least (project row) | at least 100 mV | 113.41 mV | ff_hot | 113.41 to 188.24 | every corner | met on the schematic |
+| Aux replica current error (project row) | at least -5, at most 5 % | -2.9195 % | ss_cold | -2.9195 to -0.026749 | every corner | met on the schematic |
+| Reference start-up branch, share of iref (project row) | at most 1 % | 0.66131 % | ff_hot | 0.026444 to 0.66131 | every corner | met on the schematic |
 | Sequencer testbench mismatches | at most 0 | 0 | tt | 0 | tt | met |
 | Sequencer unknowns after reset | at most 0 | 0 | tt | 0 | tt | met |
 | Sequencer routing, antenna and DRC violations | at most 0 | 0 | tt | 0 | tt | met |
