@@ -302,8 +302,9 @@ operating point saved (section 11 has the final record):
   the shift diode, at 1.6 times, through a switch of the same density as
   M22's, so both pfets see about the same drain voltage (0.50 and 0.50 V at
   ss_cold). The separate copy branch (the old M27, M28 and M30) is gone.
-  With the shift diode still a plain diode the replica was 7.4 % low at
-  ss_cold: the sink at 0.30 V against its diode at 0.55 V.
+  With the shift diode still a plain diode, the sink fell 7.4 % short of
+  its 1.6 times copy at ss_cold (0.30 V on its drain against 0.55 V on its
+  diode), which left the replica 20 % high.
 * The shift diode M24 sits under a cascode M45, with R3 (45 um of the same
   n-diffusion) between the cascode gates and the bottom gates, so M24's
   drain is I R3 plus a small Vgs difference, 0.23 to 0.25 V, within about
@@ -357,7 +358,7 @@ a scratch ``wake`` run at the four corners:
 3. The switch with a clamp stack 30 to 90 times the replica stack switched in
    beside it, released through an inverter after the switch: the clamp then
    pulled the line 100 to 150 mV under its final value in the few
-   nanoseconds between the two edges, and the mirror needed up to 1100 ns
+   nanoseconds between the two edges, and the mirror needed up to 1220 ns
    to bring it back.
 4. Final: the clamp stack (M49, M50, 69 times M37 and M38) is switched by
    M51 directly from en_aux_b, so it opens with en_aux, and the precharge
@@ -388,9 +389,9 @@ that saves the reference's devices:
 3. Final: the keeper of attempt 2, with kick held high in sleep by M13 and
    carried up with the supply by C8 (130 fF of MIM to vdd_bias), the
    injector M12 passing a switch M14 that opens in sleep, and M11 at 4 by
-   1 um so that it discharges C8 within a few tens of nanoseconds once the
-   core runs. The branch carries 0.03 % (ss_hot) to 0.66 % (ff_hot) of
-   iref, printed by ``wake`` as ``startup_branch_pct``, and ``startup``
+   1 um, because at 1 um wide it left kick at 0.64 V 2 us after the enable
+   edge at ss_cold, still discharging C8. The branch carries 0.03 %
+   (ss_hot) to 0.66 % (ff_hot) of iref, printed by ``wake`` as ``startup_branch_pct``, and ``startup``
    gives 97 to 123 ns after the enable edge and a start within the 10 us
    ramp at every corner.
 
