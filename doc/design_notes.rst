@@ -10,13 +10,14 @@ cause and fix, each recorded attempt at a missed limit, and the figures of the
 supporting runs. Sections 2.1 to 2.7 and the first attempts of section 3
 belong to the first cut (input coupling -4 dB, main 300 um, aux 900 um),
 sections 2.8 to 2.14 and sections 4, 6 and 8 to revision 3 of the plan, and
-sections 2.15 to 2.22 and the revision-4 attempts of section 3 to revision
-4, which holds both stages' operating points over the corners, and sections
-2.23 to 2.28, 5, 7, 10 and 11 to revision 4.1, which repairs what the review
-of revision 4's build found in the bias and the drawn cores. Each figure names the run that made it and says whether it comes from
-the schematic (xschem netlists with junction areas) or from the extracted
-layout of the sub-PAs. The sign-off figures of the current design are in the
-datasheet's generated tables and are not repeated here.
+sections 2.15 to 2.22 and the revision-4 attempts of section 3 to revision 4,
+which holds both stages' operating points over the corners, and sections 2.23
+to 2.28, 5, 7, 8.4, 10 and 11 to revision 4.1, which repairs what the review
+of revision 4's build found in the bias and the drawn cores. Each figure names
+the run that made it and says whether it comes from the schematic (xschem
+netlists with junction areas) or from the extracted layout of the sub-PAs. The
+sign-off figures of the current design are in the datasheet's generated tables
+and are not repeated here.
 
 2. Design failures and fixes
 ============================
@@ -391,9 +392,9 @@ that saves the reference's devices:
    injector M12 passing a switch M14 that opens in sleep, and M11 at 4 by
    1 um, because at 1 um wide it left kick at 0.64 V 2 us after the enable
    edge at ss_cold, still discharging C8. The branch carries 0.03 %
-   (ss_hot) to 0.66 % (ff_hot) of iref, printed by ``wake`` as ``startup_branch_pct``, and ``startup``
-   gives 97 to 123 ns after the enable edge and a start within the 10 us
-   ramp at every corner.
+   (ss_hot) to 0.66 % (ff_hot) of iref, printed by ``wake`` as
+   ``startup_branch_pct``, and ``startup`` gives 97 to 123 ns after the
+   enable edge and a start within the 10 us ramp at every corner.
 
 Scratch decks run once at the four corners, outside CI: an enable dip of 1
 and 30 ns while running and a 1 and 30 ns pulse from sleep followed by a
@@ -1804,23 +1805,23 @@ of revision 4's operating points.
      - 5.10 mA (ss_cold), 1.10 mA
      - 5.08 mA (ss_cold), 1.08 mA
 
-Against revision 4, six margins shrank, none of them by more than a tenth
-of itself except the loop's start-up. The thin-oxide margin fell from 0.071 to
+Against revision 4, six margins shrank, none of them by more than a tenth of
+itself except the loop's start-up. The thin-oxide margin fell from 0.071 to
 0.068 V (the main common-source gate at ss_cold, whose bias rose by 2 mV with
 the wider pgate mirrors), psat from 0.97 to 0.96 dB, burst power from 2.54 to
 2.48 dB, the power-down current's from 8.72 to 8.42 uA (the devices added to
-the bias leak 0.30 uA more at ff_hot; which of them was not measured), and
-the loop's phase margin from 29.3 to 26.8 degrees (section 2.26). The main gate loop's start-up
-margin fell from 752 to 668 ns, 11 %, at ss_cold. The pgate mirrors, three
-times wider for M10's headroom (section 2.26), put three times the gate
-capacitance on pgate, which M7's 37 uA charges: a scratch ``startup`` run at
-ss_cold with the pgate mirrors at their revision-4 widths gives 260 ns
+the bias leak 0.30 uA more at ff_hot; which of them was not measured), and the
+loop's phase margin from 29.3 to 26.8 degrees (section 2.26). The main gate
+loop's start-up margin fell from 752 to 668 ns, 11 %, at ss_cold. The pgate
+mirrors, three times wider for M10's headroom (section 2.26), put three times
+the gate capacitance on pgate, which M7's 37 uA charges: a scratch ``startup``
+run at ss_cold with the pgate mirrors at their revision-4 widths gives 260 ns
 against 332 ns, and one with the follower's sink back at its revision-4
 current gives 334 ns, so the halved sink plays no part. The row keeps 668 ns
-of its 1000 ns. The working stability margin, the least mu over the frequencies
-where abs(S21) is above -20 dB, is printed by ``smallsignal`` as
-``mu_work_min``. The two stretch rows are missed: input return loss 8.69 dB
-at ff_hot against 10 dB, and the model's EVM 20.0 % at ss_cold against 5 %.
+of its 1000 ns. The working stability margin, the least mu over the
+frequencies where abs(S21) is above -20 dB, is printed by ``smallsignal`` as
+``mu_work_min``. The two stretch rows are missed: input return loss 8.69 dB at
+ff_hot against 10 dB, and the model's EVM 20.0 % at ss_cold against 5 %.
 
 
 11. Operating points of the bias
