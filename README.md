@@ -25,9 +25,9 @@ The macro is a 2.4 GHz power amplifier for a low-power OFDM transceiver, built t
  wake_sequencer --> en_ref, en_main, en_aux, ready
 ```
 
-Both sub-PAs are an `nfet_01v8` common-source device under an `nfet_g5v0d10v5` cascode. The main is 450 um under a 1.3 mm cascode whose gate (`vcas`) is switched to `vdd_bias`. The aux is 1.62 mm under a 4.78 mm cascode whose gate (`vcas_aux`) comes from a clamp: a 5 V mirror into a diode-connected replica of that cascode stacked on an lvt offset diode. At ff_hot the replica sets the line (1.41 V, 302 uA in the mirror), which keeps the aux Vgd within the thin-oxide limit. The stack needs more than the bias supply at the slow corners, so there the mirror runs in triode and the line sits on `vdd_bias` at ss_cold (14 uA) and near it at ss_hot (1.53 V, 134 uA) and tt (1.60 V, 192 uA), which gives the aux its cascode headroom (design notes, section 2.24). Each cascode gate is bypassed inside its sub-PA by two stacked MIM layers along the row (33 pF and 440 pF), because the wide cascodes' source impedance is under an ohm at full drive.
+Both sub-PAs are an `nfet_01v8` common-source device under an `nfet_g5v0d10v5` cascode. The main is 450 um under a 1.3 mm cascode whose gate (`vcas`) is switched to `vdd_bias`. The aux is 1.62 mm under a 4.78 mm cascode whose gate (`vcas_aux`) comes from a clamp: a 5 V mirror into a diode-connected replica of that cascode stacked on an lvt offset diode. At ff_hot the replica sets the line, which keeps the aux Vgd within the thin-oxide limit. The stack needs more than the bias supply at the slow corners, so there the mirror runs in triode and the line sits on or near `vdd_bias`, which gives the aux its cascode headroom. The datasheet, section 1, gives the line and the mirror's current at each corner. Each cascode gate is bypassed inside its sub-PA by two stacked MIM layers along the row (33 pF and 440 pF), because the wide cascodes' source impedance is under an ohm at full drive.
 
-The reference is a beta multiplier in weak inversion whose resistor is n-diffusion, so its current is PTAT over a resistance that moves only 7 % over the process corners. Its start-up branch is held armed in sleep and carries under 1 % of the reference current once it runs. The main's transconductance falls with temperature at a fixed current, and this current rises with it, so the main path gain holds over the corners. `tracking_bias` mirrors about 21 times the reference into a 1/30 replica of the main that sits under a 4-finger replica of the main cascode, inside the main's rows. An lvt follower from the top of that stack drives the gate line (`vbias_main`), and the loop holds the replica's drain at the main's drain voltage, so the main carries a fixed multiple of the replica current at every corner. The aux gate is the voltage of a replica at threshold density, less a shift: an lvt gate voltage over an n-diffusion resistor, dropped across a shift resistor of the same diffusion. The shift is therefore a device voltage that follows no sheet resistance, and it rises at cold, where the aux is strongest. The shift current sunk from the shift node and the copy returned into the replica are mirrored at equal drain voltages, so the replica carries its own current within 3 %. The hybrids are lumped coupled-inductor couplers with `cap_mim_m3_1`, and the inductors are Q-10 models outside the drawn core (`spice/inductor_q10.spice`).
+The reference is a beta multiplier in weak inversion whose resistor is n-diffusion, so its current is PTAT over a resistance that moves only 7 % over the process corners. Its start-up branch is held armed in sleep and carries under 1 % of the reference current once it runs. The main's transconductance falls with temperature at a fixed current, and this current rises with it, so the main path gain holds over the corners. `tracking_bias` mirrors about 21 times the reference into a 1/30 replica of the main that sits under a 4-finger replica of the main cascode, inside the main's rows. An lvt follower from the top of that stack drives the gate line (`vbias_main`), and the loop holds the replica's drain at the main's drain voltage, so the main carries a fixed multiple of the replica current at every corner. The aux gate is the voltage of a replica at threshold density, less a shift: an lvt gate voltage over an n-diffusion resistor, dropped across a shift resistor of the same diffusion. The shift is therefore a device voltage that follows no sheet resistance, and it rises at cold, where the aux is strongest. The shift current sunk from the shift node and the copy returned into the replica are mirrored at equal drain voltages, so the replica carries its own current (datasheet, section 4.3, gives the error). The hybrids are lumped coupled-inductor couplers with `cap_mim_m3_1`, and the inductors are Q-10 models outside the drawn core (`spice/inductor_q10.spice`).
 
 The wake-up sequencer raises `en_ref` when a synchronised `wake` arrives, `en_main` 4 cycles later, `en_aux` 8 cycles later and `ready` 40 cycles later, at 32 MHz. `ready` is a fixed count: it senses no bias line, and the rows on settling show that every line settles before it at every corner. While `en_main` is high and `en_aux` low, `vcas_aux` is precharged from `vdd_bias` through a switch, and a wide copy of the replica stack holds the line near its final level until `en_aux` rises. In sleep the counter's clock is gated, and every bias line, `vcas_aux` included, is held at its rail.
 
