@@ -402,10 +402,7 @@ def least_margin(table, start, stop):
     names = [name for name in table.columns if name.startswith("margin_")]
     if not names:
         raise MeasurementError(f"{table.source}: no margin_ columns")
-    margins = {name[len("margin_"):]: window_mean(time, table.real(name), start, stop)
-               for name in names}
-    device = min(margins, key=margins.get)
-    return 1e3 * margins[device], device
+    return 1e3 * min(window_mean(time, table.real(name), start, stop) for name in names)
 
 
 def measure_wake(table, final=100e-9, band=0.01):
@@ -429,7 +426,7 @@ def measure_wake(table, final=100e-9, band=0.01):
         raise MeasurementError(
             f"supply currents into the macro are {ipa:.6g} A and {ibias:.6g} A; "
             "a reversed sign is likely")
-    margin, _ = least_margin(table, start, stop)
+    margin = least_margin(table, start, stop)
     threshold = window_mean(time, table.real("i_threshold"), start, stop)
     returned = window_mean(time, table.real("i_return"), start, stop)
     sunk = window_mean(time, table.real("i_sink"), start, stop)

@@ -616,6 +616,18 @@ def test_sweep_without_every_terminal_fails(tmp_path, damage, message):
     assert message in result.stderr
 
 
+def refused_sweep(tmp_path, seed, stop_steps, extra_steps, steps):
+    """A sweep cut at stop_steps (or holding extra steps), run against a step count."""
+    columns = sweep_columns(seed=seed, extra_steps=extra_steps)
+    if stop_steps is not None:
+        columns = cut(columns, stop_steps * SWEEP_STEP)
+    write_wrdata(tmp_path / "sweep.dat", columns)
+    result = run_post(tmp_path, "sweep", "--steps", str(steps))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    return columns, result
+
+
 # The deck asks for 8 steps. A run cut anywhere inside the last step, data
 # holding a ninth step, or a count that differs from the data all fail.
 @pytest.mark.parametrize("stop_steps, extra_steps, steps, found", [
@@ -627,13 +639,7 @@ def test_sweep_without_every_terminal_fails(tmp_path, damage, message):
 ])
 def test_sweep_refuses_a_run_of_another_length(tmp_path, stop_steps, extra_steps,
                                                steps, found):
-    columns = sweep_columns(seed=22, extra_steps=extra_steps)
-    if stop_steps is not None:
-        columns = cut(columns, stop_steps * SWEEP_STEP)
-    write_wrdata(tmp_path / "sweep.dat", columns)
-    result = run_post(tmp_path, "sweep", "--steps", str(steps))
-    assert result.returncode == 1
-    assert result.stdout == ""
+    columns, result = refused_sweep(tmp_path, 22, stop_steps, extra_steps, steps)
     assert f"{found} whole steps" in result.stderr
     assert f"asks for {steps}" in result.stderr
     assert not (tmp_path / "sweep_table.csv").exists()
@@ -654,13 +660,7 @@ def test_sweep_refuses_a_run_of_another_length(tmp_path, stop_steps, extra_steps
 ])
 def test_sweep_refusal_names_the_missing_steps(tmp_path, stop_steps, extra_steps, steps,
                                                named):
-    columns = sweep_columns(seed=26, extra_steps=extra_steps)
-    if stop_steps is not None:
-        columns = cut(columns, stop_steps * SWEEP_STEP)
-    write_wrdata(tmp_path / "sweep.dat", columns)
-    result = run_post(tmp_path, "sweep", "--steps", str(steps))
-    assert result.returncode == 1
-    assert result.stdout == ""
+    columns, result = refused_sweep(tmp_path, 26, stop_steps, extra_steps, steps)
     assert named in result.stderr
     with pytest.raises(MeasurementError, match=re.escape(named)):
         measure_sweep(Table("synthetic", columns), steps)

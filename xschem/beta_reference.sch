@@ -8,7 +8,7 @@ T {beta_reference.sch : beta-multiplier current reference with start-up} -1440 -
 T {M5 and M6 run in weak inversion, so the core's voltage is n Vt ln 8
 and iref is PTAT. The start-up pulls pgate down into ngate while
 ngate sits near vss. Once the core conducts, M11 takes kick low and
-M12 turns off, leaving the keeper's 10 to 90 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
+M12 turns off, leaving the keeper's 3 to 90 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
 T {enable inverter, minimum size} -1285 -112 0 0 0.2 0.2 {}
 T {enable inverter, minimum size} -1285 108 0 0 0.2 0.2 {}
 T {holds kick high in sleep} -1085 -62 0 0 0.2 0.2 {}
@@ -188,53 +188,39 @@ C {lab_pin.sym} -560 -150 0 1 {name=l308 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 360 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1420 360 0 0 {name=l309 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -1380 330 0 1 {name=l310 sig_type=std_logic lab=vdd_bias}
-C {lab_pin.sym} -1380 390 0 1 {name=l311 sig_type=std_logic lab=keep1}
 N -1380 360 -1360 360 {lab=vdd_bias}
 C {lab_pin.sym} -1360 360 0 1 {name=l312 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 360 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1320 360 0 0 {name=l313 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -1280 330 0 1 {name=l314 sig_type=std_logic lab=keep1}
-C {lab_pin.sym} -1280 390 0 1 {name=l315 sig_type=std_logic lab=keep2}
 N -1280 360 -1260 360 {lab=vdd_bias}
 C {lab_pin.sym} -1260 360 0 1 {name=l316 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 360 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1220 360 0 0 {name=l317 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -1180 330 0 1 {name=l318 sig_type=std_logic lab=keep2}
-C {lab_pin.sym} -1180 390 0 1 {name=l319 sig_type=std_logic lab=keep3}
 N -1180 360 -1160 360 {lab=vdd_bias}
 C {lab_pin.sym} -1160 360 0 1 {name=l320 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 360 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1120 360 0 0 {name=l321 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -1080 330 0 1 {name=l322 sig_type=std_logic lab=keep3}
-C {lab_pin.sym} -1080 390 0 1 {name=l323 sig_type=std_logic lab=keep4}
 N -1080 360 -1060 360 {lab=vdd_bias}
 C {lab_pin.sym} -1060 360 0 1 {name=l324 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 360 0 0 {name=M19 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1020 360 0 0 {name=l325 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -980 330 0 1 {name=l326 sig_type=std_logic lab=keep4}
-C {lab_pin.sym} -980 390 0 1 {name=l327 sig_type=std_logic lab=keep5}
 N -980 360 -960 360 {lab=vdd_bias}
 C {lab_pin.sym} -960 360 0 1 {name=l328 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -900 360 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -920 360 0 0 {name=l329 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -880 330 0 1 {name=l330 sig_type=std_logic lab=keep5}
-C {lab_pin.sym} -880 390 0 1 {name=l331 sig_type=std_logic lab=keep6}
 N -880 360 -860 360 {lab=vdd_bias}
 C {lab_pin.sym} -860 360 0 1 {name=l332 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -800 360 0 0 {name=M21 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 360 0 0 {name=l333 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -780 330 0 1 {name=l334 sig_type=std_logic lab=keep6}
-C {lab_pin.sym} -780 390 0 1 {name=l335 sig_type=std_logic lab=keep7}
 N -780 360 -760 360 {lab=vdd_bias}
 C {lab_pin.sym} -760 360 0 1 {name=l336 sig_type=std_logic lab=vdd_bias}
 C {sky130_fd_pr/pfet_01v8.sym} -700 360 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -720 360 0 0 {name=l337 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -680 330 0 1 {name=l338 sig_type=std_logic lab=keep7}
 C {lab_pin.sym} -680 390 0 1 {name=l339 sig_type=std_logic lab=kick}
 N -680 360 -660 360 {lab=vdd_bias}
 C {lab_pin.sym} -660 360 0 1 {name=l340 sig_type=std_logic lab=vdd_bias}
 T {start-up keeper: eight pfets of L 20 um in series hold kick up
-through a slow supply ramp, 0.1 % (ss_cold) to 0.7 % (ff_hot) of iref} -1420 420 0 0 0.2 0.2 {}
+through a slow supply ramp, 0.03 % (ss_hot) to 0.7 % (ff_hot) of iref} -1420 420 0 0 0.2 0.2 {}
 C {capa.sym} -300 560 0 0 {name=C7 m=1 value=1f}
 N -300 590 -300 620 {lab=vss}
 C {lab_pin.sym} -300 620 0 0 {name=l341 sig_type=std_logic lab=vss}
@@ -242,3 +228,25 @@ N -300 510 -300 530 {lab=kick_source}
 C {lab_pin.sym} -300 510 0 0 {name=l342 sig_type=std_logic lab=kick_source}
 T {kick_source, 10 um} -330 635 0 0 0.2 0.2 {}
 T {injector switch, open in sleep} -545 -178 0 0 0.2 0.2 {}
+
+N -1380 390 -1340 390 {lab=keep1}
+N -1340 390 -1340 330 {lab=keep1}
+N -1340 330 -1280 330 {lab=keep1}
+N -1280 390 -1240 390 {lab=keep2}
+N -1240 390 -1240 330 {lab=keep2}
+N -1240 330 -1180 330 {lab=keep2}
+N -1180 390 -1140 390 {lab=keep3}
+N -1140 390 -1140 330 {lab=keep3}
+N -1140 330 -1080 330 {lab=keep3}
+N -1080 390 -1040 390 {lab=keep4}
+N -1040 390 -1040 330 {lab=keep4}
+N -1040 330 -980 330 {lab=keep4}
+N -980 390 -940 390 {lab=keep5}
+N -940 390 -940 330 {lab=keep5}
+N -940 330 -880 330 {lab=keep5}
+N -880 390 -840 390 {lab=keep6}
+N -840 390 -840 330 {lab=keep6}
+N -840 330 -780 330 {lab=keep6}
+N -780 390 -740 390 {lab=keep7}
+N -740 390 -740 330 {lab=keep7}
+N -740 330 -680 330 {lab=keep7}

@@ -76,8 +76,9 @@ leaves M18 its headroom} 515 928 0 0 0.2 0.2 {}
 T {1:1 with M19} 715 928 0 0 0.2 0.2 {}
 T {series switch, wide
 for M22's headroom} 715 1088 0 0 0.2 0.2 {}
-T {shift diode,
-weak inversion} 1385 1228 0 1 0.2 0.2 {}
+T {shift diode, weak
+inversion; L 1.5 um lifts
+its Vgs for M45's headroom} 1385 1228 0 1 0.2 0.2 {}
 T {1.6:1 sink,
 83 uA at tt,
 0.23 to 0.29 V
@@ -615,7 +616,7 @@ T {cascode of the shift diode:
 M24 sits near the sink's
 drain voltage} 1375 1020 0 1 0.2 0.2 {}
 T {5.2 kohm: I R puts M24's
-drain 0.24 to 0.25 V} 1635 1088 0 0 0.2 0.2 {}
+drain 0.23 to 0.25 V} 1635 1088 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 900 0 0 {name=l108 sig_type=std_logic lab=v_copy}
 N 1840 930 1840 990 {lab=return_source}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 1020 0 0 {name=M46 L=0.15 W=38 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -626,18 +627,12 @@ N 1840 1050 1840 1080 {lab=ithr_aux}
 N 1840 1080 1960 1080 {lab=ithr_aux}
 T {series switch, 1.6 times M23} 1875 1048 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3640 1060 0 0 {name=M49 L=0.5 W=9000 nf=900 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3620 1060 0 0 {name=l111 sig_type=std_logic lab=vcas_aux}
 C {lab_pin.sym} 3660 1030 0 1 {name=l112 sig_type=std_logic lab=vcas_aux}
 C {lab_pin.sym} 3660 1060 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3660 1090 0 1 {name=l114 sig_type=std_logic lab=pre_offset}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 1200 0 0 {name=M50 L=0.15 W=4500 nf=1800 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3620 1200 0 0 {name=l115 sig_type=std_logic lab=pre_offset}
-C {lab_pin.sym} 3660 1170 0 1 {name=l116 sig_type=std_logic lab=pre_offset}
 C {lab_pin.sym} 3660 1200 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3660 1230 0 1 {name=l118 sig_type=std_logic lab=pre_tail}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 1340 0 0 {name=M51 L=0.15 W=1000 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1340 0 0 {name=l119 sig_type=std_logic lab=en_aux_b}
-C {lab_pin.sym} 3660 1310 0 1 {name=l120 sig_type=std_logic lab=pre_tail}
 C {lab_pin.sym} 3660 1340 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3660 1370 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {precharge clamp, 69 times
@@ -673,3 +668,12 @@ T {pre_tail, 40 um} 4430 1775 0 0 0.2 0.2 {}
 N 4460 1650 4460 1670 {lab=pre_tail}
 C {lab_pin.sym} 4460 1650 0 0 {name=l135 sig_type=std_logic lab=pre_tail}
 C {lab_wire.sym} 1840 960 0 1 {name=l200 sig_type=std_logic lab=return_source}
+
+N 3620 1060 3620 1030 {lab=vcas_aux}
+N 3620 1030 3660 1030 {lab=vcas_aux}
+N 3660 1090 3660 1170 {lab=pre_offset}
+N 3620 1200 3620 1170 {lab=pre_offset}
+N 3620 1170 3660 1170 {lab=pre_offset}
+N 3660 1230 3660 1310 {lab=pre_tail}
+C {lab_wire.sym} 3660 1130 0 1 {name=l201 sig_type=std_logic lab=pre_offset}
+C {lab_wire.sym} 3660 1270 0 1 {name=l202 sig_type=std_logic lab=pre_tail}
