@@ -17,31 +17,49 @@ from merge_fingers import NetlistError, merge  # noqa: E402
 
 
 def devices(text):
-    found = {}
+    found = []
     for line in text.splitlines():
         if line.startswith("Xmerged"):
             words = line.split()
             values = dict(word.split("=") for word in words[6:])
-            found[tuple(words[1:5])] = {name: float(value) for name, value in values.items()}
+            found.append((tuple(words[1:5]),
+                          {name: float(value) for name, value in values.items()}))
     return found
 
 
-def test_reversed_finger_joins_its_group():
+def test_identical_fingers_share_one_device_with_their_count():
     text, count = merge(CASE.read_text())
     merged = devices(text)
-    assert count == 2
-    group = merged[("out", "in", "vss", "vss")]
-    assert group["w"] == pytest.approx(7.5)
-    assert group["nf"] == 3
-    # X1 is drawn the other way round, so its drain area counts on the source
-    assert group["ad"] == pytest.approx(0.4 + 0.4 + 0.4)
-    assert group["as"] == pytest.approx(0.7 + 0.4 + 1200.0)
-    assert group["ps"] == pytest.approx(5.6 + 2.8 + 2.8)
+    assert count == 3
+    inner = [values for nets, values in merged
+             if nets == ("out", "in", "vss", "vss") and values["as"] == pytest.approx(0.4)]
+    assert len(inner) == 1
+    # X1 and X5 are drawn the other way round and join X2; each keeps the
+    # width and junctions of one finger, and m and mult carry the count.
+    assert inner[0]["w"] == pytest.approx(2.5)
+    assert inner[0]["ad"] == pytest.approx(0.4)
+    assert inner[0]["m"] == 3
+    assert inner[0]["mult"] == 3
 
 
-def test_other_gate_stays_apart():
+def test_edge_finger_and_other_gate_stay_apart():
     merged = devices(merge(CASE.read_text())[0])
-    assert merged[("out", "vss", "vss", "vss")]["nf"] == 1
+    edge = [values for nets, values in merged
+            if nets == ("out", "in", "vss", "vss") and values["as"] == pytest.approx(0.7)]
+    assert len(edge) == 1
+    assert edge[0]["ps"] == pytest.approx(5.6)
+    assert "m" not in edge[0] and "mult" not in edge[0]
+    other = [values for nets, values in merged if nets == ("out", "vss", "vss", "vss")]
+    assert len(other) == 1 and "m" not in other[0]
+
+
+def test_reversed_finger_swaps_its_junctions():
+    text = CASE.read_text().replace("X1 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.4",
+                                    "X1 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.7")
+    merged = devices(merge(text)[0])
+    edge = [values for nets, values in merged if values.get("ad") == pytest.approx(0.7)]
+    assert len(edge) == 1
+    assert edge[0]["as"] == pytest.approx(0.4)
 
 
 def test_capacitors_and_other_lines_are_kept():
@@ -55,7 +73,7 @@ def test_capacitors_and_other_lines_are_kept():
 
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace(" ad=0.4 pd=2.8 as=0.7", " pd=2.8 as=0.7"), "no ad"),
-    (lambda text: text.replace("as=1.2k", "as=1.2q"), "no number"),
+    (lambda text: text.replace("as=400m", "as=400q"), "no number"),
     (lambda text: text.replace(".subckt core in out vss\n", ""), "one flat"),
     (lambda text: text.replace("X3 out vss vss vss", "X3 out vss vss"), "four nets"),
 ])
