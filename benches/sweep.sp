@@ -18,6 +18,16 @@ sweep.sp : 2.4 GHz drive sweep of the whole analog core
 .param p8=5   p9=6   p10=7  p11=8  p12=9  p13=10 p14=11 p15=12
 .func  vpk(p) {sqrt(8*rsrc*1e-3*pwr(10, p/10))}
 
+* Held drives in place of the staircase where holds is 1 to 4, each its
+* available power in dBm, in rising order
+.param holds  = 0
+.param hold   = 300n
+.param h1     = 12
+.param h2     = 12
+.param h3     = 12
+.param h4     = 12
+.param stop   = {holds > 0 ? holds*hold : 16*step}
+
 * -----------------------------------------------------------------------------
 * Force
 * -----------------------------------------------------------------------------
@@ -38,7 +48,10 @@ Vamp      amp 0 pwl(0 0 1n {vpk(p0)}
 + 132n {vpk(p10)} 132.5n {vpk(p11)} 144n {vpk(p11)} 144.5n {vpk(p12)}
 + 156n {vpk(p12)} 156.5n {vpk(p13)} 168n {vpk(p13)} 168.5n {vpk(p14)}
 + 180n {vpk(p14)} 180.5n {vpk(p15)} 192n {vpk(p15)})
-Bsource   src 0 V = v(amp) * sin(2*pi*freq*time)
+Vheld     held 0 pwl(0 0 1n {vpk(h1)}
++ {hold}   {vpk(h1)} {hold+0.5n}   {vpk(h2)} {2*hold} {vpk(h2)} {2*hold+0.5n} {vpk(h3)}
++ {3*hold} {vpk(h3)} {3*hold+0.5n} {vpk(h4)} {4*hold} {vpk(h4)})
+Bsource   src 0 V = (holds > 0 ? v(held) : v(amp)) * sin(2*pi*freq*time)
 Rsource   src rf_in {rsrc}
 Rload     rf_out 0 50
 
@@ -50,6 +63,8 @@ Xdut rf_in rf_out vdd_pa vdd_bias 0 en_ref en_main en_aux unbalanced_pa_core
 * -----------------------------------------------------------------------------
 * Control
 * -----------------------------------------------------------------------------
+.tran 2p {stop} 0 5p
+
 .control
 set num_threads=1
 save v(src) v(rf_out) v(vdd_pa) i(vpa) l.xdut.xaux_net.xl2.l1#branch
@@ -64,7 +79,7 @@ save v(xdut.xmain.en_b) v(xdut.aux_g) v(xdut.xaux.mid) v(xdut.ithr_aux)
 save v(xdut.xaux.en_b) v(xdut.ibias_main) v(vdd_bias) v(xdut.iref)
 save v(xdut.xbias.shift_gate) v(xdut.ishift_aux) v(xdut.xbias.return_source)
 save v(xdut.xbias.en_aux_b) v(xdut.xbias.threshold_source)
-tran 2p 192n 0 5p
+run
 
 let out    = v(rf_out)
 let vpa    = v(vdd_pa)

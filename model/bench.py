@@ -3,26 +3,21 @@
 # =============================================================================
 
 import argparse
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from model import evm
+from model.decks import ROOT, environment, printed_value, run_deck, write_deck
 from model.measure import MeasurementError, cycle_mean
 from model.post import (
-    CONFIG, measure_sweep, path_point, post_options, print_figures, read_wrdata,
-    signoff_dir, staircase_windows, write_sweep_table, write_table)
+    CONFIG, path_point, post_options, print_figures, read_wrdata, signoff_dir,
+    staircase_windows, write_table)
+from model.sweep import steady_sweep, sweep_options
 from model.unbalanced_model import (
     Z0, InputHybrid, OutputHybrid, SubPaTable, UnbalancedModel, check_idle,
     dbm_to_watt, power_wave, watt_to_dbm)
 
-ROOT           = Path(__file__).resolve().parent.parent
-TOP_LEVEL      = ROOT / "spice" / "unbalanced_pa.spice"
-TOP_INCLUDE    = re.compile(r"^\.include\s+\.\./spice/unbalanced_pa\.spice\s*$", re.M)
 MODEL_COLUMNS  = ("pin_dbm", "pout_dbm", "gain_db", "de_pct", "phase_deg",
                   "pdc_mw", "piso_mw")
 
@@ -30,66 +25,6 @@ EVM_SEED       = 256
 EVM_SYMBOLS    = 64
 EVM_PAPR_DB    = 7.2
 EVM_ITERATIONS = 32
-
-
-# -----------------------------------------------------------------------------
-# Decks
-# -----------------------------------------------------------------------------
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasurementError(f"{', '.join(missing)} not set")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            float(os.environ["SIGNOFF_VDD"]))
-
-
-def write_deck(template, folder, name, header, netlist, params=None):
-    """A bench deck with the corner's header and cells in front of it.
-
-    params replaces the value of each named .param line, which must appear
-    exactly once.
-    """
-    try:
-        text = Path(template).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {template}: {error.strerror}") from None
-    title, _, body = text.partition("\n")
-    for key, value in (params or {}).items():
-        pattern = re.compile(rf"^(\.param\s+{key}\s*=\s*)\S+\s*$", re.M)
-        body, count = pattern.subn(lambda match: f"{match.group(1)}{value:.6g}", body)
-        if count != 1:
-            raise MeasurementError(f"{template}: .param {key} found {count} times")
-    body = TOP_INCLUDE.sub(f".include {TOP_LEVEL}", body)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    return deck
-
-
-def run_deck(deck):
-    """ngspice in batch, one thread, in the deck's folder."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(
-            f"{deck.name} failed (exit {result.returncode}): "
-            f"{errors[0] if errors else 'see ' + log.name}")
-    return text
-
-
-def printed_value(text, name, source):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-    if not match:
-        raise MeasurementError(f"{source}: {name} was not printed")
-    try:
-        return float(match.group(1).rstrip(","))
-    except ValueError:
-        raise MeasurementError(f"{source}: {name} = {match.group(1)} is not a number") from None
 
 
 # -----------------------------------------------------------------------------
@@ -197,10 +132,10 @@ def run(folder):
     header, netlist, vdd = environment()
     benches = ROOT / "benches"
 
-    # The step counts are those that the configuration gives the benches'
-    # own post steps, since the decks are the same.
+    # The step counts are those that the configuration gives the benches
+    # themselves, since the decks are the same.
     path_steps = len(post_options(CONFIG, "path").drive)
-    sweep_steps = post_options(CONFIG, "sweep").steps
+    sweep = sweep_options(CONFIG)
 
     # hybrids
     deck = write_deck(benches / "model_hybrids.sp", folder, "model_hybrids", header, netlist)
@@ -214,17 +149,14 @@ def run(folder):
     run_deck(deck)
     tables, overhead = path_tables(read_wrdata(folder / "path.dat"), path_steps)
 
-    # whole macro
-    deck = write_deck(benches / "sweep.sp", folder, "model_sweep", header, netlist)
-    run_deck(deck)
-    measured, sweep_rows = measure_sweep(read_wrdata(folder / "sweep.dat"), sweep_steps)
-    write_sweep_table(folder / "sweep_table.csv", sweep_rows)
+    # whole macro, its deciding drives held as the sweep bench holds them
+    measured, sweep_rows = steady_sweep(folder, header, netlist, sweep.steps, sweep.hold)
+    pin = np.array([row["pin_dbm"] for row in sweep_rows])
 
     # model on the macro's own drive points
     model = UnbalancedModel(input_hybrid, tables["main"], tables["aux"], output_hybrid,
                             vdd, check_idle(overhead[0], folder / "path.dat"))
     model.save(folder / "model_parameters.json")
-    pin = np.array([row["pin_dbm"] for row in sweep_rows])
     figures, rows = model.figures(pin)
     write_table(folder / "model_table.csv", MODEL_COLUMNS,
                 [dict(zip(rows, values)) for values in zip(*rows.values())])

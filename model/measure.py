@@ -175,17 +175,14 @@ def peak_index(values):
     return int(np.argmax(vector))
 
 
-def at_backoff(pout_dbm, values, backoff_db=6.0):
-    """Value at Pout = Ppeak - backoff, linear in Pout (dB), below the peak.
+def backoff_bracket(pout_dbm, backoff_db=6.0):
+    """Index i of the two points i and i + 1 that bracket Ppeak - backoff
+    below the peak, and the fraction of the way from i to i + 1 in Pout (dB).
 
     The bracket nearest the peak is taken, searching down from it, so a
     ripple far below the back-off point cannot capture the result.
     """
     pout_dbm = finite_vector(pout_dbm, "Pout").astype(float)
-    values = finite_vector(values, "values").astype(float)
-    if values.size != pout_dbm.size:
-        raise MeasurementError(
-            f"{values.size} values against {pout_dbm.size} power points")
     backoff_db = positive_number(backoff_db, "back-off")
 
     peak = int(np.argmax(pout_dbm))
@@ -193,11 +190,21 @@ def at_backoff(pout_dbm, values, backoff_db=6.0):
     for index in range(peak - 1, -1, -1):
         low, high = pout_dbm[index], pout_dbm[index + 1]
         if low <= target <= high and low < high:
-            fraction = (target - low) / (high - low)
-            return float(values[index] + fraction * (values[index + 1] - values[index]))
+            return index, float((target - low) / (high - low))
     raise MeasurementError(
         f"no two points below the peak of {pout_dbm[peak]:.3f} dBm bracket "
         f"{target:.3f} dBm")
+
+
+def at_backoff(pout_dbm, values, backoff_db=6.0):
+    """Value at Pout = Ppeak - backoff, linear in Pout (dB), below the peak."""
+    pout_dbm = finite_vector(pout_dbm, "Pout").astype(float)
+    values = finite_vector(values, "values").astype(float)
+    if values.size != pout_dbm.size:
+        raise MeasurementError(
+            f"{values.size} values against {pout_dbm.size} power points")
+    index, fraction = backoff_bracket(pout_dbm, backoff_db)
+    return float(values[index] + fraction * (values[index + 1] - values[index]))
 
 
 # -----------------------------------------------------------------------------

@@ -20,6 +20,7 @@ from model.bench import MODEL_COLUMNS
 from model.measure import MeasurementError, edge_time, stability_mu
 from model.post import (BAND_HZ, CONFIG, SWEEP_COLUMNS, SWEEP_TABLE, numeric_rows,
                         post_options, read_text, read_wrdata, two_port)
+from model.sweep import sweep_options
 
 CORNERS       = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS       = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
@@ -358,7 +359,7 @@ def main(argv=None):
         if not options.runs.is_dir():
             raise PlotError(f"no run folder {options.runs}")
         results = run_results(options.log or options.runs / "sim.log")
-        steps = post_options(options.config, "sweep").steps
+        steps = sweep_options(options.config).steps
         burst_start = post_options(options.config, "burst").burst_start
         loaders = {
             "sweep_corners": lambda: load_sweep(options.runs, results, CORNERS, steps),

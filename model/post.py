@@ -253,34 +253,35 @@ def thin_oxide_worst(table):
                for columns in thin_oxide_devices(table).values())
 
 
-def measure_sweep(table, steps, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
-                  rsource=50.0):
+def staircase_rows(table, steps, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
+                   rsource=50.0):
+    """One sweep point for each step of the staircase, and the class-C shift
+    at the quiescent point, on the lowest-drive step."""
     time = table.scale("time")
     windows = staircase_windows(time, step, settle, steps, table.source)
     rows = [sweep_point(time, table, f0, start, stop, rload, rsource)
             for start, stop in windows]
+    quiet_start, quiet_stop = windows[0]
+    shift = cycle_mean(time, table.real("ithr") - table.real("ishift"), f0,
+                       quiet_start, quiet_stop)
+    return rows, shift
 
+
+def sweep_figures(rows, shift, vmax_thin):
+    """Sweep figures from one point for each drive, in rising drive order."""
     def series(key):
         return np.array([row[key] for row in rows])
 
     pout = series("pout_dbm")
     efficiency = series("de_pct")
-    psat = float(pout[peak_index(pout)])
+    top = peak_index(pout)
     de_peak = float(efficiency[peak_index(efficiency)])
     de_bo = at_backoff(pout, efficiency)
-
-    top = peak_index(pout)
     pin_peak = 10 ** (series("pin_dbm")[top] / 10)
     pout_peak = 10 ** (pout[top] / 10)
     phase = np.degrees(np.unwrap(np.radians(series("phase_deg"))))
-
-    # class-C shift at the quiescent point, on the lowest-drive step
-    quiet_start, quiet_stop = windows[0]
-    shift = cycle_mean(time, table.real("ithr") - table.real("ishift"), f0,
-                       quiet_start, quiet_stop)
-
-    figures = {
-        "psat_dbm":    psat,
+    return {
+        "psat_dbm":    float(pout[top]),
         "de_peak_pct": de_peak,
         "de_bo_pct":   de_bo,
         "de_ratio":    de_bo / de_peak,
@@ -292,10 +293,15 @@ def measure_sweep(table, steps, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
         "gain_peak_db": float(series("gain_db")[top]),
         "pae_peak_pct": float(100 * (pout_peak - pin_peak) / series("pdc_mw")[top]),
         "ampm_deg":    float(np.max(phase) - np.min(phase)),
-        "vmax_thin_v": thin_oxide_worst(table),
+        "vmax_thin_v": vmax_thin,
         "shift_v":     shift,
     }
-    return figures, rows
+
+
+def measure_sweep(table, steps, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
+                  rsource=50.0):
+    rows, shift = staircase_rows(table, steps, f0, step, settle, rload, rsource)
+    return sweep_figures(rows, shift, thin_oxide_worst(table)), rows
 
 
 def write_table(path, columns, rows):
@@ -550,8 +556,8 @@ def kp_needed(through, coupled, delta_db):
 
 
 def measure_path(table, drive_step_db, f0=2.4e9, step=12e-9, settle=4e-9, rload=50.0,
-                 rsource=50.0, backoff_db=6.0, aux_within_db=10.0, through=0.68,
-                 coupled=0.23):
+                 rsource=50.0, backoff_db=6.0, aux_within_db=10.0, through=0.74,
+                 coupled=0.19):
     """Both paths on one staircase.
 
     drive_step_db lists each step's drive in dB below the top, one entry for
@@ -683,8 +689,8 @@ def build_parser():
     path = benches.add_parser("path")
     add_staircase_options(path)
     path.add_argument("--rsource", type=float, default=50.0)
-    path.add_argument("--through", type=float, default=0.68)
-    path.add_argument("--coupled", type=float, default=0.23)
+    path.add_argument("--through", type=float, default=0.74)
+    path.add_argument("--coupled", type=float, default=0.19)
     path.add_argument("--backoff", type=float, default=6.0)
     path.add_argument("--aux-within", type=float, default=10.0)
     path.add_argument("--drive",   type=float, nargs="+", required=True,
@@ -693,30 +699,40 @@ def build_parser():
     return parser
 
 
-def post_options(config, bench):
-    """Options of a bench's model.post step in a configuration."""
+def bench_arguments(config, bench, module):
+    """Words after the module's name in a bench's post step or command."""
     try:
         benches = tomllib.loads(read_text(config)).get("bench", [])
     except tomllib.TOMLDecodeError as error:
         raise MeasurementError(f"cannot read {config}: {error}") from None
-    posts = [entry.get("post", "") for entry in benches if entry.get("name") == bench]
-    if len(posts) != 1:
-        raise MeasurementError(f"{config}: {len(posts)} benches named {bench}")
+    lines = [entry.get("post") or entry.get("command") or ""
+             for entry in benches if entry.get("name") == bench]
+    if len(lines) != 1:
+        raise MeasurementError(f"{config}: {len(lines)} benches named {bench}")
     try:
-        words = shlex.split(posts[0])
+        words = shlex.split(lines[0])
     except ValueError as error:
-        raise MeasurementError(f"{config}: the {bench} bench's post step: {error}") from None
-    if "model.post" not in words:
-        raise MeasurementError(f"{config}: the {bench} bench has no model.post step")
-    arguments = words[words.index("model.post") + 1:]
+        raise MeasurementError(f"{config}: the {bench} bench's step: {error}") from None
+    if module not in words:
+        raise MeasurementError(f"{config}: the {bench} bench does not run {module}")
+    return words[words.index(module) + 1:]
+
+
+def parsed_options(parser, arguments, config, bench):
+    try:
+        return parser.parse_args(arguments)
+    except SystemExit:
+        raise MeasurementError(
+            f"{config}: cannot read the {bench} bench's options") from None
+
+
+def post_options(config, bench):
+    """Options of a bench's model.post step in a configuration."""
+    arguments = bench_arguments(config, bench, "model.post")
     if arguments[:1] != [bench]:
         raise MeasurementError(f"{config}: the {bench} bench's post step measures "
                                f"{' '.join(arguments[:1]) or 'nothing'}")
-    try:
-        return build_parser().parse_args(arguments)
-    except SystemExit:
-        raise MeasurementError(
-            f"{config}: cannot read the {bench} bench's post options") from None
+    return parsed_options(build_parser(), arguments, config, bench)
 
 
 def print_figures(label, measure):

@@ -1333,19 +1333,20 @@ def drive_params(deck):
 
 def test_configured_counts_match_the_decks():
     from model.post import CONFIG, post_options
-    assert post_options(CONFIG, "sweep").steps == len(drive_params("sweep.sp"))
+    from model.sweep import sweep_options
+    assert sweep_options(CONFIG).steps == len(drive_params("sweep.sp"))
     assert post_options(CONFIG, "path").drive == drive_params("path.sp")
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[[bench]]\nname = "sweep"\ndeck = "benches/sweep.sp"\n', "no model.post step"),
+    ('[[bench]]\nname = "sweep"\ndeck = "benches/sweep.sp"\n', "does not run model.post"),
     ('[[bench]]\nname = "sweep"\npost = "python3 -m model.post path --drive 1"\n',
      "measures path"),
     ('[[bench]]\nname = "sweep"\npost = "python3 -m model.post sweep --steps 0"\n',
      "cannot read"),
     ('[[bench]]\nname = "wake"\npost = "python3 -m model.post wake"\n', "0 benches"),
     ('[[bench]]\nname = "sweep"\npost = "python3 -m model.post sweep --steps \'16"\n',
-     "post step"),
+     "bench's step"),
     ('[[bench]\n', "cannot read"),
 ])
 def test_post_options_of_a_bad_configuration_fail(tmp_path, text, message):
