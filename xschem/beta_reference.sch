@@ -8,7 +8,7 @@ T {beta_reference.sch : beta-multiplier current reference with start-up} -1440 -
 T {M5 and M6 run in weak inversion, so the core's voltage is n Vt ln 8
 and iref is PTAT. The start-up pulls pgate down into ngate while
 ngate sits near vss. Once the core conducts, M11 takes kick low and
-M12 turns off, leaving the keeper's 3 to 90 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
+M12 turns off, leaving the keeper's 1 to 21 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
 T {enable inverter, minimum size} -1285 -112 0 0 0.2 0.2 {}
 T {enable inverter, minimum size} -1285 108 0 0 0.2 0.2 {}
 T {holds kick high in sleep} -1085 -62 0 0 0.2 0.2 {}
@@ -214,13 +214,13 @@ C {sky130_fd_pr/pfet_01v8.sym} -800 360 0 0 {name=M21 L=20 W=0.42 nf=1 mult=1 ad
 C {lab_pin.sym} -820 360 0 0 {name=l333 sig_type=std_logic lab=en_b}
 N -780 360 -760 360 {lab=vdd_bias}
 C {lab_pin.sym} -760 360 0 1 {name=l336 sig_type=std_logic lab=vdd_bias}
-C {sky130_fd_pr/pfet_01v8.sym} -700 360 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -720 360 0 0 {name=l337 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -680 390 0 1 {name=l339 sig_type=std_logic lab=kick}
-N -680 360 -660 360 {lab=vdd_bias}
-C {lab_pin.sym} -660 360 0 1 {name=l340 sig_type=std_logic lab=vdd_bias}
-T {start-up keeper: eight pfets of L 20 um in series hold kick up
-through a slow supply ramp, 0.03 % (ss_hot) to 0.7 % (ff_hot) of iref} -1420 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 360 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 360 0 0 {name=l337 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -480 390 0 1 {name=l339 sig_type=std_logic lab=kick}
+N -480 360 -460 360 {lab=vdd_bias}
+C {lab_pin.sym} -460 360 0 1 {name=l340 sig_type=std_logic lab=vdd_bias}
+T {start-up keeper: ten pfets of L 20 um in series hold kick up
+through a slow supply ramp, 0.008 % (ss_hot) to 0.16 % (ff_hot) of iref} -1420 420 0 0 0.2 0.2 {}
 C {capa.sym} -300 560 0 0 {name=C7 m=1 value=1f}
 N -300 590 -300 620 {lab=vss}
 C {lab_pin.sym} -300 620 0 0 {name=l341 sig_type=std_logic lab=vss}
@@ -250,3 +250,17 @@ N -840 330 -780 330 {lab=keep6}
 N -780 390 -740 390 {lab=keep7}
 N -740 390 -740 330 {lab=keep7}
 N -740 330 -680 330 {lab=keep7}
+C {sky130_fd_pr/pfet_01v8.sym} -700 360 0 0 {name=M22 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -720 360 0 0 {name=l700g sig_type=std_logic lab=en_b}
+N -680 360 -660 360 {lab=vdd_bias}
+C {lab_pin.sym} -660 360 0 1 {name=l700b sig_type=std_logic lab=vdd_bias}
+C {sky130_fd_pr/pfet_01v8.sym} -600 360 0 0 {name=M23 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 360 0 0 {name=l600g sig_type=std_logic lab=en_b}
+N -580 360 -560 360 {lab=vdd_bias}
+C {lab_pin.sym} -560 360 0 1 {name=l600b sig_type=std_logic lab=vdd_bias}
+N -680 390 -640 390 {lab=keep8}
+N -640 390 -640 330 {lab=keep8}
+N -640 330 -580 330 {lab=keep8}
+N -580 390 -540 390 {lab=keep9}
+N -540 390 -540 330 {lab=keep9}
+N -540 330 -480 330 {lab=keep9}

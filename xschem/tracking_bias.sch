@@ -57,7 +57,7 @@ keeps 100 mV at ss_cold} 2575 288 0 0 0.2 0.2 {}
 T {follower sink, 1:2 with iref:
 half the current lowers M11's Vgs} 2575 428 0 0 0.2 0.2 {}
 T {Shift current: an lvt gate voltage over a diffusion resistor. R_shift
-in aux_pa is the same diffusion, so the shift is 0.82 times that
+in aux_pa is the same diffusion, so the shift is 0.76 times that
 gate voltage whatever the sheet resistance, and it rises at cold.} -100 670 0 0 0.25 0.25 {}
 T {sleep pull-down,
 minimum size} -5 1228 0 0 0.2 0.2 {}
@@ -90,9 +90,11 @@ shift diode} 1615 1228 0 0 0.2 0.2 {}
 T {sleep pull-up,
 minimum size} 1515 1088 0 0 0.2 0.2 {}
 T {returns the shift current,
-1.6:1 with M22 at the same
-drain voltage, so the aux
-replica keeps its own 42 uA} 1855 928 0 0 0.2 0.2 {}
+1.62:1 with M22 at the same
+drain voltage; 1.5 % over the
+sink's 1.6:1 for the sink's
+higher drain voltage, so the
+aux replica keeps its own 42 uA} 1855 928 0 0 0.2 0.2 {}
 T {Cascode gates: every device with a terminal on vcas or vcas_aux is
 a 5 V device, because both carry 2.4 GHz ripple on up to 1.98 V.} 2100 690 0 0 0.25 0.25 {}
 T {vcas switch: on at a 1.62 V gate
@@ -511,7 +513,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -40 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad=
 C {lab_pin.sym} -80 1200 0 0 {name=l22 sig_type=std_logic lab=en_main_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1200 0 1 {name=M17 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1200 0 0 {name=M18 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 440 1280 0 0 {name=R1 W=1 L=90 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 440 1280 0 0 {name=R1 W=1 L=97 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 180 970 0 0 {name=l23 sig_type=std_logic lab=v_drive}
 C {lab_wire.sym} 320 1240 0 1 {name=l24 sig_type=std_logic lab=v_node}
 C {lab_pin.sym} 490 1200 0 1 {name=l25 sig_type=std_logic lab=vss}
@@ -530,7 +532,7 @@ C {lab_pin.sym} 1100 1200 0 0 {name=l31 sig_type=std_logic lab=en_aux_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 1200 0 1 {name=M24 L=1.5 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 1100 1150 0 0 {name=l32 sig_type=std_logic lab=shift_gate}
 C {iopin.sym} 900 1130 0 0 {name=p10 lab=ishift_aux sim_pinnumber=9}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 900 0 0 {name=M29 L=2 W=307.2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 900 0 0 {name=M29 L=2 W=311.8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {opin.sym} 1960 1080 0 0 {name=p9 lab=ithr_aux sim_pinnumber=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 900 0 0 {name=M31 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 900 0 0 {name=l35 sig_type=std_logic lab=en_main_b}
