@@ -21,6 +21,7 @@ EXTRACTED = "extracted"
 SCHEMATIC = "schematic"
 MODEL     = "behavioural model"
 FLOW      = "routed"
+SLEEP     = "extracted, sequencer cells without capacitance"
 RTL       = "RTL"
 
 # Each row: parameter, condition, bench, figure, unit, digits, source, corners.
@@ -92,7 +93,7 @@ TABLES = {
         ("Main gate loop start-up", "enable edge or supply ramp, 1 %", "startup", "loop_start_ns", "ns", 0, EXTRACTED, "corners"),
         ("Main gate loop phase margin", "double injection", "loop", "loop_phase_margin_deg", "deg", 1, EXTRACTED, "corners"),
         ("Main gate loop unity-gain frequency", "double injection", "loop", "loop_unity_mhz", "MHz", 1, EXTRACTED, "corners"),
-        ("Power-down current", "every enable low, clock running", "sleep", "ipd_ua", "uA", 2, EXTRACTED, "ff_hot:max"),
+        ("Power-down current", "every enable low, clock running", "sleep", "ipd_ua", "uA", 2, SLEEP, "ff_hot:max"),
         ("Ready after wake", "32 MHz clock", "burst", "ready_ns", "ns", 0, EXTRACTED, "corners"),
         ("Ready after the later gate settles", "32 MHz clock", "burst", "ready_slack_ns", "ns", 0, EXTRACTED, "corners"),
         ("Ready after the last of four lines settles", "gates and cascode gates", "burst", "ready_slack_all_ns", "ns", 0, EXTRACTED, "corners"),

@@ -71,6 +71,11 @@ def deciding_steps(rows, backoff_db=6.0):
     return sorted({peak_index(pout), peak_index(efficiency), low, low + 1})
 
 
+def unheld_deciding_steps(staircase, held):
+    return [index for index in deciding_steps(merged_rows(staircase, held))
+            if index not in held]
+
+
 def merged_rows(staircase, held):
     """The staircase with each held step's point in place of its own."""
     rows = []
@@ -132,8 +137,7 @@ def steady_sweep(folder, header, netlist, steps, hold=300e-9, span=50e-9, runs=H
 
     held = {}
     for run in range(1, runs + 1):
-        wanted = [index for index in deciding_steps(merged_rows(staircase, held))
-                  if index not in held]
+        wanted = unheld_deciding_steps(staircase, held)
         if not wanted:
             break
         if len(wanted) > MAX_HOLDS:
@@ -150,8 +154,7 @@ def steady_sweep(folder, header, netlist, steps, hold=300e-9, span=50e-9, runs=H
             held[index] = point
         vmax = max(vmax, thin_oxide_worst(table))
     else:
-        wanted = [index for index in deciding_steps(merged_rows(staircase, held))
-                  if index not in held]
+        wanted = unheld_deciding_steps(staircase, held)
         if wanted:
             raise MeasurementError(
                 f"after {runs} hold runs the deciding steps still moved, to "

@@ -163,6 +163,13 @@ def test_steady_sweep_holds_the_deciding_steps_until_they_stay(fake_runs, tmp_pa
     assert (tmp_path / sweep.TABLE).is_file()
 
 
+def test_steady_sweep_that_still_moves_fails(fake_runs, tmp_path):
+    with pytest.raises(MeasurementError, match="after 1 hold runs the deciding steps still moved, to 4"):
+        sweep.steady_sweep(tmp_path, "h.spice", "n.spice", len(PIN), hold=HOLD, span=SPAN,
+                           runs=1)
+    assert fake_runs == [[2, 3, 7]]
+
+
 def test_drift_is_the_change_over_the_last_span():
     table = Table("synthetic", hold_columns([3, 7]))
     points = sweep.measure_holds(table, 2, hold=HOLD, window=WINDOW, span=SPAN)
