@@ -80,7 +80,7 @@ help:
 	    rtl-test       "sequencer testbench on the RTL" \
 	    rtl-test-gates "sequencer testbench on the synthesised gates" \
 	    layout         "sub-PA layouts from their Magic scripts" \
-	    extracted      "extracted sub-PA netlists with merged fingers" \
+	    extracted      "extracted sub-PA netlists, identical fingers grouped" \
 	    layout-plots   "layout pictures in doc/ (needs PYTHON_EXE with klayout)" \
 	    flow           "sequencer through the OpenROAD flow" \
 	    test           "tests of the project's own measurement code" \

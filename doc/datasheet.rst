@@ -9,9 +9,9 @@ The macro is a 2.4 GHz power amplifier for a low-power OFDM transceiver,
 built to hold its drain efficiency at 6 dB below peak output power. An input
 quadrature hybrid sends 0.24 of the drive to a main sub-PA in deep class AB
 and 0.67 to a larger auxiliary sub-PA in class C. An output hybrid with a
-coupling of -6 dB adds both in phase at ``rf_out``. A matched hybrid gives no
+coupling of -7 dB adds both in phase at ``rf_out``. A matched hybrid gives no
 load modulation, so at back-off, where only the main conducts, the drain
-efficiency is the main's own times the output hybrid's through share (0.68).
+efficiency is the main's own times the output hybrid's through share (0.74).
 A beta-multiplier reference and a threshold-tracking replica bias set both
 gates, and a wake-up sequencer steps the bias enables and raises ``ready``.
 
@@ -30,7 +30,7 @@ The block diagram below shows the signal path and the bias.
 
 .. code-block:: text
 
-                 input hybrid (-6 dB)                     output hybrid (-6 dB)
+                 input hybrid (-6 dB)                     output hybrid (-7 dB)
     rf_in --+--> coupled --> main_match --> main_pa (class AB) --> through --+--> rf_out
             |                                                                |
             +--> through --> aux_match  --> aux_pa  (class C)  --> coupled --+
@@ -50,8 +50,8 @@ holds over temperature and process. The aux gate is held a set distance
 below threshold by a replica less a shift, an lvt gate voltage scaled by two
 resistors of one diffusion, which rises at cold, so the aux turns on where
 the main saturates. The shift current and the copy returned into the replica
-are mirrored at equal drain voltages, so the replica carries its own current
-within 3 %.
+are mirrored from one diode, the return 1.5 % wider for the sink's higher
+drain voltage, so the replica carries its own current within 3 %.
 
 The aux cascode gate ``vcas_aux`` comes from a clamp: a 5 V mirror into a
 diode-connected replica of the aux cascode on an lvt offset diode. The
@@ -84,8 +84,10 @@ settled, operating points read in a copy of the sign-off run).
    * - ff_hot
      - 1.406 V
      - 302 uA
-     - the replica The hybrids are lumped coupled-inductor couplers with
-``cap_mim_m3_1``, and their inductors are Q-10 models outside the drawn core.
+     - the replica
+
+The hybrids are lumped coupled-inductor couplers with ``cap_mim_m3_1``, and
+their inductors are Q-10 models outside the drawn core.
 
 2. Pin description
 ==================
@@ -202,8 +204,9 @@ and aux_pa as their extracted layouts (capacitance only) and every other
 block as its schematic with estimated wire loads, "schematic" means the
 bench's blocks are all schematics, "behavioural model" means the model of
 section 8, "RTL" means the sequencer's testbench in Icarus, and "routed" means
-the sequencer's routed layout from the flow. Power-down is specified at ff_hot alone, and its figure is given
-as a maximum. RF figures are at 2.4 GHz into 50 ohm. Output back-off is
+the sequencer's routed layout from the flow. Power-down is specified at
+ff_hot alone, and its figure is given as a maximum; its source, "sequencer
+cells without capacitance", is stated in section 6. RF figures are at 2.4 GHz into 50 ohm. Output back-off is
 counted from the peak output power of the same sweep.
 
 The tables are written by ``make datasheet`` from the run folders of that
@@ -230,102 +233,144 @@ The drive sweep gives the large-signal figures below.
      - Bench, source
    * - Saturated output power
      - vdd_pa = 3.0 V
-     - 15.96
-     - 17.07
-     - 17.19
+     - 16.76
+     - 17.47
+     - 17.73
      - dBm
      - sweep, extracted
    * - Saturated output power
      - corner supply
-     - 15.96
-     - 17.67
-     - 17.67
+     - 16.76
+     - 18.15
+     - 18.15
      - dBm
      - sweep, extracted
    * - Peak drain efficiency
      - corner supply
-     - 28.5
-     - 33.0
-     - 33.8
+     - 31.3
+     - 34.4
+     - 35.8
      - %
      - sweep, extracted
    * - Drain efficiency at 6 dB back-off
      - corner supply
-     - 25.3
-     - 28.9
-     - 30.0
+     - 27.5
+     - 30.7
+     - 30.7
      - %
      - sweep, extracted
    * - Drain efficiency at 6 dB back-off
      - 10 mismatch samples, tt
-     - 28.9
+     - 30.5
      -
-     - 29.0
+     - 31.0
      - %
      - sweep, extracted
    * - Back-off over peak drain efficiency
      - corner supply
-     - 0.835
-     - 0.875
-     - 0.888
+     - 0.850
+     - 0.892
+     - 0.892
      -
      - sweep, extracted
    * - Power gain at peak output
      - corner supply
-     - 3.97
-     - 5.68
-     - 5.68
+     - 4.76
+     - 6.15
+     - 6.15
      - dB
      - sweep, extracted
    * - Power-added efficiency at peak output
      - corner supply
-     - 17.1
-     - 24.1
-     - 24.1
+     - 20.8
+     - 26.0
+     - 26.2
      - %
      - sweep, extracted
    * - Power gain at back-off
      - corner supply
-     - 7.82
-     - 8.82
-     - 9.33
+     - 6.90
+     - 8.86
+     - 9.59
      - dB
      - sweep, extracted
    * - Input power at back-off
      - corner supply
-     - 1.79
-     - 2.85
-     - 3.37
+     - 2.47
+     - 3.29
+     - 4.83
      - dBm
      - sweep, extracted
    * - AM-PM, -20 to +12 dBm drive
      - corner supply
      - 4.4
      - 10.8
-     - 13.9
+     - 14.4
      - deg
      - sweep, extracted
    * - Aux DC current at back-off
      - corner supply
-     - 0.06
-     - 0.21
-     - 0.38
+     - 0.68
+     - 0.68
+     - 0.98
      - mA
      - sweep, extracted
    * - Class-C shift below the aux replica
      - quiescent point
-     - 0.429
-     - 0.453
-     - 0.475
+     - 0.403
+     - 0.426
+     - 0.447
      - V
      - sweep, extracted
    * - Largest thin-oxide terminal voltage
      - drive sweep
-     - 1.586
-     - 1.732
-     - 1.912
+     - 1.588
+     - 1.729
+     - 1.921
      - V
      - sweep, extracted
+   * - Saturated output power, 12 ns staircase
+     - corner supply
+     - 16.65
+     - 18.08
+     - 18.08
+     - dBm
+     - sweep, extracted
+   * - Back-off over peak, 12 ns staircase
+     - corner supply
+     - 0.865
+     - 0.900
+     - 0.900
+     -
+     - sweep, extracted
+   * - Output power drift of a held drive
+     - last 50 ns of 300 ns
+     - 0.0012
+     - 0.0013
+     - 0.0032
+     - dB
+     - sweep, extracted
+   * - Drain efficiency drift of a held drive
+     - last 50 ns of 300 ns
+     - 0.0027
+     - 0.0028
+     - 0.0080
+     - pp
+     - sweep, extracted
+   * - Peak output power, grouped against finger netlist
+     - 12 ns staircase
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - dB
+     - fingers, extracted
+   * - Peak drain efficiency, grouped against finger netlist
+     - 12 ns staircase
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - pp
+     - fingers, extracted
 
 4.2 Small signal and passive networks
 -------------------------------------
@@ -345,51 +390,51 @@ The small-signal, path and hybrid benches give the figures below.
      - Bench, source
    * - Small-signal gain, least
      - 2.3 to 2.5 GHz
-     - 10.50
-     - 11.02
-     - 11.23
+     - 10.98
+     - 11.51
+     - 11.66
      - dB
      - smallsignal, extracted
    * - Small-signal gain, most
      - 2.3 to 2.5 GHz
-     - 10.91
-     - 11.31
-     - 11.70
+     - 11.43
+     - 11.80
+     - 12.17
      - dB
      - smallsignal, extracted
    * - Input return loss, least
      - 2.3 to 2.5 GHz
-     - 8.69
-     - 9.45
-     - 10.16
+     - 8.01
+     - 8.61
+     - 9.11
      - dB
      - smallsignal, extracted
    * - Stability factor mu, least
      - 10 MHz to 20 GHz
      - 1.0009
      - 1.0011
-     - 1.0014
+     - 1.0013
      -
      - smallsignal, extracted
    * - Stability factor mu, least
      - where S21 is above -20 dB
-     - 1.306
-     - 1.336
-     - 1.364
+     - 1.268
+     - 1.294
+     - 1.305
      -
      - smallsignal, extracted
    * - Main path small-signal gain
      - path alone, -26 dBm
-     - 18.12
-     - 19.29
-     - 19.29
+     - 18.32
+     - 19.43
+     - 19.43
      - dB
      - path, extracted
    * - Path insertion-phase spread
      - back-off to peak
-     - 5.7
-     - 9.7
-     - 10.9
+     - 4.8
+     - 7.7
+     - 11.8
      - deg
      - path, extracted
    * - Input hybrid loss, most
@@ -408,23 +453,23 @@ The small-signal, path and hybrid benches give the figures below.
      - hybrid, schematic
    * - Output hybrid loss, most
      - 2.3 to 2.5 GHz
-     - 0.314
-     - 0.321
-     - 0.334
+     - 0.277
+     - 0.278
+     - 0.286
      - dB
      - hybrid, schematic
    * - Output hybrid coupling Co^2, most
      - 2.3 to 2.5 GHz
-     - 0.225
-     - 0.246
-     - 0.266
+     - 0.182
+     - 0.201
+     - 0.221
      -
      - hybrid, schematic
    * - Output hybrid port isolation
      - 2.3 to 2.5 GHz
-     - 22.8
-     - 43.1
-     - 43.1
+     - 24.8
+     - 38.5
+     - 38.5
      - dB
      - hybrid, schematic
 
@@ -446,22 +491,22 @@ The wake, start-up, sleep and burst benches give the figures below.
      - Bench, source
    * - Quiescent current
      - enabled, no drive
-     - 6.07
-     - 7.66
-     - 9.43
+     - 5.99
+     - 7.64
+     - 9.51
      - mA
      - wake, extracted
    * - Quiescent current
      - 10 mismatch samples, tt
-     - 7.32
+     - 7.12
      -
-     - 8.11
+     - 8.20
      - mA
      - wake, extracted
    * - Gate-bias settling, later of both
      - from one enable edge, 1 %
      - 481
-     - 593
+     - 581
      - 685
      - ns
      - wake, extracted
@@ -476,56 +521,56 @@ The wake, start-up, sleep and burst benches give the figures below.
      - vcas or vcas_aux, after wake
      - 0.00
      - 0.00
-     - 3.73
+     - 3.75
      - %
      - wake, extracted
    * - Bias supply current
      - enabled, no drive
-     - 0.526
-     - 0.758
-     - 0.928
+     - 0.513
+     - 0.746
+     - 0.918
      - mA
      - wake, extracted
    * - Bias headroom beyond Vdsat, least
      - mirror outputs and pass devices
-     - 113
-     - 188
-     - 188
+     - 127
+     - 203
+     - 203
      - mV
      - wake, extracted
    * - Aux replica current error
      - return less sink, of threshold
-     - -2.92
-     - -0.82
-     - -0.03
+     - -2.51
+     - -0.13
+     - 0.65
      - %
      - wake, extracted
    * - Reference start-up branch
      - share of iref, running
-     - 0.03
-     - 0.42
-     - 0.66
+     - 0.01
+     - 0.01
+     - 0.16
      - %
      - wake, extracted
    * - Reference start-up
      - enable edge or supply ramp, 5 %
-     - 96
+     - 97
      - 101
-     - 123
+     - 122
      - ns
      - startup, extracted
    * - Main gate loop start-up
      - enable edge or supply ramp, 1 %
-     - 142
-     - 151
-     - 332
+     - 143
+     - 150
+     - 244
      - ns
      - startup, extracted
    * - Main gate loop phase margin
      - double injection
      - 71.8
      - 72.8
-     - 73.9
+     - 74.0
      - deg
      - loop, extracted
    * - Main gate loop unity-gain frequency
@@ -539,9 +584,9 @@ The wake, start-up, sleep and burst benches give the figures below.
      - every enable low, clock running
      -
      -
-     - 1.58
+     - 1.59
      - uA
-     - sleep, extracted
+     - sleep, extracted, sequencer cells without capacitance
    * - Ready after wake
      - 32 MHz clock
      - 1,317
@@ -551,23 +596,23 @@ The wake, start-up, sleep and burst benches give the figures below.
      - burst, extracted
    * - Ready after the later gate settles
      - 32 MHz clock
-     - 659
-     - 751
+     - 658
+     - 763
      - 863
      - ns
      - burst, extracted
    * - Ready after the last of four lines settles
      - gates and cascode gates
-     - 602
-     - 751
-     - 796
+     - 601
+     - 763
+     - 797
      - ns
      - burst, extracted
    * - Burst output power from sleep
      - +12 dBm burst after ready
-     - 15.79
-     - 17.48
-     - 17.48
+     - 16.50
+     - 17.95
+     - 17.95
      - dBm
      - burst, extracted
 
@@ -641,44 +686,44 @@ The model bench gives the figures below, beside the transistors of the same comm
      - Bench, source
    * - Back-off efficiency, model against transistors
      - same corner
-     - 0.13
-     - 0.13
-     - 1.41
+     - 0.66
+     - 0.66
+     - 1.30
      - pp
      - model, behavioural model
    * - Saturated output power
      - corner supply
-     - 15.65
-     - 17.58
-     - 17.79
+     - 16.39
+     - 18.06
+     - 18.22
      - dBm
      - model, behavioural model
    * - Drain efficiency at 6 dB back-off
      - corner supply
-     - 23.9
-     - 28.8
-     - 28.8
+     - 26.8
+     - 31.3
+     - 31.6
      - %
      - model, behavioural model
    * - Small-signal gain
      - 2.4 GHz
-     - 10.52
-     - 11.52
-     - 11.52
+     - 11.05
+     - 11.97
+     - 11.98
      - dB
      - model, behavioural model
    * - EVM, 256-QAM OFDM
      - 7.2 dB below peak, no predistortion
-     - 15.1
-     - 17.1
-     - 20.0
+     - 14.6
+     - 16.5
+     - 19.5
      - %
      - model, behavioural model
    * - Mean drain efficiency of that signal
      - 7.2 dB below peak
-     - 19.7
-     - 24.3
-     - 24.8
+     - 22.4
+     - 26.6
+     - 27.7
      - %
      - model, behavioural model
    * - PAPR of that signal
@@ -727,13 +772,16 @@ While ``en_main`` is high and ``en_aux`` low, ``vcas_aux`` is precharged from
 ``vdd_bias`` through a 5 V switch, so that its 440 pF bypass settles in time,
 and a copy of the clamp's replica stack 69 times wider holds the line near
 its final level meanwhile; it opens with ``en_aux``. The line passes its
-final value by at most the figure of section 4.3 after wake.
+final value by at most the figure of section 4.3 after wake. While
+``vcas_aux`` precharges, ``vdd_bias`` supplies many times its enabled
+current for 4 clock cycles, which the bias supply and its decoupling must
+deliver.
 
 ``doc/wake.png`` shows both gate biases and ``ready`` after ``wake`` at the
 four corners (burst bench). The wake and burst benches run the sequencer in
 ngspice's d_cosim, and each enable leaves it through a kit buffer cell at
-transistor level; only the sleep bench runs the sequencer's routed gates at
-transistor level. The sequencer is routed by the kit's stock OpenROAD flow on
+transistor level; only the sleep bench runs the sequencer's synthesized
+gates at transistor level. The sequencer is routed by the kit's stock OpenROAD flow on
 sky130_fd_sc_hd (``make flow``), and its timing is in section 4.4.
 
 .. image:: wake.png
@@ -746,8 +794,10 @@ With every enable low the bias lines rest at their rails: nfet gate lines at
 ``vss``, and a series switch opens every DC path from a supply. The
 sequencer's counter clock is gated, and only the two ``wake`` synchroniser
 flops see ``clk``. The power-down current in section 4 is taken from both
-supplies at ff_hot with the 32 MHz clock running and the sequencer's routed
-gates at transistor level, averaged over 32 cycles.
+supplies at ff_hot with the 32 MHz clock running, averaged over 32 cycles.
+The sequencer runs as its synthesized gates, each the kit's schematic cell
+netlist without cell or wiring capacitance, so the clock's switching current
+is understated.
 
 7. Layout
 =========
@@ -787,11 +837,15 @@ hybrids at 2.4 GHz and each sub-PA path with its match and choke, driven by
 the share that the simulated input hybrid gives it, and builds the model from
 those tables: AM-AM, AM-PM and drain current of each sub-PA against its own
 input power, and both hybrids' transfers including the isolated ports. The
-same command runs the whole-macro sweep on transistors, and the model's
+same command runs the whole-macro sweep on transistors, with its deciding
+drives held to steady state as the sweep bench holds them, and the model's
 back-off efficiency is compared with it. The model figures are in section 4.
 
 ``doc/backoff_model.png`` shows drain efficiency against output back-off on
-transistors and on the model at the four corners.
+transistors and on the model at the four corners. The transistor points at
+the peaks and on either side of the 6 dB back-off point are held drives in
+steady state, and the others are 12 ns staircase steps, which read slightly
+low (section 4.1).
 
 .. image:: backoff_model.png
 
@@ -799,11 +853,11 @@ The EVM figure uses an OFDM signal with 256-QAM on 52 of 64 bins, 64 symbols
 from a fixed seed, clipped and filtered in band to a 7.2 dB PAPR, at a mean
 output 7.2 dB below the model's peak. EVM is taken on the demodulated bins
 after one least-squares complex gain, with no predistortion. The stretch limit
-of 5 % is missed at every corner, because the gain falls by 5.1 to 6.8 dB
+of 5 % is missed at every corner, because the gain falls by 5.4 to 6.7 dB
 from small signal to peak (sweep bench of the last sign-off run, sub-PAs
 extracted). ``make records`` runs a 1,024-symbol record on the model at each
 corner (1,024 OFDM symbols, seed 2400, from the model bench at each corner of
-the last design; about 3 minutes on 4 cores). The table below was taken from
+the last design; about 5 minutes on 4 cores). The table below was taken from
 it. A predistortion table fitted from the model is later work.
 
 .. list-table::
@@ -815,17 +869,17 @@ it. A predistortion table fitted from the model is later work.
      - ACLR at 20 MHz, worst corner
      - Mean drain efficiency, least
    * - 7.2 dB
-     - 20.0 % (ss_cold)
-     - -21.6 dBc (ss_cold)
-     - 19.7 % (ss_hot)
+     - 19.5 % (ss_cold)
+     - -21.5 dBc (ss_cold)
+     - 22.4 % (ss_hot)
    * - 9.0 dB
-     - 12.9 % (ss_cold)
-     - -25.8 dBc (ss_cold)
-     - 15.7 % (ss_hot)
+     - 13.6 % (ss_cold)
+     - -25.3 dBc (ss_cold)
+     - 18.3 % (ss_hot)
    * - 12.0 dB
-     - 5.1 % (tt)
-     - -33.7 dBc (tt)
-     - 9.2 % (ss_hot)
+     - 5.3 % (tt)
+     - -33.3 dBc (tt)
+     - 10.9 % (ss_hot)
 
 9. Curves
 =========
@@ -851,16 +905,17 @@ a 5 % derate. Four faults are planted as patches on a copy, and the sign-off
 run counts each as caught: a main feed resistor ten times too long
 (``bias_settle``), the main feed resistor's via stack left out of the layout
 (LVS), the output hybrid's coupling capacitors at the shunt size
-(``hybrid_isolation``), which also moves the model's peak power by 0.8 dB
+(``hybrid_isolation``), which also moves the model's peak power by 1.0 dB
 at tt (``signoff sim`` of the hybrid and model benches with the patch applied
-to a copy),
-and ``en_aux`` raised on the main's count in the sequencer
-(``sequencer_bench``).
+to a copy), and ``en_aux`` raised on the main's count in the sequencer
+(``sequencer_bench``). The sub-PA netlists that every whole-core bench
+simulates group identical fingers, and the ``fingers`` bench holds them to
+the finger-by-finger extraction at every corner (section 4.1).
 
 Every locked and project row is met at the four corners. The following
 figures are not met, or not built, and stand as written:
 
-* Input return loss, a stretch row of 10 dB, missed at three corners
+* Input return loss, a stretch row of 10 dB, missed at every corner
   (section 4.2).
 * EVM on the model, a stretch row of 5 %, missed at every corner
   (section 4.5).
@@ -868,6 +923,7 @@ figures are not met, or not built, and stand as written:
   2.6 GHz band sweep and a predistortion table fitted from the model are not
   built yet.
 
-The benches were also run once at six crossings of the process, supply and
-temperature ranges that the sign-off corners do not cover; every row's
-figure meets its limit there (design notes, section 5).
+The benches were also run once at twelve crossings of the process, supply
+and temperature ranges that the sign-off corners do not cover, six of them
+with typical transistors; every row's figure meets its limit there (design
+notes, section 5).

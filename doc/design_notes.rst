@@ -9,15 +9,18 @@ These notes keep each design failure met while the macro was built, with its
 cause and fix, each recorded attempt at a missed limit, and the figures of the
 supporting runs. Sections 2.1 to 2.7 and the first attempts of section 3
 belong to the first cut (input coupling -4 dB, main 300 um, aux 900 um),
-sections 2.8 to 2.14 and sections 4, 6 and 8 to revision 3 of the plan, and
-sections 2.15 to 2.22 and the revision-4 attempts of section 3 to revision 4,
-which holds both stages' operating points over the corners, and sections 2.23
-to 2.28, 5, 7, 8.4, 10 and 11 to revision 4.1, which repairs what the review
-of revision 4's build found in the bias and the drawn cores. Each figure names
-the run that made it and says whether it comes from the schematic (xschem
-netlists with junction areas) or from the extracted layout of the sub-PAs. The
-sign-off figures of the current design are in the datasheet's generated tables
-and are not repeated here.
+sections 2.8 to 2.12 and section 4 to revision 3 of the plan, sections 2.15
+to 2.22 and the revision-4 attempts of section 3 to revision 4, which holds
+both stages' operating points over the corners, and sections 2.23 to 2.28
+and 7 to revision 4.1, which repairs what the review of revision 4's build
+found in the bias and the drawn cores. Sections 2.29 to 2.34 belong to the
+correction that followed once the sub-PAs were simulated finger by finger
+and the sweep was held to steady state. Sections 2.13, 5, 6, 8, 10 and 11
+give the design as it now stands. Each figure names the run that made it and
+says whether it comes from the schematic (xschem netlists with junction
+areas) or from the extracted layout of the sub-PAs. The sign-off figures of
+the current design are in the datasheet's generated tables and are not
+repeated here.
 
 2. Design failures and fixes
 ============================
@@ -163,14 +166,25 @@ Every locked row is met again with the drawn cores (section 4.4).
 ----------------------------------------
 
 Magic extracts each finger of a generated device as a device of its own, so
-the extracted aux held 1,139 MOS devices and the main 322. One sweep at tt took
-about 25 minutes, and the path bench went from 15 s to 628 s, which would put
-the sign-off far beyond its time. ``layout/merge_fingers.py`` sums the fingers
-that share their model, length, finger width and nets into one device with nf
-set to their count, and keeps every extracted capacitor. Each block's
-configuration names the merged netlist under ``extracted``, which signoff
-checks against the schematic and against its own extraction's capacitance.
-The whole-macro sign-off takes 1 min 41 s on 6 cores.
+the extracted aux holds 1,052 MOS devices and the main 322, and one sweep
+staircase on them takes about 9 minutes a corner against 40 s.
+``layout/merge_fingers.py`` writes each set of identical fingers (model,
+nets, length, width, junction areas and perimeters) once, with ``m`` set to
+their count, and keeps every extracted capacitor: 11 devices in the aux and
+19 in the main. ngspice stamps such a device as that many parallel devices,
+each with its own body-resistor network, so the grouped netlist is the
+finger-by-finger one. The kit's ``mult`` is set to the same count, so that a
+group draws the mismatch of its whole area. Each block's configuration names
+the grouped netlist under ``extracted``, which signoff checks against the
+schematic and against its own extraction's capacitance.
+
+The ``fingers`` bench runs the sweep's staircase once on the grouped
+netlists and once on the finger-by-finger ones at every corner, and the
+rows ``grouped_psat`` (0.05 dB) and ``grouped_de_peak`` (0.2 pp) hold the
+difference. The last sign-off run gives at most 4.2e-7 dB and 1.1e-7 pp
+(ss_cold), the round-off of two solves of one circuit, and the finger
+staircase takes about 9 minutes a corner. Section 2.29 keeps the earlier
+merge, which was not equivalent.
 
 2.14 Main replica port left open
 --------------------------------
@@ -448,6 +462,125 @@ had missed at crossing (e) in revision 4 (15.45 degrees):
 * 42 um (final): at most 14.4 degrees over the corners and crossings, at (b)
   and (e).
 
+2.29 A finger merge that was not equivalent
+-------------------------------------------
+
+The sub-PA netlists of every whole-core and path bench summed each row's
+parallel fingers into one device with nf set to their count (648 aux
+fingers, 368 aux cascode fingers). The kit's nfet_01v8 and nfet_g5v0d10v5
+models use ``rbodymod = 1`` with a fixed 50 ohm body-resistor network a
+device, which nf does not scale, so each merged row put all its drain
+junctions behind one network: a lossy shunt on ``mid`` and on each sub-PA
+output at 2.4 GHz. DC current, gm and Cgg agreed exactly, and the merged
+netlists had been checked against LVS and the extraction's capacitance, but
+never simulated against the finger-by-finger netlist. At tt the whole-core
+staircase read 17.67 dBm and 33.0 % peak drain efficiency on the merged
+netlist and 18.18 dBm and 36.2 % on the finger-by-finger one. A 100-finger
+test deck at tt (Vgs 0.6 V, Vds 1 V) gave a drain conductance at 2.4 GHz of
+0.164 mS for one device with nf = 100 and 0.124 mS both for 100 devices and for one device
+with m = 100. Fix: each set of identical fingers is one device with m set to
+its count (section 2.13), and the ``fingers`` bench holds it to the
+finger-by-finger netlist at every corner.
+
+2.30 Sweep read before the bias settled
+---------------------------------------
+
+The sweep measured each 12 ns step from 4 ns after its start. The aux gate
+is fed through its shift node and feed resistor with a time constant of
+about 80 ns, and its mean voltage first dips with the drive and then
+recovers, so the staircase read the aux weaker than in steady state. Held
+drives at tt with the finger-by-finger netlist gave psat 18.28 dBm against
+18.18 dBm on the staircase, and de_ratio 0.794 against 0.819, because near
+the back-off point a 0.1 dB rise of psat costs about 0.8 points of
+efficiency there. The comparison of section 6 in revision 3 had held only
+the back-off and top steps of the tt staircase, before the class-C depth
+changed. Fix: the sweep holds every deciding drive for 300 ns (section 6).
+
+2.31 Back-off ratio with the faithful netlist
+---------------------------------------------
+
+With the netlist of section 2.29 and the steady sweep, the revision-4.1
+circuit gave de_ratio 0.732 at ss_cold and 0.794 at tt (0.77 at tt and
+3.0 V), and the aux drew 1.8 mA at back-off at ss_cold. Cause: both
+sub-PAs deliver more, so psat rose by about 0.5 dB and the 6 dB back-off
+target moved past the main's saturation into the stretch where the main is
+overdriven and the aux has barely turned on (ss_cold staircase: 11.07 dBm
+and 31.4 % at +2 dBm, 11.60 dBm and 28.1 % at +6 dBm). At ss_cold psat sat
+6.7 dB above the output at the main's saturation, where the coupler is
+meant to put 6.0 dB.
+
+Fix, at the first attempt: a weaker output coupling, which lowers the aux's
+share of the output and raises the back-off factor 1 - Co^2. The model of
+each corner, with its output hybrid's transfers scaled, gave de_ratio 0.90
+to 0.94 for a coupling of 0.19, against 0.71 to 0.83 at the drawn 0.23 to
+0.25, with psat 0.2 dB lower and the EVM within 2 % of its value. A nodal
+solve of the coupled-inductor hybrid at Q 10, over 2.3 to 2.5 GHz and the
+MIM and poly corners, chose 2.3 nH, k 0.74, Cg 7 um and Cm 13 um squares:
+coupling 0.18 to 0.20 at tt, and by the ``hybrid`` bench an isolation of
+24.8 dB and a loss of 0.29 dB at worst over the corners, against 22.8 dB
+and 0.33 dB for the -6 dB hybrid. The
+isolated-port resistor went from 42 to 48 um wide, because it now takes
+19.2 mA rms at +12 dBm at tt. The sign-off figures are in section 10.
+
+2.32 Path phase spread with the faithful netlist
+------------------------------------------------
+
+The path phase spread read 17.1 degrees at ss_hot (limit 15), where the
+merged netlist had given 10.9 degrees at worst. The aux is now within
+10 dB of the main on the +9 dBm step at ss_hot, so that step counts, and
+there the aux lags its own top-step phase by about 20 degrees. The lag is
+in the aux drain current, not at its gate, whose phase moves by 4 degrees
+over the same steps: at turn-on the cascode carries little current across
+the large ``mid`` capacitance. Attempts, each a scratch ``path`` run at the
+four corners and then at the twelve crossings of section 5:
+
+1. Aux input inductor 3.5 nH in place of 3.7 nH: 13.6 degrees at worst over
+   the corners, but 15.8 degrees at (i) and 17.7 at (k), where the aux
+   leads at the top step.
+2. The same with the main's gate shunt at 10 um and its input inductor at
+   4.9 nH, so that the main's phase follows the MIM corner as the aux's
+   does: 13.2 degrees over the corners and 17.1 at (k), with 0.35 dB less
+   main gain.
+3. A MIM shunt of 0.3 or 0.6 pF at the aux gate with the input inductor
+   re-resonated, to dilute the gate capacitance's change at turn-on: the
+   aux lost 1.6 to 4.3 dB of power.
+4. A shallower class C, the shift resistor R1 of ``tracking_bias`` at 95,
+   97, 100 and 105 um in place of 90 um: at 100 and 105 um a lower step
+   came within 10 dB at (b) or ss_hot and read 18.5 and 19.9 degrees.
+   Final: 97 um, 11.8 degrees at worst over the corners in the sign-off
+   run and 14.7 degrees at (k) over the crossings. The shift is 0.76 times the lvt gate voltage
+   where it was 0.82 times, and the aux draws 0.98 mA at back-off at
+   ss_cold (1.2 mA allowed).
+
+2.33 Aux replica error after the shallower shift
+------------------------------------------------
+
+With R1 at 97 um the aux replica ran 6.1 % under its own current at
+ss_cold (limit 5 %). The shift node, the sink's drain, rose by about
+30 mV with the smaller shift, while the shift diode's drain, which its
+cascode holds at I R3 plus a Vgs difference, fell with the smaller current.
+Attempts, each a scratch ``wake`` run at the corners and crossings: R3 at
+50 um gave -4.5 % but left the cascode M45 103 mV beyond its Vdsat at
+ff_hot, and 55 um gave -2.9 % with 80 mV, under the 100 mV rule; M24 and
+M25 at L 2 um changed nothing. Final: the return M29 is 311.8 um, 1.5 %
+over the sink's 1.6:1, which centres the systematic error that the sink's
+higher drain voltage leaves: -2.5 % (ss_cold) to 0.6 % (ff_hot), with
+127 mV of headroom at worst.
+
+2.34 Start-up branch at the typical-transistor crossings
+--------------------------------------------------------
+
+At ff, -40 C and 1.98 V, a crossing first run here, the reference's start-up
+branch carried 1.07 % of iref (limit 1 %), and 1.00 % at tt with the same
+supplies and temperature. The keeper of eight pfets in series conducts
+more at the high supply, while iref, PTAT, is least at cold. Fix: ten
+pfets in series, 0.57 % at worst over the crossings and 0.008 to 0.16 %
+over the corners. Start-up after the enable edge and on the 10 us ramp is
+unchanged (``startup``), and scratch copies of the bench with 100 us and
+1 ms supply ramps started the reference at the four corners and at
+crossings (e) and (k). The enable dips and lone pulses of section 2.25 were
+not run again.
+
 3. Missed limits and attempts
 =============================
 
@@ -504,8 +637,12 @@ of resistor), of the shift resistor (3.6 to 4.5 kohm) and of the series arm
 is now 0.825 to 0.884 (``signoff sim`` at the four corners, schematic), and
 the row is met. With the drawn cores it is 0.816 to 0.907 (section 4.4).
 
-Revision 4, with the class-C depth of section 3.3, holds the ratio at 0.85 or
-more at every corner (the margin is in section 10).
+Revision 4, with the class-C depth of section 3.3, held the ratio at 0.85 or
+more at every corner on the merged netlist. Simulated finger by finger and
+in steady state it was 0.732 at ss_cold and 0.794 at tt (section 2.31), and
+the -7.2 dB output hybrid of that section, the first attempt, brings it to
+0.850 at ss_cold and 0.892 at tt in the sign-off run, and to 0.867 at worst
+over the crossings (section 5). The margin is in section 10.
 
 3.2 Thin-oxide voltage (thin_oxide, at most 1.98 V)
 ---------------------------------------------------
@@ -722,6 +859,14 @@ fed 210 uA by a 5 V mirror in place of 25 times iref. After the retune of
 section 2.21 (main current up 11 %) and the wider vcas_aux mirror of section
 2.22 the sign-off run gives 9.51 mA at ff_hot, the worst corner. Row met,
 with 0.49 mA of margin.
+
+3.7 Path phase spread (path_phase, at most 15 degrees)
+------------------------------------------------------
+
+This project row was met at every corner and crossing on the merged
+netlist (10.9 degrees at worst) and missed at ss_hot (17.1 degrees) once the
+sub-PAs were simulated finger by finger. It is met again at the fourth
+attempt, a 7 % shallower class C; section 2.32 gives the attempts.
 
 4. Supporting runs
 ==================
@@ -970,15 +1115,18 @@ return loss. Revision 3's figures of the same run are in section 10.
 5. Crossings
 ============
 
-The ``wake``, ``loop``, ``startup``, ``smallsignal``, ``path`` and ``sweep``
-benches were run once at six crossings that the specification's ranges
-allow and the sign-off corners do not cover, with revision 4.1 and the drawn
-cores: ``signoff sim`` on a scratch configuration that includes the
-project's and adds the six corners. Columns: (a) ss, R and C low, -40 C,
-3.0 V, 1.62 V; (b) ff, R and C low, 105 C, 3.0 V, 1.62 V; (c) ff, R and C
-high, 105 C, 3.6 V, 1.98 V; (d) ss, R and C high, 105 C, 3.6 V, 1.98 V; (e)
-ss, R and C high, -40 C, 3.6 V, 1.98 V; (f) ff, R and C low, -40 C, 3.0 V,
-1.62 V. psat is taken at 3.0 V at every crossing.
+The ``sweep``, ``path``, ``smallsignal``, ``wake``, ``loop`` and
+``startup`` benches were run once at twelve crossings that the
+specification's ranges allow and the sign-off corners do not cover, on the
+final design with the grouped sub-PA netlists: ``signoff sim`` on a scratch
+configuration that adds the crossings to the project's. Columns: (a) ss, R
+and C low, -40 C, 3.0 V, 1.62 V; (b) ff, R and C low, 105 C, 3.0 V, 1.62 V;
+(c) ff, R and C high, 105 C, 3.6 V, 1.98 V; (d) ss, R and C high, 105 C,
+3.6 V, 1.98 V; (e) ss, R and C high, -40 C, 3.6 V, 1.98 V; (f) ff, R and C
+low, -40 C, 3.0 V, 1.62 V; (g) to (j) tt, R and C typical, at -40 C,
+3.0 V, 1.62 V (g), 105 C, 3.0 V, 1.62 V (h), -40 C, 3.6 V, 1.98 V (i) and
+105 C, 3.6 V, 1.98 V (j); (k) ff, R and C low, -40 C, 3.6 V, 1.98 V; (l) tt
+at 27 C, 3.0 V, 1.62 V. psat is taken at 3.0 V at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -991,203 +1139,392 @@ ss, R and C high, -40 C, 3.6 V, 1.98 V; (f) ff, R and C low, -40 C, 3.0 V,
      - (e)
      - (f)
    * - psat at 3.0 V (at least 15 dBm)
-     - 16.60
-     - 16.26
-     - 16.77
-     - 16.49
-     - 17.59
-     - 17.17
+     - 16.96
+     - 16.66
+     - 17.36
+     - 17.27
+     - 18.06
+     - 17.27
    * - de_bo_pct (at least 17 %)
-     - 29.3
-     - 25.9
-     - 26.8
-     - 26.1
-     - 30.4
-     - 31.4
+     - 32.0
+     - 27.8
+     - 28.5
+     - 28.6
+     - 32.5
+     - 32.9
    * - de_ratio (at least 0.8)
-     - 0.903
-     - 0.849
-     - 0.861
-     - 0.875
-     - 0.885
-     - 0.913
+     - 0.948
+     - 0.886
+     - 0.876
+     - 0.878
+     - 0.887
+     - 0.961
    * - iaux_bo_ma (at most 1.2 mA)
-     - 0.00
-     - 0.29
-     - 0.32
-     - 0.19
-     - 0.03
-     - -0.00
+     - 0.05
+     - 0.54
+     - 0.83
+     - 0.73
+     - 0.45
+     - 0.09
    * - vmax_thin_v (at most 1.98 V)
      - 1.75
-     - 1.63
+     - 1.62
      - 1.82
-     - 1.86
      - 1.87
-     - 1.65
+     - 1.88
+     - 1.64
    * - gain_min_db (at least 7 dB)
-     - 11.05
-     - 10.05
-     - 11.08
-     - 11.16
-     - 12.10
-     - 10.94
+     - 11.53
+     - 10.55
+     - 11.55
+     - 11.61
+     - 12.51
+     - 11.45
+   * - irl_min_db (stretch, 10 dB)
+     - 8.31
+     - 7.97
+     - 8.81
+     - 8.83
+     - 9.14
+     - 8.21
    * - mu_min (at least 1)
      - 1.0009
      - 1.0009
-     - 1.0014
-     - 1.0014
-     - 1.0014
+     - 1.0013
+     - 1.0013
+     - 1.0013
      - 1.0009
    * - ref_start_ns (at most 500 ns)
-     - 131
+     - 130
      - 97
      - 123
      - 124
-     - 103
-     - 35
+     - 104
+     - 34
    * - loop_start_ns (at most 1000 ns)
-     - 268
-     - 169
+     - 204
+     - 170
      - 177
      - 192
-     - 135
-     - 166
+     - 137
+     - 167
    * - loop_phase_margin_deg (at least 45)
-     - 73.9
+     - 74.0
      - 72.1
-     - 74.7
+     - 74.8
      - 72.3
      - 73.4
      - 73.5
    * - main_gain_ss_db (at least 17.5 dB)
-     - 19.54
-     - 18.56
-     - 18.68
-     - 18.81
-     - 20.00
-     - 19.48
+     - 19.66
+     - 18.71
+     - 18.85
+     - 18.98
+     - 20.10
+     - 19.62
    * - phase_spread_deg (at most 15)
-     - 6.6
-     - 14.4
-     - 11.3
-     - 9.1
-     - 14.4
-     - 9.7
+     - 6.1
+     - 7.0
+     - 11.5
+     - 8.0
+     - 11.8
+     - 7.5
    * - settle_ns, gate biases (at most 1000 ns)
-     - 552
-     - 489
+     - 547
+     - 488
      - 601
-     - 592
+     - 593
      - 660
-     - 580
+     - 577
    * - settle_cas_ns, cascode gates (at most 1000 ns)
      - 344
-     - 613
-     - 767
+     - 614
+     - 762
      - 405
      - 391
      - 387
    * - cascode_overshoot_pct (at most 10 %)
      - 0.04
      - 0.00
-     - 5.61
-     - 0.52
-     - 1.16
+     - 5.53
+     - 0.58
+     - 1.15
      - 0.05
    * - iq_ma (at most 10 mA)
-     - 7.39
-     - 8.63
-     - 7.81
-     - 8.39
-     - 6.94
-     - 6.87
+     - 7.29
+     - 8.69
+     - 7.88
+     - 8.31
+     - 6.85
+     - 6.93
    * - ibias_ma (at most 1.0 mA)
-     - 0.644
-     - 0.831
-     - 0.765
-     - 0.816
-     - 0.711
-     - 0.674
+     - 0.627
+     - 0.821
+     - 0.756
+     - 0.806
+     - 0.697
+     - 0.660
    * - saturation_margin_mv (at least 100 mV)
-     - 114
-     - 119
-     - 111
-     - 142
-     - 226
-     - 206
+     - 108
+     - 132
+     - 124
+     - 156
+     - 260
+     - 231
    * - replica_error_pct (-5 to 5 %)
-     - -2.68
-     - -0.55
-     - -0.04
-     - -0.25
-     - -1.37
-     - -1.51
+     - -2.16
+     - 0.19
+     - 0.60
+     - 0.27
+     - -1.08
+     - -0.69
    * - startup_branch_pct (at most 1 %)
-     - 0.06
-     - 0.17
-     - 0.81
-     - 0.43
-     - 0.89
-     - 0.29
-
-Every figure meets its row's limit at every crossing, and every settling
-figure keeps more than a tenth of its 1000 ns (767 ns at worst, the cascode
-gates at (c)). Revision 4 missed two figures here. The path phase spread was
-15.45 degrees at (e); it is 14.4 degrees there and at (b) with the 42 um aux
-output bus of section 2.28. At (a) the loop bench refused to report a
-margin, because the loop gain at 1 kHz was 18.0 dB against the 20 dB that it
-asks; with the revision-4.1 bias the low-frequency loop gain there is
-35.0 dB and the bench reports 73.9 degrees.
-
-6. Sweep steady state
-=====================
-
-The sweep measures each 12 ns step from 4 ns after its start. At tt, with the
-drawn cores, scratch copies of the sweep run held one drive for 100 ns and for
-300 ns, measured with the same post code over the last 50 ns of each, and
-compared with the staircase's table interpolated at the same drive. The
-results are given in the following table.
+     - 0.01
+     - 0.01
+     - 0.22
+     - 0.01
+     - 0.19
+     - 0.01
+   * - hold_drift_db (at most 0.02 dB)
+     - 0.0016
+     - 0.0017
+     - 0.0037
+     - 0.0035
+     - 0.0015
+     - 0.0008
 
 .. list-table::
    :header-rows: 1
 
-   * - Drive
-     - Staircase Pout (dBm)
-     - 100 ns Pout (dBm)
-     - 300 ns Pout (dBm)
-     - Staircase DE (%)
-     - 100 ns DE (%)
-     - 300 ns DE (%)
-   * - back-off, 3.39 dBm
-     - 11.703
-     - 11.751
-     - 11.762
-     - 27.29
-     - 27.33
-     - 27.25
-   * - top, +12 dBm
-     - 17.705
-     - 17.694
-     - 17.734
-     - 31.28
-     - 31.22
-     - 31.23
+   * - Figure (row, limit)
+     - (g)
+     - (h)
+     - (i)
+     - (j)
+     - (k)
+     - (l)
+   * - psat at 3.0 V (at least 15 dBm)
+     - 17.57
+     - 16.84
+     - 17.77
+     - 17.14
+     - 17.37
+     - 17.28
+   * - de_bo_pct (at least 17 %)
+     - 32.7
+     - 27.9
+     - 32.5
+     - 28.1
+     - 32.2
+     - 30.3
+   * - de_ratio (at least 0.8)
+     - 0.933
+     - 0.880
+     - 0.912
+     - 0.867
+     - 0.939
+     - 0.899
+   * - iaux_bo_ma (at most 1.2 mA)
+     - 0.31
+     - 0.81
+     - 0.38
+     - 0.87
+     - 0.22
+     - 0.66
+   * - vmax_thin_v (at most 1.98 V)
+     - 1.76
+     - 1.75
+     - 1.72
+     - 1.70
+     - 1.60
+     - 1.75
+   * - gain_min_db (at least 7 dB)
+     - 11.48
+     - 10.70
+     - 12.38
+     - 11.34
+     - 12.47
+     - 11.12
+   * - irl_min_db (stretch, 10 dB)
+     - 8.76
+     - 8.38
+     - 8.81
+     - 8.42
+     - 8.25
+     - 8.59
+   * - mu_min (at least 1)
+     - 1.0011
+     - 1.0011
+     - 1.0011
+     - 1.0011
+     - 1.0009
+     - 1.0011
+   * - ref_start_ns (at most 500 ns)
+     - 58
+     - 109
+     - 92
+     - 109
+     - 84
+     - 96
+   * - loop_start_ns (at most 1000 ns)
+     - 202
+     - 198
+     - 115
+     - 166
+     - 97
+     - 189
+   * - loop_phase_margin_deg (at least 45)
+     - 73.5
+     - 72.1
+     - 73.9
+     - 72.9
+     - 74.4
+     - 72.5
+   * - main_gain_ss_db (at least 17.5 dB)
+     - 19.43
+     - 18.58
+     - 20.34
+     - 19.23
+     - 20.61
+     - 19.03
+   * - phase_spread_deg (at most 15)
+     - 5.1
+     - 9.4
+     - 13.0
+     - 9.1
+     - 14.7
+     - 5.1
+   * - settle_ns, gate biases (at most 1000 ns)
+     - 617
+     - 544
+     - 599
+     - 535
+     - 556
+     - 592
+   * - settle_cas_ns, cascode gates (at most 1000 ns)
+     - 369
+     - 745
+     - 543
+     - 448
+     - 574
+     - 565
+   * - cascode_overshoot_pct (at most 10 %)
+     - 0.02
+     - 0.00
+     - 2.78
+     - 1.95
+     - 4.60
+     - 0.00
+   * - iq_ma (at most 10 mA)
+     - 6.41
+     - 8.09
+     - 7.27
+     - 8.83
+     - 7.79
+     - 7.22
+   * - ibias_ma (at most 1.0 mA)
+     - 0.567
+     - 0.745
+     - 0.745
+     - 0.856
+     - 0.799
+     - 0.652
+   * - saturation_margin_mv (at least 100 mV)
+     - 197
+     - 147
+     - 241
+     - 142
+     - 222
+     - 206
+   * - replica_error_pct (-5 to 5 %)
+     - -1.57
+     - -0.03
+     - -0.30
+     - 0.45
+     - 0.43
+     - -0.52
+   * - startup_branch_pct (at most 1 %)
+     - 0.01
+     - 0.01
+     - 0.40
+     - 0.07
+     - 0.57
+     - 0.01
+   * - hold_drift_db (at most 0.02 dB)
+     - 0.0007
+     - 0.0021
+     - 0.0008
+     - 0.0023
+     - 0.0005
+     - 0.0012
 
-The staircase agrees with the 100 ns runs within 0.05 dB and 0.06 points, and
-with the settled 300 ns runs within 0.06 dB and 0.06 points, inside the
-0.1 dB and 0.5 points allowed. The aux gate's mean voltage recovers from a
-drive step through its bias feed (a time constant of about 40 ns on the
-schematic), so the aux DC current at the back-off drive settles 4 % above the staircase's figure (1.45 against
-1.39 mA). The same check on the schematic before the layout gave 0.07 dB and
-0.15 points.
+Every figure meets its row's limit at every crossing, and the input return
+loss, a stretch row, is missed at each as at the corners. de_ratio is
+0.867 at worst, at (j). The path phase spread is 14.7 degrees at (k), where
+the aux leads the main at its top steps; the attempts that bore on it are in
+section 2.32. Before the changes of sections 2.32 to 2.34 the start-up
+branch carried 1.07 % of iref at (k), and the 3.5 nH aux input inductor of
+attempt 1 gave a spread of 17.7 degrees there.
+
+6. Sweep steady state
+=====================
+
+The sweep bench (``python3 -m model.sweep``) runs the 12 ns staircase of
+16 drives, each step measured from 4 ns after its start, and then holds the
+steps that decide the rows: the peak of output power, the peak of drain
+efficiency, and the two steps whose outputs bracket the 6 dB back-off
+target. Each is held for 300 ns in one further run, in rising order, and
+measured over its last 10 ns. The staircase with the held steps in place of
+its own is the sweep's table, and every figure is read from it as the
+staircase's would be, the back-off point interpolated between the two held
+steps. Where the steady figures make another step deciding, that step is
+held in a further run, up to three; a sweep that still moves after three
+fails. Both runs must start from one operating point, so a mismatch sample
+is the same circuit in each. The rows ``steady_output`` (0.02 dB) and
+``steady_efficiency`` (0.1 pp) hold the change of each held step's output
+and efficiency over its last 50 ns; section 2.30 gives the reason.
+
+In the last sign-off run every corner, supply and mismatch sample needed
+one hold run of three steps, and the drift over the last 50 ns was at most
+0.0032 dB and 0.008 pp. The staircase and the steady figures of that run are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - psat staircase / steady (dBm)
+     - de_ratio staircase / steady
+   * - tt, 3.3 V
+     - 18.08 / 18.15
+     - 0.900 / 0.892
+   * - tt, 3.0 V
+     - 17.40 / 17.47
+     - 0.896 / 0.887
+   * - ss_cold
+     - 17.65 / 17.73
+     - 0.893 / 0.850
+   * - ss_hot
+     - 16.65 / 16.76
+     - 0.895 / 0.882
+   * - ff_hot, 3.6 V
+     - 17.99 / 18.06
+     - 0.865 / 0.866
+   * - ff_hot, 3.0 V
+     - 16.77 / 16.84
+     - 0.853 / 0.851
+
+The staircase reads psat 0.07 to 0.11 dB low. The steady ratio is lower
+than the staircase's by up to 0.043 at ss_cold, where the aux gate's mean
+recovers after each step and the aux then conducts more at back-off. Each
+sweep run takes about 3 minutes on one core in place of 40 s.
 
 7. Layout
 =========
 
 Both sub-PA cores are drawn by a Magic Tcl script each (``layout/main_pa.tcl``
 and ``layout/aux_pa.tcl``) with the kit's device generators. ``make layout``
-writes the GDS, ``make extracted`` the merged extracted netlists, and
+writes the GDS, ``make extracted`` the grouped extracted netlists, and
 ``make layout-plots`` the pictures ``doc/main_pa_layout.png`` and
 ``doc/aux_pa_layout.png``, each a full view with an inset of one replica
 group. The areas come from the last ``signoff run`` on
@@ -1399,8 +1736,9 @@ bench)
 and the isolated-port voltage is referred to 50 ohm through it.
 
 The table below gives the model bench at the four corners from ``make
-records`` (the bench's own runs, sub-PAs extracted, other blocks schematic).
-The transistor figures come from the sweep deck of the same command.
+records`` (the bench's own runs, sub-PAs extracted and grouped, other blocks
+schematic). The transistor figures come from the steady sweep of the same
+command (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -1413,33 +1751,36 @@ The transistor figures come from the sweep deck of the same command.
      - Small-signal gain model (dB)
    * - tt, 3.3 V
      - 0.240
-     - 17.62 / 17.71
-     - 27.2 / 27.3
-     - 0.09
-     - 11.04
+     - 18.06 / 18.15
+     - 31.3 / 30.7
+     - 0.66
+     - 11.97
    * - ss_cold, 3.0 V
      - 0.259
-     - 17.25 / 17.53
-     - 25.6 / 26.6
-     - 1.01
-     - 8.98
+     - 17.38 / 17.73
+     - 31.6 / 30.4
+     - 1.12
+     - 11.99
    * - ss_hot, 3.0 V
-     - 0.259
-     - 15.46 / 15.70
-     - 23.1 / 24.2
-     - 1.06
-     - 9.59
+     - 0.258
+     - 16.39 / 16.76
+     - 26.8 / 27.6
+     - 0.74
+     - 11.06
    * - ff_hot, 3.6 V
-     - 0.219
-     - 17.43 / 17.30
-     - 24.5 / 23.7
-     - 0.84
-     - 12.26
+     - 0.220
+     - 18.22 / 18.06
+     - 28.8 / 27.5
+     - 1.30
+     - 11.64
 
-The model was right at the first attempt. It is low by up to 0.3 dB of peak
+The model was right at the first attempt, and it has needed no change for
+the grouped netlists or the steady sweep. It is low by up to 0.37 dB of peak
 power at the slow corners, where the aux drives the output hybrid's coupled
 port with a reflection that the path deck, terminated in 50 ohm, does not
-see.
+see. Its path tables come from the 12 ns staircase of the path deck, while
+the transistor figure is held to steady state, and the difference stays
+within 1.3 pp of back-off efficiency.
 
 8.2 EVM (stretch row evm, at most 5 %)
 --------------------------------------
@@ -1448,26 +1789,24 @@ The test signal is an OFDM signal with 256-QAM on 52 bins of a 64-point
 transform, four times oversampled, 64 symbols from seed 256, clipped and
 filtered in band 32 times to 7.2 dB PAPR (7.20 dB measured). EVM is taken on
 the demodulated bins against the model's input, after one least-squares
-complex gain. It is missed at every corner, from 8.5 % (ss_cold) to 15.3 %
-(ff_hot), at a mean output 7.2 dB below the model's peak, where the mean
-drain efficiency is 19.3 to 24.3 %.
+complex gain. In the last sign-off run it is missed at every corner, from
+14.6 % (ff_hot) to 19.5 % (ss_cold), at a mean output 7.2 dB below the
+model's peak, where the mean drain efficiency is 22.4 to 27.7 %.
 
-The cause is the gain curve of the unbalanced PA itself. From small signal to
-peak the gain of the transistor sweep falls by 3.4 dB at ss_cold and by
-6.8 dB at ff_hot (``doc/sweep_corners.png``), because the main compresses from
-the back-off drive on and the class-C aux only partly makes up for it, and
-the phase moves by 5 to 14 degrees. The EVM follows the same order of
-corners. The
-signal's peaks cross that whole range. The long record below (``make
-records``, 1,024 symbols from seed 2400) shows that 5 % is reached only at
-about 12 dB of mean back-off, where the mean drain efficiency is 8 to 16 %.
-A predistortion table fitted from this model is named by the specification
-as later work, and the row is a stretch row, so no attempt was made to trade
-back-off efficiency for linearity. The row is not listed in
-``signoff/pending``, because the sign-off command refuses a pending row under
-which nothing fails, and a missed stretch row fails nothing; it was listed
-there once and taken out for that reason. The input return loss stretch row
-is handled the same way.
+The cause is the gain curve of the unbalanced PA itself. From small signal
+to peak the gain of the transistor sweep falls by 5.4 dB at ff_hot to 6.7 dB
+at ss_hot, because the main compresses from the back-off drive on and the
+class-C aux only partly makes up for it, and the phase moves by 4 to 14
+degrees. The signal's peaks cross that whole range. The long record below
+(``make records``, 1,024 symbols from seed 2400) shows that 5 % is reached
+only at about 12 dB of mean back-off, where the mean drain efficiency is 11
+to 15 %. A predistortion table fitted from this model is named by the
+specification as later work, and the row is a stretch row, so no attempt
+was made to trade back-off efficiency for linearity. The row is not listed
+in ``signoff/pending``, because the sign-off command refuses a pending row
+under which nothing fails, and a missed stretch row fails nothing; it was
+listed there once and taken out for that reason. The input return loss
+stretch row is handled the same way.
 
 .. list-table::
    :header-rows: 1
@@ -1477,17 +1816,17 @@ is handled the same way.
      - ACLR at 20 MHz, worst (dBc)
      - Mean DE tt / ss_cold / ss_hot / ff_hot (%)
    * - 7.2
-     - 12.9 / 8.5 / 14.2 / 15.3
-     - -24.1
-     - 23.7 / 24.3 / 19.3 / 19.5
+     - 16.5 / 19.5 / 17.4 / 14.6
+     - -21.5
+     - 26.6 / 27.7 / 22.4 / 23.7
    * - 9.0
-     - 11.6 / 8.8 / 10.8 / 10.4
-     - -26.6
-     - 20.0 / 21.8 / 15.9 / 14.4
+     - 12.9 / 13.6 / 12.4 / 11.7
+     - -25.3
+     - 22.3 / 23.7 / 18.3 / 18.9
    * - 12.0
-     - 5.0 / 4.5 / 4.1 / 3.9
-     - -33.8
-     - 12.7 / 16.1 / 9.8 / 7.9
+     - 5.3 / 4.9 / 4.8 / 4.8
+     - -33.3
+     - 13.8 / 15.1 / 10.9 / 11.2
 
 8.3 Fault that moves the model
 ------------------------------
@@ -1495,11 +1834,13 @@ is handled the same way.
 The planted fault ``tests/faults/output_coupling_caps.patch`` gives the output
 hybrid's coupling capacitors the shunt capacitors' size. With it applied to a
 copy, ``signoff sim`` of the hybrid and model benches at tt gave an output
-coupling of 0.12 in place of 0.25 and an isolation of 16.4 dB in place of
-40.6 dB, and the model's peak power fell from 17.62 to 16.82 dBm while its
-back-off efficiency rose from 27.2 to 28.8 %. The model followed the circuit
-(0.09 to 2.87 pp from the transistors). The fault's row is
-``hybrid_isolation``, on the short hybrid bench.
+coupling of 0.09 in place of 0.20 and an isolation of 15.9 dB in place of
+38.5 dB, and the model's peak power fell from 18.06 to 17.02 dBm, while its
+back-off efficiency went from 31.3 to 31.0 %. The transistors fell further,
+to 16.07 dBm and 26.5 %, so the model missed them by 4.5 pp there, beyond
+the 3 pp that the agreement row allows for the design itself. The fault's
+row is ``hybrid_isolation``, on the short hybrid bench, which reads 15.1 to
+18.3 dB over the corners with the patch.
 
 8.4 Long records
 ----------------
@@ -1512,7 +1853,7 @@ measured and refuses a larger one with a message; a test writes a parameter
 file and reads it back at idle currents from 2.5e-4 to -1e-6 A, and refuses
 -1.01e-6 A and more. ``make records RECORDS_CORES=4`` on the final design
 ran the model bench at the four corners and the 1,024-symbol records in
-2 min 58 s. The records, on the model, at 7.2 dB mean back-off:
+4 min 39 s. The records, on the model, at 7.2 dB mean back-off:
 
 .. list-table::
    :header-rows: 1
@@ -1524,32 +1865,32 @@ ran the model bench at the four corners and the 1,024-symbol records in
      - ACLR (dB)
      - Mean DE (%)
    * - tt
-     - 17.58
-     - 10.38
-     - 17.13
-     - -22.8
-     - 24.3
-   * - ss_cold
-     - 16.80
-     - 9.60
-     - 19.97
-     - -21.6
-     - 24.8
-   * - ss_hot
-     - 15.65
-     - 8.45
-     - 17.46
+     - 18.06
+     - 10.86
+     - 16.47
      - -22.9
-     - 19.7
+     - 26.6
+   * - ss_cold
+     - 17.37
+     - 10.17
+     - 19.52
+     - -21.5
+     - 27.7
+   * - ss_hot
+     - 16.39
+     - 9.19
+     - 17.37
+     - -22.7
+     - 22.4
    * - ff_hot
-     - 17.79
-     - 10.59
-     - 15.05
-     - -23.9
-     - 22.0
+     - 18.22
+     - 11.02
+     - 14.59
+     - -24.1
+     - 23.7
 
-At 12 dB mean back-off the EVM is 4.5 to 5.1 %. The same run gives the model's
-back-off efficiency within 0.13 (tt) to 1.41 pp (ss_hot) of the transistors.
+At 12 dB mean back-off the EVM is 4.8 to 5.3 %. The same run gives the model's
+back-off efficiency within 0.66 (tt) to 1.30 pp (ff_hot) of the transistors.
 
 9. Sequencer flow
 =================
@@ -1586,10 +1927,13 @@ planted logic fault gave no failure, so that fault's build forces the rebuild
 The table below gives each row's worst figure and its margin to the limit
 for revision 3 (the last sign-off run with the drawn revision-3 cores, as
 kept in that revision's README and datasheet), revision 4 (its last
-``signoff run`` of the three configurations) and revision 4.1 (the last
-``signoff run`` of the three configurations, all three ending SIGNOFF PASS,
-whose tables the README and datasheet carry). In every run main_pa and
-aux_pa are their extracted layouts and every other block is its schematic.
+``signoff run`` of the three configurations), revision 4.1 (its last
+``signoff run``, on sub-PA netlists merged into nf and a staircase sweep)
+and the current design (the last ``signoff run`` of the three
+configurations, all three ending SIGNOFF PASS, on grouped finger netlists
+and the steady sweep, whose tables the README and datasheet carry). In every
+run main_pa and aux_pa are their extracted layouts and every other block is
+its schematic.
 Timing rows with a lower bound of 0 take their margin from the upper bound.
 "Not recorded" marks a revision-3 figure that no committed document kept;
 the revision-4 figures of rows added with revision 4.1 come from the review
@@ -1597,36 +1941,42 @@ of revision 4's operating points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 20 22 24
+   :widths: 18 10 16 18 19 19
 
    * - Row
      - Limit
      - Revision 3: worst, margin
      - Revision 4: worst (corner), margin
      - Revision 4.1: worst (corner), margin
+     - Finger netlists, steady sweep: worst (corner), margin
    * - ``psat``
      - at least 15 dBm
      - 15.70 dBm, 0.70 dB
      - 15.97 dBm (ss_hot), 0.97 dB
      - 15.96 dBm (ss_hot), 0.96 dB
+     - 16.76 dBm (ss_hot), 1.76 dB
    * - ``de_backoff``
      - at least 17 %
      - 23.7 %, 6.7 pp
      - 25.1 % (ss_hot), 8.1 pp
      - 25.3 % (ss_hot), 8.3 pp
+     - 27.5 % (ff_hot), 10.5 pp
    * - ``de_ratio``
      - at least 0.8
      - 0.816, 0.016
      - 0.832 (ff_hot), 0.032
      - 0.835 (ff_hot), 0.035
+     - 0.850 (ss_cold), 0.050
    * - ``gain``
      - at least 7 dB
      - 8.42 dB, 1.42 dB
      - 10.40 dB (ss_hot), 3.40 dB
      - 10.50 dB (ss_hot), 3.50 dB
+     - 10.98 dB (ss_hot), 3.98 dB
    * - ``stability``
      - at least 1
      - 1.0009, 0.0009
+     - 1.0009 (ff_hot), 0.0009
      - 1.0009 (ff_hot), 0.0009
      - 1.0009 (ff_hot), 0.0009
    * - ``bias_settle``
@@ -1634,43 +1984,52 @@ of revision 4's operating points.
      - 712 ns, 288 ns
      - 721 ns (ss_hot), 279 ns
      - 685 ns (ss_cold), 315 ns
+     - 685 ns (ss_cold), 315 ns
    * - ``startup``
      - at most 500 ns
      - 74 ns, 426 ns
      - 169 ns (ss_cold), 331 ns
      - 123 ns (ss_hot), 377 ns
+     - 122 ns (ss_hot), 378 ns
    * - ``quiescent``
      - at most 10 mA, tt
      - 7.41 mA, 2.59 mA
      - 7.77 mA (tt), 2.23 mA
      - 7.66 mA (tt), 2.34 mA
+     - 7.64 mA (tt), 2.36 mA
    * - ``quiescent_mismatch``
      - at most 10 mA, tt
      - 7.99 mA, 2.01 mA
      - 8.42 mA (tt, sample 6), 1.58 mA
      - 8.11 mA (tt, sample 4), 1.89 mA
+     - 8.20 mA (tt, sample 9), 1.80 mA
    * - ``powerdown``
      - at most 10 uA
      - 1.24 uA, 8.76 uA
      - 1.28 uA (ff_hot), 8.72 uA
      - 1.58 uA (ff_hot), 8.42 uA
+     - 1.59 uA (ff_hot), 8.41 uA
    * - ``burst_typical``
      - at least 15 dBm, tt
      - 17.56 dBm, 2.56 dB
      - 17.54 dBm (tt), 2.54 dB
      - 17.48 dBm (tt), 2.48 dB
+     - 17.95 dBm (tt), 2.95 dB
    * - ``burst_ready``
      - at least 0 ns
      - 631 ns, 631 ns
      - 623 ns (ss_hot), 623 ns
      - 659 ns (ss_cold), 659 ns
+     - 658 ns (ss_cold), 658 ns
    * - ``model_agreement``
      - at most 3 pp
      - 1.06 pp, 1.94 pp
      - 1.45 pp (ss_hot), 1.55 pp
      - 1.41 pp (ss_hot), 1.59 pp
+     - 1.30 pp (ff_hot), 1.70 pp
    * - ``sequencer_bench``, ``sequencer_reset``, ``flow_violations``
      - 0
+     - 0, 0 and 0
      - 0, 0 and 0
      - 0, 0 and 0
      - 0, 0 and 0
@@ -1679,9 +2038,11 @@ of revision 4's operating points.
      - 12.94 ns and 0.146 ns
      - 12.94 ns and 0.146 ns
      - 12.94 ns and 0.146 ns
+     - 12.94 ns and 0.146 ns
    * - ``input_hybrid_loss``
      - at most 0.4 dB
      - 0.335 dB, 0.065 dB
+     - 0.338 dB (ss_hot), 0.062 dB
      - 0.338 dB (ss_hot), 0.062 dB
      - 0.338 dB (ss_hot), 0.062 dB
    * - ``output_hybrid_loss``
@@ -1689,9 +2050,11 @@ of revision 4's operating points.
      - 0.332 dB, 0.118 dB
      - 0.334 dB (ss_hot), 0.116 dB
      - 0.334 dB (ss_hot), 0.116 dB
+     - 0.286 dB (ss_hot), 0.164 dB
    * - ``input_hybrid_split``
      - at least 0.20
      - 0.206, 0.006
+     - 0.207 (ff_hot), 0.007
      - 0.207 (ff_hot), 0.007
      - 0.207 (ff_hot), 0.007
    * - ``input_hybrid_split_max``
@@ -1699,129 +2062,183 @@ of revision 4's operating points.
      - 0.273, 0.007
      - 0.272 (ss_cold), 0.008
      - 0.272 (ss_cold), 0.008
+     - 0.272 (ss_cold), 0.008
    * - ``output_hybrid_coupling``
      - at most 0.28
      - 0.267, 0.013
      - 0.266 (ss_cold), 0.014
      - 0.266 (ss_cold), 0.014
+     - 0.221 (ss_hot), 0.059
    * - ``hybrid_isolation``
      - at least 20 dB
      - 22.8 dB, 2.8 dB
      - 22.8 dB (ss_hot), 2.8 dB
      - 22.8 dB (ss_hot), 2.8 dB
+     - 24.8 dB (ss_hot), 4.8 dB
    * - ``thin_oxide``
      - at most 1.98 V
      - 1.848 V, 0.132 V
      - 1.909 V (ss_cold), 0.071 V
      - 1.912 V (ss_cold), 0.068 V
+     - 1.921 V (ss_cold), 0.059 V
    * - ``path_phase``
      - at most 15 deg
      - 14.0 deg, 1.0 deg
      - 12.4 deg (ff_hot), 2.6 deg
      - 10.9 deg (ff_hot), 4.1 deg
+     - 11.8 deg (ss_hot), 3.2 deg
    * - ``de_backoff_mismatch``
      - at least 17 %, tt
      - 27.0 %, 10.0 pp
      - 28.3 % (tt, sample 6), 11.3 pp
      - 28.8 % (tt, sample 7), 11.8 pp
+     - 30.5 % (tt, sample 2), 13.5 pp
    * - ``de_ratio_mismatch``
      - at least 0.8, tt
      - not recorded
      - 0.861 (tt, sample 6), 0.061
      - 0.872 (tt, sample 2), 0.072
+     - 0.886 (tt, sample 2), 0.086
    * - ``aux_backoff_current``
      - at most 1.2 mA
      - 3.99 mA, missed by 2.79 mA
      - 0.55 mA (ff_hot), 0.65 mA
      - 0.38 mA (ff_hot), 0.82 mA
+     - 0.98 mA (ss_cold), 0.22 mA
    * - ``main_gain``
      - at least 17.5 dB (16.5 dB in revision 3)
      - 16.55 dB, 0.05 dB over 16.5
      - 17.95 dB (ss_hot), 0.45 dB
      - 18.12 dB (ss_hot), 0.62 dB
+     - 18.32 dB (ss_hot), 0.82 dB
    * - ``total_current``
      - at most 10 mA
      - 12.48 mA, no row then
      - 9.51 mA (ff_hot), 0.49 mA
      - 9.43 mA (ff_hot), 0.57 mA
+     - 9.51 mA (ff_hot), 0.49 mA
    * - ``cascode_settle``
      - at most 1000 ns
      - 821 ns for vcas_aux alone, no row then
      - 790 ns (ff_hot), 210 ns
+     - 760 ns (ss_hot), 240 ns
      - 760 ns (ss_hot), 240 ns
    * - ``ready_after_lines``
      - at least 0 ns
      - not recorded, no row then
      - 556 ns (ff_hot), 556 ns
      - 602 ns (ss_hot), 602 ns
+     - 601 ns (ss_hot), 601 ns
    * - ``loop_phase_margin``
      - at least 45 deg
      - no loop
      - 74.3 deg (ff_hot), 29.3 deg
+     - 71.8 deg (ss_hot), 26.8 deg
      - 71.8 deg (ss_hot), 26.8 deg
    * - ``loop_start``
      - at most 1000 ns
      - no loop
      - 248 ns (ss_cold), 752 ns
      - 332 ns (ss_cold), 668 ns
+     - 244 ns (ss_cold), 756 ns
    * - ``cascode_overshoot``
      - at most 10 %
      - no row
      - 37 % at ff_hot (no row then)
+     - 3.7 % (ff_hot), 6.3 pp
      - 3.7 % (ff_hot), 6.3 pp
    * - ``bias_current``
      - at most 1.0 mA
      - no row
      - 1.14 mA at ff_hot (no row then)
      - 0.93 mA (ff_hot), 0.07 mA
+     - 0.92 mA (ff_hot), 0.08 mA
    * - ``bias_current_typical``
      - at most 0.9 mA, tt
      - no row
      - 0.94 mA (no row then)
      - 0.76 mA (tt), 0.14 mA
+     - 0.75 mA (tt), 0.15 mA
    * - ``saturation_margin``
      - at least 100 mV
      - no row
      - 30 mV at ss_cold (no row then)
      - 113 mV (ff_hot), 13 mV
+     - 127 mV (ff_hot), 27 mV
    * - ``replica_error``
      - -5 to 5 %
      - no row
      - 6 to 45 % (no row then)
      - -2.9 % (ss_cold), 2.1 pp
+     - -2.5 % (ss_cold), 2.5 pp
    * - ``startup_branch``
      - at most 1 %
      - no row
      - 9 to 17 % (no row then)
      - 0.66 % (ff_hot), 0.34 pp
+     - 0.16 % (ff_hot), 0.84 pp
    * - ``main_iq`` (main_pa configuration)
      - 4 to 9 mA
      - not recorded
      - 6.54 mA (ff_hot), 2.46 mA
      - 6.53 mA (ff_hot), 2.47 mA
+     - 6.58 mA (ff_hot), 2.42 mA
    * - ``aux_iq`` (aux_pa configuration)
      - 4 to 11.5 mA
      - not recorded
      - 5.10 mA (ss_cold), 1.10 mA
      - 5.08 mA (ss_cold), 1.08 mA
+     - 4.94 mA (ss_cold), 0.94 mA
+   * - ``steady_output``
+     - at most 0.02 dB
+     - no row
+     - no row
+     - no row
+     - 0.0032 dB (ss_hot), 0.017 dB
+   * - ``steady_efficiency``
+     - at most 0.1 pp
+     - no row
+     - no row
+     - no row
+     - 0.008 pp (ss_cold), 0.092 pp
+   * - ``grouped_psat``
+     - at most 0.05 dB
+     - no row
+     - no row
+     - no row
+     - 4e-7 dB (ss_cold), 0.05 dB
+   * - ``grouped_de_peak``
+     - at most 0.2 pp
+     - no row
+     - no row
+     - no row
+     - 1e-7 pp (ss_cold), 0.2 pp
 
-Against revision 4, six margins shrank, none of them by more than a tenth of
-itself except the loop's start-up. The thin-oxide margin fell from 0.071 to
-0.068 V (the main common-source gate at ss_cold, whose bias rose by 2 mV with
-the wider pgate mirrors), psat from 0.97 to 0.96 dB, burst power from 2.54 to
-2.48 dB, the power-down current's from 8.72 to 8.42 uA (the devices added to
-the bias leak 0.30 uA more at ff_hot; which of them was not measured), and the
-loop's phase margin from 29.3 to 26.8 degrees (section 2.26). The main gate
-loop's start-up margin fell from 752 to 668 ns, 11 %, at ss_cold. The pgate
-mirrors, three times wider for M10's headroom (section 2.26), put three times
-the gate capacitance on pgate, which M7's 37 uA charges: a scratch ``startup``
-run at ss_cold with the pgate mirrors at their revision-4 widths gives 260 ns
-against 332 ns, and one with the follower's sink back at its revision-4
-current gives 334 ns, so the halved sink plays no part. The row keeps 668 ns
-of its 1000 ns. The working stability margin, the least mu over the
-frequencies where abs(S21) is above -20 dB, is printed by ``smallsignal`` as
-``mu_work_min``. The two stretch rows are missed: input return loss 8.69 dB at
-ff_hot against 10 dB, and the model's EVM 20.0 % at ss_cold against 5 %.
+Against revision 4.1, seven margins shrank, and the figures of the two
+revisions come from different netlists and sweeps (sections 2.29 and 2.30),
+which account for most of each change:
+
+* ``aux_backoff_current``, from 0.82 to 0.22 mA (0.98 mA at ss_cold): the
+  steady holds let the aux gate recover, and the class C is 7 % shallower
+  for the path phase (section 2.32).
+* ``thin_oxide``, from 0.068 to 0.059 V: the main gate at ss_cold reads
+  1.917 V on the finger netlist before any change and 1.921 V now.
+* ``path_phase``, from 4.1 to 3.2 degrees (section 2.32).
+* ``total_current``, from 0.57 to 0.49 mA at ff_hot, ``aux_iq`` from 1.08 to
+  0.94 mA and ``main_iq`` from 2.47 to 2.42 mA: the grouped netlist's DC
+  currents differ from the nf merge's by about 1 to 3 %, before any circuit
+  change (9.51 mA at ff_hot on the revision-4.1 circuit).
+* ``quiescent_mismatch``, from 1.89 to 1.80 mA: each group of fingers now
+  draws its own mismatch sample.
+* ``burst_ready``, by 1 ns.
+
+The de_ratio margin grew from 0.035 to 0.050, and psat's from 0.96 to
+1.76 dB. The working stability margin, the least mu over the frequencies
+where abs(S21) is above -20 dB, is printed by ``smallsignal`` as
+``mu_work_min``. The two stretch rows are missed: input return loss 8.01 dB
+at ff_hot against 10 dB, which the grouped netlist moved from 8.69 dB before
+any circuit change (8.04 dB), and the model's EVM 19.5 % at ss_cold against
+5 %, which was 20.0 %.
 
 
 11. Operating points of the bias
@@ -1830,8 +2247,8 @@ ff_hot against 10 dB, and the model's EVM 20.0 % at ss_cold against 5 %.
 The tables below give the settled operating point of the whole core after
 wake at the four corners, with no RF. They come from a scratch copy of the
 sign-off ``wake`` bench that saves every device of ``beta_reference`` and
-``tracking_bias`` and reads it at 1.99 us, on the final schematics with both
-sub-PAs extracted. Each cell of the first table gives the drain current in
+``tracking_bias`` and reads it at the end of its 2 us run, on the final
+schematics with both sub-PAs extracted and grouped (section 2.13). Each cell of the first table gives the drain current in
 uA, then Vds and Vdsat in V (magnitudes for a pfet); switches that carry no
 current in operation are left out, and "ref." marks a device of
 ``beta_reference``.
@@ -1866,100 +2283,100 @@ current in operation are left out, and "ref." marks a device of
      - 54 / 0.932 / 0.113
    * - M10
      - ibias_main source, 5:1 with M8
-     - 178 / 0.215 / 0.073
-     - 225 / 0.418 / 0.108
+     - 178 / 0.209 / 0.073
+     - 225 / 0.412 / 0.108
      - 222 / 0.552 / 0.092
-     - 270 / 0.888 / 0.113
+     - 270 / 0.893 / 0.113
    * - M11
      - main loop follower
-     - 3.76 / 0.759 / 0.035
-     - 4.97 / 0.808 / 0.057
+     - 3.76 / 0.754 / 0.035
+     - 4.97 / 0.803 / 0.057
      - 4.85 / 0.997 / 0.045
-     - 6.12 / 1.225 / 0.056
+     - 6.12 / 1.229 / 0.056
    * - M12
      - follower sink
-     - 3.76 / 0.861 / 0.131
-     - 4.97 / 0.812 / 0.222
+     - 3.76 / 0.865 / 0.131
+     - 4.97 / 0.816 / 0.222
      - 4.85 / 0.802 / 0.179
-     - 6.12 / 0.755 / 0.236
+     - 6.12 / 0.750 / 0.236
    * - M14
      - aux threshold source
      - 34.2 / 0.473 / 0.073
-     - 42.8 / 0.667 / 0.108
+     - 42.8 / 0.666 / 0.108
      - 42.2 / 0.777 / 0.092
-     - 51.1 / 1.108 / 0.113
+     - 51.1 / 1.109 / 0.113
    * - M15
      - threshold switch
-     - 34.2 / 0.373 / 0.138
-     - 42.8 / 0.247 / 0.203
+     - 34.2 / 0.369 / 0.138
+     - 42.8 / 0.243 / 0.203
      - 42.2 / 0.305 / 0.170
-     - 51.1 / 0.204 / 0.212
+     - 51.1 / 0.206 / 0.212
    * - M16
      - Vgs/R drive source
-     - 8.99 / 0.308 / 0.073
-     - 11.3 / 0.479 / 0.108
-     - 11.1 / 0.618 / 0.092
-     - 13.5 / 0.928 / 0.113
+     - 8.99 / 0.312 / 0.073
+     - 11.3 / 0.483 / 0.108
+     - 11.1 / 0.622 / 0.092
+     - 13.5 / 0.933 / 0.113
    * - M17
      - Vgs/R cell device
-     - 8.99 / 1.311 / 0.063
-     - 11.3 / 1.141 / 0.111
-     - 11.1 / 1.181 / 0.088
-     - 13.5 / 1.051 / 0.117
+     - 8.99 / 1.308 / 0.063
+     - 11.3 / 1.136 / 0.111
+     - 11.1 / 1.177 / 0.088
+     - 13.5 / 1.046 / 0.117
    * - M18
      - Vgs/R pass device
-     - 58.1 / 0.226 / 0.073
-     - 42.2 / 0.556 / 0.101
-     - 51 / 0.655 / 0.085
-     - 44.4 / 1.103 / 0.097
+     - 53.9 / 0.231 / 0.071
+     - 39.2 / 0.563 / 0.099
+     - 47.3 / 0.662 / 0.082
+     - 41.2 / 1.110 / 0.095
    * - M19
      - shift mirror diode
-     - 58.1 / 0.804 / 0.124
-     - 42.2 / 0.537 / 0.157
-     - 51 / 0.603 / 0.150
-     - 44.4 / 0.382 / 0.175
+     - 53.9 / 0.798 / 0.120
+     - 39.2 / 0.530 / 0.152
+     - 47.3 / 0.596 / 0.145
+     - 41.2 / 0.374 / 0.170
    * - M22
      - shift copy into M24
-     - 56.5 / 0.497 / 0.124
-     - 42.9 / 0.743 / 0.157
-     - 51.9 / 0.827 / 0.150
-     - 47 / 1.190 / 0.175
+     - 52.4 / 0.503 / 0.120
+     - 39.9 / 0.751 / 0.152
+     - 48.2 / 0.834 / 0.145
+     - 43.8 / 1.202 / 0.170
    * - M23
      - shift switch
-     - 56.5 / 0.275 / 0.108
-     - 42.9 / 0.149 / 0.135
-     - 51.9 / 0.203 / 0.120
-     - 47 / 0.103 / 0.143
+     - 52.4 / 0.292 / 0.104
+     - 39.9 / 0.163 / 0.130
+     - 48.2 / 0.219 / 0.117
+     - 43.8 / 0.113 / 0.137
    * - M45
      - cascode of the shift diode
-     - 56.5 / 0.314 / 0.054
-     - 42.9 / 0.228 / 0.080
-     - 51.9 / 0.256 / 0.068
-     - 47 / 0.195 / 0.082
+     - 52.4 / 0.329 / 0.053
+     - 39.9 / 0.240 / 0.078
+     - 48.2 / 0.269 / 0.066
+     - 43.8 / 0.207 / 0.080
    * - M24
      - shift diode
-     - 56.5 / 0.245 / 0.057
-     - 42.9 / 0.231 / 0.082
-     - 51.9 / 0.237 / 0.070
-     - 47 / 0.228 / 0.084
+     - 52.4 / 0.227 / 0.056
+     - 39.9 / 0.215 / 0.081
+     - 48.2 / 0.220 / 0.069
+     - 43.8 / 0.212 / 0.083
    * - M25
      - shift sink, 1.6:1
-     - 91.6 / 0.294 / 0.057
-     - 69.1 / 0.260 / 0.082
-     - 83.5 / 0.260 / 0.070
-     - 75.3 / 0.233 / 0.084
+     - 86.2 / 0.326 / 0.056
+     - 64.9 / 0.291 / 0.081
+     - 78.4 / 0.288 / 0.069
+     - 70.8 / 0.255 / 0.083
    * - M29
-     - shift return, 1.6:1 with M22
-     - 90.6 / 0.502 / 0.124
-     - 68.8 / 0.744 / 0.157
-     - 83.1 / 0.832 / 0.150
-     - 75.3 / 1.195 / 0.175
+     - shift return, 1.62:1 with M22
+     - 85.3 / 0.505 / 0.120
+     - 64.8 / 0.748 / 0.152
+     - 78.4 / 0.835 / 0.145
+     - 71.1 / 1.200 / 0.170
    * - M46
      - return switch
-     - 90.6 / 0.346 / 0.107
-     - 68.8 / 0.173 / 0.134
-     - 83.1 / 0.253 / 0.120
-     - 75.3 / 0.120 / 0.140
+     - 85.3 / 0.340 / 0.105
+     - 64.8 / 0.165 / 0.131
+     - 78.4 / 0.250 / 0.118
+     - 71.1 / 0.119 / 0.137
    * - M33
      - clamp mirror input
      - 18.5 / 0.363 / 0.140
@@ -1992,16 +2409,16 @@ current in operation are left out, and "ref." marks a device of
      - 301 / 0.530 / 0.115
    * - M49
      - precharge clamp (off)
-     - 0.254 / 0.738 / 0.035
-     - 0.361 / 0.420 / 0.057
-     - 0.265 / 0.541 / 0.045
-     - 0.308 / 0.302 / 0.057
+     - 0.252 / 0.738 / 0.035
+     - 0.359 / 0.420 / 0.057
+     - 0.264 / 0.541 / 0.045
+     - 0.306 / 0.302 / 0.057
    * - M50
      - precharge clamp (off)
-     - 0.0936 / 0.403 / 0.039
-     - 0.155 / 0.169 / 0.067
+     - 0.093 / 0.403 / 0.039
+     - 0.154 / 0.169 / 0.067
      - 0.105 / 0.245 / 0.053
-     - 0.148 / 0.054 / 0.071
+     - 0.148 / 0.053 / 0.071
    * - ref. M3
      - reference pfet diode
      - 8.6 / 0.924 / 0.212
@@ -2034,16 +2451,16 @@ current in operation are left out, and "ref." marks a device of
      - 12.7 / 1.236 / 0.378
    * - ref. M10
      - start-up keeper, last device
-     - 0.00888 / 1.135 / 0.108
-     - 0.00343 / 0.988 / 0.094
-     - 0.0456 / 1.256 / 0.233
-     - 0.0854 / 1.293 / 0.338
+     - 0.00103 / 1.041 / 0.049
+     - 0.000807 / 0.908 / 0.064
+     - 0.00175 / 1.037 / 0.066
+     - 0.0244 / 1.144 / 0.194
    * - ref. M11
      - start-up pull-down
-     - 0.00488 / 0.000 / 0.039
-     - 0.000491 / 0.000 / 0.065
-     - 0.0433 / 0.003 / 0.052
-     - 0.0916 / 0.007 / 0.067
+     - 0.000865 / 0.000 / 0.039
+     - 0.00126 / 0.000 / 0.065
+     - 0.00185 / 0.000 / 0.052
+     - 0.0271 / 0.002 / 0.067
 
 The replica currents and their ratios to iref are given below. The aux
 replica's error is its current against M14's; ``wake`` prints the same
@@ -2070,7 +2487,7 @@ quantity from the return and the sink as ``replica_error_pct``.
      - 270
    * - main replica over iref
      - 20.8
-     - 21
+     - 21.0
      - 21.2
      - 21.2
    * - aux threshold current (M14)
@@ -2079,50 +2496,50 @@ quantity from the return and the sink as ``replica_error_pct``.
      - 42.2
      - 51.1
    * - aux threshold over iref
-     - 4
-     - 4
+     - 4.00
+     - 4.00
      - 4.03
      - 4.02
    * - aux replica current
-     - 33.3
-     - 42.5
-     - 41.8
-     - 51
+     - 33.4
+     - 42.7
+     - 42.1
+     - 51.4
    * - aux replica error (%)
-     - -2.89
-     - -0.826
-     - -0.813
-     - -0.0273
+     - -2.51
+     - -0.23
+     - -0.13
+     - 0.65
    * - shift sink (M25)
-     - 91.6
-     - 69.1
-     - 83.5
-     - 75.3
+     - 86.2
+     - 64.9
+     - 78.4
+     - 70.8
    * - shift return (M29)
-     - 90.6
-     - 68.8
-     - 83.1
-     - 75.3
+     - 85.3
+     - 64.8
+     - 78.4
+     - 71.1
    * - shift sink over iref
-     - 10.7
-     - 6.46
-     - 7.97
-     - 5.94
+     - 10.07
+     - 6.07
+     - 7.49
+     - 5.58
    * - vcas_aux clamp mirror (M35)
      - 14.5
      - 134
      - 192
      - 302
    * - start-up branch (% of iref)
-     - 0.104
-     - 0.0321
-     - 0.435
-     - 0.673
+     - 0.012
+     - 0.008
+     - 0.017
+     - 0.192
    * - supply current (mA)
-     - 0.527
-     - 0.669
-     - 0.754
-     - 0.928
+     - 0.510
+     - 0.668
+     - 0.757
+     - 0.922
 
 The node voltages of the bias are listed below.
 
@@ -2136,57 +2553,57 @@ The node voltages of the bias are listed below.
      - tt
      - ff_hot
    * - ithr_aux
-     - 0.769
-     - 0.701
+     - 0.774
+     - 0.705
      - 0.713
-     - 0.662
+     - 0.659
    * - ishift_aux
-     - 0.294
-     - 0.260
-     - 0.260
-     - 0.233
+     - 0.326
+     - 0.291
+     - 0.288
+     - 0.255
    * - shift_gate
-     - 0.559
-     - 0.459
-     - 0.493
-     - 0.423
+     - 0.556
+     - 0.456
+     - 0.489
+     - 0.419
    * - shift_tail
-     - 0.245
-     - 0.231
-     - 0.237
-     - 0.228
+     - 0.227
+     - 0.215
+     - 0.220
+     - 0.213
    * - shift_input
-     - 0.846
-     - 0.727
-     - 0.768
-     - 0.685
+     - 0.822
+     - 0.704
+     - 0.745
+     - 0.663
    * - cold_source
-     - 1.123
-     - 0.877
-     - 0.973
-     - 0.790
+     - 1.117
+     - 0.869
+     - 0.966
+     - 0.778
    * - return_source
-     - 1.118
-     - 0.875
-     - 0.968
-     - 0.784
+     - 1.115
+     - 0.872
+     - 0.965
+     - 0.780
    * - ibias_main
-     - 1.405
-     - 1.202
+     - 1.410
+     - 1.207
      - 1.247
-     - 1.092
+     - 1.087
    * - vbias_main
-     - 0.861
-     - 0.812
+     - 0.866
+     - 0.817
      - 0.803
-     - 0.755
+     - 0.751
    * - v_copy
-     - 0.816
-     - 1.083
-     - 1.197
-     - 1.598
+     - 0.821
+     - 1.090
+     - 1.204
+     - 1.606
    * - v_node
-     - 0.589
+     - 0.590
      - 0.527
      - 0.541
      - 0.495

@@ -584,3 +584,9 @@ figures (sections 2.23 to 2.28, 5, 7, 10 and 11).
      - minor
      - The precharge clamp of case 38.
      - ``cascode_overshoot`` at tt: under 0.01 %. Covered.
+   * - 51
+     - Fingers merged into nf shared one body network; held steady and
+       finger by finger, de_ratio was 0.732 at ss_cold.
+     - serious
+     - Fingers grouped with m; deciding drives held; -7.2 dB output hybrid.
+     - Rows ``grouped_psat``, ``steady_output`` and ``de_ratio``. Covered.

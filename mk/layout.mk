@@ -33,8 +33,9 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/switc
 # -----------------------------------------------------------------------------
 
 # signoff extracts capacitance and matches the layout against the schematic.
-# Its netlist holds one device a finger, which the merge sums, so the
-# whole-macro benches run at the schematic's speed.
+# Its netlist holds one device a finger, and the merge writes each set of
+# identical fingers once with m set to their count, so the whole-macro benches
+# run at the schematic's speed on the same circuit.
 $(BUILD)/merged/%.spice: $(LAYOUT_BUILD)/%.gds $(BUILD)/xschem/%.spice layout/merge_fingers.py
 	signoff extract -D merged= signoff/$*.toml $*
 	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
