@@ -1048,7 +1048,9 @@ machine. The isolated-port resistors are sized with the figure of the SKY130
 documentation, Device Details, P+ poly precision resistors (500 uA per um of
 width): the output one for 20 mA rms, 42 um wide, and the input one for
 6.7 mA rms, 14 um wide. Both are 46.5 ohm at tt, so that their spread over
-the corners (43.6 to 57.7 ohm) is centred on 50 ohm.
+the corners (43.6 to 57.7 ohm) is centred on 50 ohm. The output hybrid has
+since been solved again for -7.2 dB, with its resistor 48 um wide
+(section 2.31), and its figures are in the datasheet, section 4.2.
 
 4.4 Sign-off figures with the drawn cores
 -----------------------------------------
