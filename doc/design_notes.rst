@@ -744,9 +744,12 @@ at the 3.6 V crossings the current stays under 0.34 mA (section 5). The row is
 met and has left the pending list.
 
 After the cores were redrawn (section 2.21) the resistor was shortened to
-26 um (about 3.1 kohm) to give back aux power. The sign-off run then gives at
-most 0.55 mA (ff_hot), and the shift is 0.45 to 0.48 V at every corner. The
-figures are in the datasheet, section 6.
+26 um (about 3.1 kohm) to give back aux power, and revision 4.1 doubled it
+again with half the shift current (section 2.23). The sign-off run of
+revision 4 gave at most 0.55 mA (ff_hot). With the 7 % shallower shift of
+section 2.32 and the steady sweep, the last sign-off run gives at most
+0.98 mA (ss_cold), with the shift at 0.40 to 0.45 V over the corners; the
+figures are in the datasheet, section 4.1.
 
 3.4 Main path gain (main_gain, at least 17.5 dB)
 ------------------------------------------------
