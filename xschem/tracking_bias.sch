@@ -65,7 +65,7 @@ T {sets v_node at its
 lvt gate voltage} 250 1250 0 0 0.2 0.2 {}
 T {pass device, lvt for headroom at 1.62 V,
 0.15 V beyond Vdsat at ss_cold} 455 1228 0 0 0.2 0.2 {}
-T {10.8 kohm: 50 uA
+T {11.6 kohm: 47 uA
 at tt; same diffusion
 as R_shift} 560 1255 0 0 0.2 0.2 {}
 T {sleep pull-up,
