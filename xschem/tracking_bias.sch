@@ -80,8 +80,8 @@ T {shift diode, weak
 inversion; L 1.5 um lifts
 its Vgs for M45's headroom} 1385 1228 0 1 0.2 0.2 {}
 T {1.6:1 sink,
-83 uA at tt,
-0.23 to 0.29 V
+78 uA at tt,
+0.26 to 0.33 V
 across it} 885 1228 0 1 0.2 0.2 {}
 T {sleep pull-down,
 minimum size} 1175 1228 0 0 0.2 0.2 {}
