@@ -122,4 +122,4 @@ The RF figures are computed by `model/post.py` from the files that the benches w
 
 ## 5. Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 5 min 50 s of wall time on an 8-core machine. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
+The project needs the `signoff` command, which runs the benches at every corner and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `.ci/run` builds everything, runs the tests and runs `signoff run` on every configuration in `signoff/`. In a clean clone with an empty HOME it took 24 min 57 s of wall time on an 8-core machine, most of it in the sweep's held drives and in the `fingers` bench, whose finger-by-finger staircase takes about 9 minutes a corner. It also needs ngspice, xschem, Magic, Netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the SKY130 PDK under `PDK_ROOT`, KLayout's Python module for the layout pictures, and Python 3 with the packages in `requirements.txt` (matplotlib only for `make plots`).
