@@ -7,10 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-from model.decks import ROOT, environment, run_deck, write_deck
+from model.decks import ROOT, environment
 from model.measure import MeasurementError
-from model.post import print_figures, read_wrdata, measure_sweep, signoff_dir
-from model.sweep import DECK, sweep_options
+from model.post import measure_sweep, print_figures, signoff_dir
+from model.sweep import run_sweep_deck, sweep_options
 
 CELLS     = ("main_pa", "aux_pa")
 GROUPED   = ROOT / "build" / "merged"
@@ -57,9 +57,7 @@ def compare(folder, header, netlist, steps):
     fingers = folder / "cells_fingers.spice"
     fingers.write_text(finger_netlist(netlist.read_text(), netlist))
     for label, cells in (("grouped", netlist), ("fingers", fingers)):
-        run_deck(write_deck(DECK, folder, label, header, cells))
-        data = (folder / "sweep.dat").rename(folder / f"{label}.dat")
-        results[label] = measure_sweep(read_wrdata(data), steps)[0]
+        results[label] = measure_sweep(run_sweep_deck(folder, label, header, cells), steps)[0]
 
     grouped, finger = results["grouped"], results["fingers"]
     return {

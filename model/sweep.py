@@ -121,6 +121,12 @@ def drive_levels(deck, steps):
     return [levels[index] for index in range(steps)]
 
 
+def run_sweep_deck(folder, name, header, netlist, params=None):
+    """Run the sweep deck under a name of its own and read what it wrote."""
+    run_deck(write_deck(DECK, folder, name, header, netlist, params))
+    return read_wrdata((folder / "sweep.dat").rename(folder / f"{name}.dat"))
+
+
 def steady_sweep(folder, header, netlist, steps, hold=300e-9, span=50e-9, runs=HOLD_RUNS):
     """Figures of the staircase with its deciding steps held to steady state.
 
@@ -129,9 +135,7 @@ def steady_sweep(folder, header, netlist, steps, hold=300e-9, span=50e-9, runs=H
     """
     steps = step_count(steps)
     levels = drive_levels(DECK, steps)
-    deck = write_deck(DECK, folder, "staircase", header, netlist)
-    run_deck(deck)
-    stair_table = read_wrdata((folder / "sweep.dat").rename(folder / "staircase.dat"))
+    stair_table = run_sweep_deck(folder, "staircase", header, netlist)
     staircase, shift = staircase_rows(stair_table, steps)
     vmax = thin_oxide_worst(stair_table)
 
@@ -145,9 +149,7 @@ def steady_sweep(folder, header, netlist, steps, hold=300e-9, span=50e-9, runs=H
         params = {"holds": len(wanted), "hold": hold}
         params.update({f"h{number}": levels[index]
                        for number, index in enumerate(wanted, start=1)})
-        name = f"hold{run}"
-        run_deck(write_deck(DECK, folder, name, header, netlist, params))
-        table = read_wrdata((folder / "sweep.dat").rename(folder / f"{name}.dat"))
+        table = run_sweep_deck(folder, f"hold{run}", header, netlist, params)
         same_circuit(stair_table, table)
         for index, point in zip(wanted, measure_holds(table, len(wanted), hold=hold,
                                                       span=span)):
