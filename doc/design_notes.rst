@@ -181,9 +181,8 @@ schematic and against its own extraction's capacitance.
 The ``fingers`` bench runs the sweep's staircase once on the grouped
 netlists and once on the finger-by-finger ones at every corner, and the
 rows ``grouped_psat`` (0.05 dB) and ``grouped_de_peak`` (0.2 pp) hold the
-difference. The last sign-off run gives at most 4.2e-7 dB and 1.1e-7 pp
-(ss_cold), the round-off of two solves of one circuit, and the finger
-staircase takes about 9 minutes a corner. Section 2.29 keeps the earlier
+difference, which the datasheet, section 4.1, gives: the round-off of two
+solves of one circuit. The finger staircase takes about 9 minutes a corner. Section 2.29 keeps the earlier
 merge, which was not equivalent.
 
 2.14 Main replica port left open
@@ -1491,38 +1490,12 @@ and efficiency over its last 50 ns; section 2.30 gives the reason.
 
 In the last sign-off run every corner, supply and mismatch sample needed
 one hold run of three steps, and the drift over the last 50 ns was at most
-0.0032 dB and 0.008 pp. The staircase and the steady figures of that run are
-given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - psat staircase / steady (dBm)
-     - de_ratio staircase / steady
-   * - tt, 3.3 V
-     - 18.08 / 18.15
-     - 0.900 / 0.892
-   * - tt, 3.0 V
-     - 17.40 / 17.47
-     - 0.896 / 0.887
-   * - ss_cold
-     - 17.65 / 17.73
-     - 0.893 / 0.850
-   * - ss_hot
-     - 16.65 / 16.76
-     - 0.895 / 0.882
-   * - ff_hot, 3.6 V
-     - 17.99 / 18.06
-     - 0.865 / 0.866
-   * - ff_hot, 3.0 V
-     - 16.77 / 16.84
-     - 0.853 / 0.851
-
-The staircase reads psat 0.07 to 0.11 dB low. The steady ratio is lower
-than the staircase's by up to 0.043 at ss_cold, where the aux gate's mean
-recovers after each step and the aux then conducts more at back-off. Each
-sweep run takes about 3 minutes on one core in place of 40 s.
+0.0032 dB and 0.008 pp. The datasheet, section 4.1, gives psat and de_ratio
+of both the staircase and the steady table. The staircase reads psat 0.07
+to 0.11 dB low at every corner and supply, and the ratio up to 0.043 high,
+at ss_cold, where the aux gate's mean recovers after each step and the aux
+then conducts more at back-off. Each sweep run takes about 3 minutes on one
+core in place of 40 s.
 
 7. Layout
 =========

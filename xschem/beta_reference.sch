@@ -8,7 +8,7 @@ T {beta_reference.sch : beta-multiplier current reference with start-up} -1440 -
 T {M5 and M6 run in weak inversion, so the core's voltage is n Vt ln 8
 and iref is PTAT. The start-up pulls pgate down into ngate while
 ngate sits near vss. Once the core conducts, M11 takes kick low and
-M12 turns off, leaving the keeper's 1 to 21 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
+M12 turns off, leaving the keeper's 1 to 24 nA as the only extra load.} -1440 -410 0 0 0.25 0.25 {}
 T {enable inverter, minimum size} -1285 -112 0 0 0.2 0.2 {}
 T {enable inverter, minimum size} -1285 108 0 0 0.2 0.2 {}
 T {holds kick high in sleep} -1085 -62 0 0 0.2 0.2 {}
